@@ -1,0 +1,3 @@
+* placeholder
+.subckt lp_stage1 IN D FB LD BIAS ICOPY VSS
+.ends lp_stage1

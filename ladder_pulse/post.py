@@ -1,0 +1,171 @@
+# ----------------------------------------------------------------------------
+# post.py  Figures from the files that each bench writes
+# ----------------------------------------------------------------------------
+"""Run as `python3 -m ladder_pulse.post BENCH` after the bench's deck.
+
+Reads the run folder named by SIGNOFF_DIR (or the folder given after the
+bench name), prints `name = value` lines, and exits non-zero on any input
+that is missing or garbled, so that no figure is printed from it.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from ladder_pulse import MeasurementError, compression, detector, loop, pulse, rf, spectrum, touchstone
+from ladder_pulse.wave import read_columns, read_settings
+
+ROOT = Path(__file__).resolve().parent.parent
+DETECTOR_CURVE = ROOT / "ladder_pulse" / "data" / "detector_curve.csv"
+
+
+def emit(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+# ---------------------------------------------------------------- sp
+def sp(folder):
+    sweeps = touchstone.declared_sweeps((folder / "run.sp").read_text())
+    figures = {}
+    for state in ("on", "off"):
+        name = f"band_{state}.s2p"
+        if name not in sweeps:
+            raise MeasurementError(f"the deck writes no {name}")
+        network = touchstone.read(folder / name, sweeps[name])
+        figures[state] = rf.band_figures(network.f, network.s)
+        name = f"mu_{state}.s2p"
+        if name not in sweeps:
+            raise MeasurementError(f"the deck writes no {name}")
+        network = touchstone.read(folder / name, sweeps[name])
+        figures[state]["mu_min"] = float(np.min(rf.mu_factor(network.s)))
+
+    emit("s21_avg_on_db", figures["on"]["s21_avg_db"])
+    emit("s21_avg_off_db", figures["off"]["s21_avg_db"])
+    both = (figures["on"], figures["off"])
+    emit("s11_max_db", rf.worst([f["s11_max_db"] for f in both], max))
+    emit("s22_max_db", rf.worst([f["s22_max_db"] for f in both], max))
+    emit("flatness_db", rf.worst([f["flatness_db"] for f in both], max))
+    emit("gd_var_ps", rf.worst([f["gd_var_ps"] for f in both], max))
+    emit("gd_mean_ps", figures["on"]["gd_mean_ps"])
+    emit("mu_min", rf.worst([f["mu_min"] for f in both], min))
+
+
+# ---------------------------------------------------------------- loop
+def loop_bench(folder):
+    margins = []
+    for state in ("on", "off"):
+        voltage = read_columns(folder / f"loop_v_{state}.txt",
+                               ["frequency", "re_v_return", "im_v_return", "re_v_forward", "im_v_forward"])
+        current = read_columns(folder / f"loop_i_{state}.txt",
+                               ["frequency", "re_i_return", "im_i_return", "re_i_forward", "im_i_forward"])
+        if not np.allclose(voltage["frequency"], current["frequency"], rtol=1e-9):
+            raise MeasurementError("the two injections were not run on one grid")
+        gain = loop.loop_gain(voltage["re_v_return"] + 1j * voltage["im_v_return"],
+                              voltage["re_v_forward"] + 1j * voltage["im_v_forward"],
+                              current["re_i_return"] + 1j * current["im_i_return"],
+                              current["re_i_forward"] + 1j * current["im_i_forward"])
+        margins.append(loop.margins(voltage["frequency"], gain))
+    emit("phase_margin_deg", rf.worst([m[0] for m in margins], min))
+    emit("gain_margin_db", rf.worst([min(m[1], 999.0) for m in margins], min))
+    emit("loop_gain_peak_db", rf.worst([m[2] for m in margins], max))
+
+
+# ---------------------------------------------------------------- p1db
+def p1db(folder):
+    settings = read_settings(folder / "p1db.cfg", ["carrier", "window_start", "window_length", "points", "steps"])
+    steps = int(settings["steps"])
+    input_dbm, output_dbm = [], []
+    for step in range(steps):
+        amplitude = settings.get(f"source_{step}")
+        if amplitude is None:
+            raise MeasurementError(f"p1db.cfg has no source_{step}")
+        record = read_columns(folder / f"p1db_{step}.txt", ["time", "v(rfout)"])
+        samples = spectrum.uniform(record["time"], record["v(rfout)"], settings["window_start"],
+                                   settings["window_length"], int(settings["points"]))
+        fundamental = abs(spectrum.tone(samples, settings["window_length"], settings["carrier"]))
+        input_dbm.append(pulse.dbm(amplitude ** 2 / (8.0 * 50.0)))
+        output_dbm.append(pulse.dbm(fundamental ** 2 / (2.0 * 50.0)))
+    emit("gain_4ghz_db", output_dbm[0] - input_dbm[0])
+    emit("op1db_dbm", compression.op1db(input_dbm, output_dbm))
+
+
+# ---------------------------------------------------------------- ripple
+def ripple(folder):
+    settings = read_settings(folder / "ripple.cfg", ["carrier", "ripple", "window_start", "window_length", "points"])
+    record = read_columns(folder / "ripple.txt", ["time", "v(rfout)"])
+    points = int(settings["points"])
+    start, length = settings["window_start"], settings["window_length"]
+    output = spectrum.uniform(record["time"], record["v(rfout)"], start, length, points)
+    lower, upper = spectrum.sidebands_dbc(output, length, settings["carrier"], settings["ripple"])
+    emit("sideband_lower_dbc", lower)
+    emit("sideband_upper_dbc", upper)
+    emit("sideband_max_dbc", rf.worst([lower, upper], max))
+    for name in sorted(record):
+        if name in ("time", "v(rfout)"):
+            continue
+        samples = spectrum.uniform(record["time"], record[name], start, length, points)
+        label = name.replace("v(", "").replace(")", "").replace(".", "_")
+        emit(f"{label}_ripple_mv", 1e3 * abs(spectrum.tone(samples, length, settings["ripple"])))
+
+
+# ---------------------------------------------------------------- detector
+def detector_bench(folder):
+    settings = read_settings(folder / "detector.cfg", ["s21_db", "input_dbm", "atest_detector", "atest_replica"])
+    curve = detector.read_curve(DETECTOR_CURVE)
+    difference = settings["atest_detector"] - settings["atest_replica"]
+    error, reading = detector.gain_error_db(curve, difference, settings["input_dbm"], settings["s21_db"])
+    emit("difference_mv", difference * 1e3)
+    emit("gain_read_db", reading)
+    emit("s21_4ghz_db", settings["s21_db"])
+    emit("gain_error_db", error)
+
+
+# ---------------------------------------------------------------- main
+def main_bench(folder):
+    settings = read_settings(folder / "main.cfg", [
+        "pulse_start", "pulse_stop", "quiet_start", "quiet_stop", "step",
+        "copy1_expected", "copy1_low", "copy1_high", "copy3_expected", "copy3_low", "copy3_high",
+        "copy_tolerance"])
+    for copy in ("copy1", "copy3"):
+        for level in ("low", "high"):
+            measured = settings[f"{copy}_{level}"]
+            expected = settings[f"{copy}_expected"]
+            error = 100.0 * (measured - expected) / expected
+            emit(f"{copy}_{level}_error_pct", error)
+            if abs(error) > settings["copy_tolerance"]:
+                raise MeasurementError(
+                    f"{copy} at ATEST {level}: {measured * 1e6:.1f} uA against {expected * 1e6:.1f} uA")
+    record = read_columns(folder / "main.txt", ["time", "v(source)", "v(rfout)"])
+    figures = pulse.pulse_figures(
+        record["time"], record["v(source)"], record["v(rfout)"],
+        (settings["pulse_start"], settings["pulse_stop"]),
+        (settings["quiet_start"], settings["quiet_stop"]), settings["step"])
+    emit("quiet_out_dbm", figures["quiet_out_dbm"])
+    emit("fidelity", figures["fidelity"])
+    emit("pulse_gain_db", figures["pulse_gain_db"])
+
+
+BENCHES = {"sp": sp, "loop": loop_bench, "p1db": p1db, "ripple": ripple,
+           "detector": detector_bench, "main": main_bench}
+
+
+def run(arguments):
+    if not arguments or arguments[0] not in BENCHES:
+        print(f"usage: python3 -m ladder_pulse.post {{{','.join(BENCHES)}}} [FOLDER]", file=sys.stderr)
+        return 2
+    folder = Path(arguments[1] if len(arguments) > 1 else os.environ.get("SIGNOFF_DIR", ""))
+    if not str(folder) or not folder.is_dir():
+        print(f"post: no run folder ({folder})", file=sys.stderr)
+        return 2
+    try:
+        BENCHES[arguments[0]](folder)
+    except (MeasurementError, OSError) as error:
+        print(f"post {arguments[0]}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(run(sys.argv[1:]))

@@ -1,0 +1,114 @@
+# ----------------------------------------------------------------------------
+# test_post.py  Bench post scripts on written run folders
+# ----------------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from ladder_pulse import MeasurementError, post
+from ladder_pulse.wave import read_columns, read_settings
+
+DECK = """* sp bench
+.control
+sp lin 701 1e9 8e9
+wrs2p band_on.s2p
+sp dec 50 3e6 30e9
+wrs2p mu_on.s2p
+sp lin 701 1e9 8e9
+wrs2p band_off.s2p
+sp dec 50 3e6 30e9
+wrs2p mu_off.s2p
+.endc
+"""
+
+
+def write_network(path, frequency, s11, s21, s22):
+    rows = []
+    for point in frequency:
+        values = [s11, s21 * np.exp(-2j * np.pi * point * 150e-12), 0.001, s22]
+        rows.append(f" {point:.6e}" + "".join(f"  {complex(v).real: .6e}  {complex(v).imag: .6e}" for v in values))
+    path.write_text("# Hz S RI R 50\n" + "\n".join(rows) + "\n")
+
+
+def run_folder(tmp_path, s11_on, s11_off, s22_on, s22_off):
+    (tmp_path / "run.sp").write_text(DECK)
+    band = np.linspace(1e9, 8e9, 701)
+    mu = 3e6 * (10.0 ** (1.0 / 50)) ** np.arange(201)
+    write_network(tmp_path / "band_on.s2p", band, s11_on, 3.0, s22_on)
+    write_network(tmp_path / "band_off.s2p", band, s11_off, 2.5, s22_off)
+    write_network(tmp_path / "mu_on.s2p", mu, s11_on, 3.0, s22_on)
+    write_network(tmp_path / "mu_off.s2p", mu, s11_off, 2.5, s22_off)
+    return tmp_path
+
+
+def figures(capsys):
+    lines = capsys.readouterr().out.splitlines()
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in lines}
+
+
+@pytest.mark.parametrize("s11_on, s11_off", [(0.5, 0.2), (0.2, 0.5)])
+def test_sp_takes_the_worse_state_in_both_orders(tmp_path, capsys, s11_on, s11_off):
+    post.sp(run_folder(tmp_path, s11_on, s11_off, 0.3, 0.1))
+    values = figures(capsys)
+    assert values["s11_max_db"] == pytest.approx(20 * np.log10(0.5), abs=1e-3)
+    assert values["s21_avg_on_db"] == pytest.approx(20 * np.log10(3.0), abs=1e-3)
+    assert values["s21_avg_off_db"] == pytest.approx(20 * np.log10(2.5), abs=1e-3)
+    assert values["gd_mean_ps"] == pytest.approx(150.0, abs=0.5)
+
+
+@pytest.mark.parametrize("s22_on, s22_off", [(0.8, 0.1), (0.1, 0.8)])
+def test_sp_mu_takes_the_least_in_both_orders(tmp_path, capsys, s22_on, s22_off):
+    post.sp(run_folder(tmp_path, 0.05, 0.05, s22_on, s22_off))
+    values = figures(capsys)
+    assert values["mu_min"] == pytest.approx(1 / 0.8, rel=0.01)
+    assert values["mu_min"] < 1 / 0.8
+
+
+def test_sp_missing_state_fails(tmp_path):
+    folder = run_folder(tmp_path, 0.2, 0.2, 0.1, 0.1)
+    (folder / "mu_off.s2p").unlink()
+    with pytest.raises(MeasurementError):
+        post.sp(folder)
+
+
+def test_run_exits_non_zero_on_bad_input(tmp_path):
+    (tmp_path / "run.sp").write_text(DECK)
+    assert post.run(["sp", str(tmp_path)]) == 1
+    assert post.run(["nobench", str(tmp_path)]) == 2
+
+
+def test_p1db_power_conversions(tmp_path, capsys):
+    # a 0.2 V peak open-circuit source is -14 dBm available; 0.5 V peak into 50 ohm is 3.98 dBm
+    carrier, length, points = 4e9, 5e-9, 2000
+    time = np.linspace(0, 10e-9, 20001)
+    lines = [f"carrier = {carrier}", "window_start = 5e-9", f"window_length = {length}", f"points = {points}", "steps = 3"]
+    for step, (source, output) in enumerate([(0.02, 0.05), (0.2, 0.5), (2.0, 1.2)]):
+        lines.append(f"source_{step} = {source}")
+        with open(tmp_path / f"p1db_{step}.txt", "w") as handle:
+            handle.write(" time v(rfout)\n")
+            for t in time:
+                handle.write(f" {t:.12e} {output * np.cos(2 * np.pi * carrier * t):.12e}\n")
+    (tmp_path / "p1db.cfg").write_text("\n".join(lines) + "\n")
+    post.p1db(tmp_path)
+    values = figures(capsys)
+    assert values["gain_4ghz_db"] == pytest.approx(20 * np.log10(0.05 / 0.02) + 10 * np.log10(4), abs=0.01)
+
+
+def test_read_columns_refuses_ragged_and_missing(tmp_path):
+    path = tmp_path / "record.txt"
+    path.write_text(" time v(a)\n 0 1\n 1e-9 2\n 2e-9\n")
+    with pytest.raises(MeasurementError):
+        read_columns(path, ["time", "v(a)"])
+    path.write_text(" time v(a)\n 0 1\n 1e-9 2\n 2e-9 3\n")
+    with pytest.raises(MeasurementError):
+        read_columns(path, ["time", "v(b)"])
+    assert list(read_columns(path, ["time", "v(a)"])["v(a)"]) == [1.0, 2.0, 3.0]
+
+
+def test_read_settings_refuses_garbled(tmp_path):
+    path = tmp_path / "bench.cfg"
+    path.write_text("carrier = 4e9\nwindow = soon\n")
+    with pytest.raises(MeasurementError):
+        read_settings(path, ["carrier"])
+    path.write_text("carrier = 4e9\n")
+    with pytest.raises(MeasurementError):
+        read_settings(path, ["carrier", "points"])
