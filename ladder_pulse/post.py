@@ -9,6 +9,7 @@ that is missing or garbled, so that no figure is printed from it.
 """
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -18,11 +19,23 @@ from ladder_pulse import MeasurementError, compression, detector, loop, pulse, r
 from ladder_pulse.wave import read_columns, read_settings
 
 ROOT = Path(__file__).resolve().parent.parent
+STAGE_CURRENTS = {"stage1_a": 4.5e-3, "stage2_a": 3.5e-3, "stage3_a": 12e-3}
+OPERATING_TOLERANCE = 0.3
 DETECTOR_CURVE = ROOT / "ladder_pulse" / "data" / "detector_curve.csv"
 
 
 def emit(name, value):
     print(f"{name} = {value:.6g}")
+
+
+def available_dbm(source_peak, resistance=50.0):
+    """Power that a source of this open-circuit peak voltage gives a matched load."""
+    return pulse.dbm(source_peak ** 2 / (8.0 * resistance))
+
+
+def delivered_dbm(load_peak, resistance=50.0):
+    """Power of a sine of this peak voltage across the load."""
+    return pulse.dbm(load_peak ** 2 / (2.0 * resistance))
 
 
 # ---------------------------------------------------------------- sp
@@ -39,7 +52,10 @@ def sp(folder):
         if name not in sweeps:
             raise MeasurementError(f"the deck writes no {name}")
         network = touchstone.read(folder / name, sweeps[name])
-        figures[state]["mu_min"] = float(np.min(rf.mu_factor(network.s)))
+        inside = (network.f >= rf.MU_RANGE[0] * (1 - 1e-6)) & (network.f <= rf.MU_RANGE[1] * (1 + 1e-6))
+        if network.f[0] > rf.MU_RANGE[0] * (1 + 1e-6) or network.f[-1] < rf.MU_RANGE[1] * (1 - 1e-6):
+            raise MeasurementError(f"{name} does not span {rf.MU_RANGE[0]:g} to {rf.MU_RANGE[1]:g} Hz")
+        figures[state]["mu_min"] = float(np.min(rf.mu_factor(network.s[inside])))
 
     emit("s21_avg_on_db", figures["on"]["s21_avg_db"])
     emit("s21_avg_off_db", figures["off"]["s21_avg_db"])
@@ -85,14 +101,35 @@ def p1db(folder):
         samples = spectrum.uniform(record["time"], record["v(rfout)"], settings["window_start"],
                                    settings["window_length"], int(settings["points"]))
         fundamental = abs(spectrum.tone(samples, settings["window_length"], settings["carrier"]))
-        input_dbm.append(pulse.dbm(amplitude ** 2 / (8.0 * 50.0)))
-        output_dbm.append(pulse.dbm(fundamental ** 2 / (2.0 * 50.0)))
+        input_dbm.append(available_dbm(amplitude))
+        output_dbm.append(delivered_dbm(fundamental))
     emit("gain_4ghz_db", output_dbm[0] - input_dbm[0])
     emit("op1db_dbm", compression.op1db(input_dbm, output_dbm))
 
 
 # ---------------------------------------------------------------- ripple
+def probe_label(name):
+    """v(xdut.xcore.xs2.g) is gate2, v(xdut.bias3) is bias3."""
+    gate = re.search(r"xs(\d)\.g\)$", name)
+    if gate:
+        return f"gate{gate.group(1)}"
+    bias = re.search(r"bias(\d)\)$", name)
+    if bias:
+        return f"bias{bias.group(1)}"
+    raise MeasurementError(f"no label for the probe {name}")
+
+
+def check_operating_point(path):
+    """Each stage's drain current near its design value, or the run is void."""
+    settings = read_settings(path, list(STAGE_CURRENTS))
+    for name, design in STAGE_CURRENTS.items():
+        if abs(settings[name] - design) > OPERATING_TOLERANCE * design:
+            raise MeasurementError(
+                f"operating point: {name} is {settings[name] * 1e3:.2f} mA against {design * 1e3:.1f} mA")
+
+
 def ripple(folder):
+    check_operating_point(folder / "ripple_op.cfg")
     settings = read_settings(folder / "ripple.cfg", ["carrier", "ripple", "window_start", "window_length", "points"])
     record = read_columns(folder / "ripple.txt", ["time", "v(rfout)"])
     points = int(settings["points"])
@@ -106,16 +143,17 @@ def ripple(folder):
         if name in ("time", "v(rfout)"):
             continue
         samples = spectrum.uniform(record["time"], record[name], start, length, points)
-        label = name.replace("v(", "").replace(")", "").replace(".", "_")
+        label = probe_label(name)
         emit(f"{label}_ripple_mv", 1e3 * abs(spectrum.tone(samples, length, settings["ripple"])))
 
 
 # ---------------------------------------------------------------- detector
 def detector_bench(folder):
-    settings = read_settings(folder / "detector.cfg", ["s21_db", "input_dbm", "atest_detector", "atest_replica"])
+    settings = read_settings(folder / "detector.cfg", ["s21_db", "source_peak", "atest_detector", "atest_replica"])
     curve = detector.read_curve(DETECTOR_CURVE)
     difference = settings["atest_detector"] - settings["atest_replica"]
-    error, reading = detector.gain_error_db(curve, difference, settings["input_dbm"], settings["s21_db"])
+    input_dbm = available_dbm(settings["source_peak"])
+    error, reading = detector.gain_error_db(curve, difference, input_dbm, settings["s21_db"])
     emit("difference_mv", difference * 1e3)
     emit("gain_read_db", reading)
     emit("s21_4ghz_db", settings["s21_db"])

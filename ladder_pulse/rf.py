@@ -6,6 +6,7 @@ import numpy as np
 from ladder_pulse import MeasurementError
 
 BAND = (3.1e9, 4.8e9)
+MU_RANGE = (10e6, 30e9)
 EDGE_TOLERANCE = 1e3
 
 

@@ -112,3 +112,26 @@ def test_read_settings_refuses_garbled(tmp_path):
     path.write_text("carrier = 4e9\n")
     with pytest.raises(MeasurementError):
         read_settings(path, ["carrier", "points"])
+
+
+def test_available_and_delivered_power():
+    assert post.available_dbm(0.0632) == pytest.approx(-20.0, abs=0.01)
+    assert post.delivered_dbm(0.5) == pytest.approx(10 * np.log10(2.5), abs=0.01)
+
+
+@pytest.mark.parametrize("stage3, good", [(12.5e-3, True), (4e-3, False), (20e-3, False)])
+def test_operating_point_check(tmp_path, stage3, good):
+    path = tmp_path / "op.cfg"
+    path.write_text(f"stage1_a = 4.4e-3\nstage2_a = 3.6e-3\nstage3_a = {stage3}\n")
+    if good:
+        post.check_operating_point(path)
+    else:
+        with pytest.raises(MeasurementError):
+            post.check_operating_point(path)
+
+
+def test_probe_labels():
+    assert post.probe_label("v(xdut.xcore.xs2.g)") == "gate2"
+    assert post.probe_label("v(xdut.bias3)") == "bias3"
+    with pytest.raises(MeasurementError):
+        post.probe_label("v(xdut.d3)")

@@ -1,27 +1,34 @@
-design_bias  lp_bias operating point, supply sweep and 20 MHz supply rejection
+lp_bias design bench
 * ----------------------------------------------------------------------------
-* bias_op.sp  Bias block headroom, currents and ripple
+* bias_op.sp  Bias headroom, currents and supply rejection
 * ----------------------------------------------------------------------------
 
+* RF drain voltages at tt
+.param vdrain1 = 1.19
+.param vdrain2 = 1.25
+.param vdrain3 = 1.04
+
 * supply, reference and enable
-Vdd   vdd   0 dc {vdd} ac 1
-Iref  0     iref 50u
-Ven   en    0 {vdd}
+Vdd   vdd   0     dc {vdd} ac 1
+Iref  0     iref  50u
+Ven   en    0     {vdd}
 
 Xbias iref bias1 bias2 bias3 ibt en vdd 0 lp_bias
 
 * test tail diode, stand-in for lp_test
-Vibt  ibt   ibtd 0
-XT    ibtd  ibtd 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Vibt  ibt   ibtd  0
+XT    ibtd  ibtd  0 0 sky130_fd_pr__nfet_01v8 w=20  l=1    nf=4   ad=2.9  as=4.35   pd=21.16 ps=31.74
 
-* RF devices at their tt drain voltages, 2 um fingers
-XR1   d1 bias1 0 0 sky130_fd_pr__nfet_01v8 w=120 l=0.18 nf=60 ad=17.4 as=17.98 pd=137.4 ps=141.98
-XR2   d2 bias2 0 0 sky130_fd_pr__nfet_01v8 w=40 l=0.18 nf=20 ad=5.8 as=6.38 pd=45.8 ps=50.38
-XR3   d3 bias3 0 0 sky130_fd_pr__nfet_01v8 w=160 l=0.18 nf=80 ad=23.2 as=23.78 pd=183.2 ps=187.78
-Vd1   d1 0 1.19
-Vd2   d2 0 1.25
-Vd3   d3 0 1.04
+* RF devices sized as in the stage cells
+XR1   d1    bias1 0 0 sky130_fd_pr__nfet_01v8 w=120 l=0.18 nf=100 ad=17.4 as=17.748 pd=149   ps=151.98
+XR2   d2    bias2 0 0 sky130_fd_pr__nfet_01v8 w=40  l=0.18 nf=20  ad=5.8  as=6.38   pd=45.8  ps=50.38
+XR3   d3    bias3 0 0 sky130_fd_pr__nfet_01v8 w=160 l=0.18 nf=100 ad=23.2 as=23.664 pd=189   ps=192.78
+Vd1   d1    0     {vdrain1}
+Vd2   d2    0     {vdrain2}
+Vd3   d3    0     {vdrain3}
 
+* The device probes need the schematic netlist: run with --schematic once
+* cells have layouts, since extracted devices are renumbered.
 .control
 set num_threads=1
 
@@ -42,21 +49,44 @@ let ratio3 = rf3_ma*1e3/rep3_ua
 let gp_v = v(xbias.gp)
 let gc_v = v(xbias.gc)
 let iref_v = v(iref)
+let ibt_v = v(ibt)
+let vdd_v = v(vdd)
+set vddnom = $&vdd_v
 let ibt_on_ua = i(vibt)*1e6
 let idd_on_ua = -i(vdd)*1e6
 print bias1_v bias2_v bias3_v rep1_ua rep2_ua rep3_ua rf1_ma rf2_ma rf3_ma
-print ratio1 ratio2 ratio3 gp_v gc_v iref_v ibt_on_ua idd_on_ua
+print ratio1 ratio2 ratio3 gp_v gc_v iref_v ibt_v ibt_on_ua idd_on_ua
 
 * saturation margins, VSD - Vdsat and VDS - Vdsat
-foreach dev mp0 mpc0 mp1 mpc1 mp2 mpc2 mp3 mpc3 mp4 mpc4 mpb
-  let sat_$dev = abs(@m.xbias.x$dev.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbias.x$dev.msky130_fd_pr__pfet_01v8[vdsat])
-  let vdsat_$dev = abs(@m.xbias.x$dev.msky130_fd_pr__pfet_01v8[vdsat])
-  print sat_$dev vdsat_$dev
-end
-foreach dev mn0 mnc0 mn1 mnc1 mn2
-  let sat_$dev = @m.xbias.x$dev.msky130_fd_pr__nfet_01v8[vds] - @m.xbias.x$dev.msky130_fd_pr__nfet_01v8[vdsat]
-  print sat_$dev
-end
+let sat_mp0 = abs(@m.xbias.xmp0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbias.xmp0.msky130_fd_pr__pfet_01v8[vdsat])
+let sat_mpc0 = abs(@m.xbias.xmpc0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbias.xmpc0.msky130_fd_pr__pfet_01v8[vdsat])
+let sat_mp1 = abs(@m.xbias.xmp1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbias.xmp1.msky130_fd_pr__pfet_01v8[vdsat])
+let sat_mpc1 = abs(@m.xbias.xmpc1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbias.xmpc1.msky130_fd_pr__pfet_01v8[vdsat])
+let sat_mp2 = abs(@m.xbias.xmp2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbias.xmp2.msky130_fd_pr__pfet_01v8[vdsat])
+let sat_mpc2 = abs(@m.xbias.xmpc2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbias.xmpc2.msky130_fd_pr__pfet_01v8[vdsat])
+let sat_mp3 = abs(@m.xbias.xmp3.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbias.xmp3.msky130_fd_pr__pfet_01v8[vdsat])
+let sat_mpc3 = abs(@m.xbias.xmpc3.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbias.xmpc3.msky130_fd_pr__pfet_01v8[vdsat])
+let sat_mp4 = abs(@m.xbias.xmp4.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbias.xmp4.msky130_fd_pr__pfet_01v8[vdsat])
+let sat_mpc4 = abs(@m.xbias.xmpc4.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbias.xmpc4.msky130_fd_pr__pfet_01v8[vdsat])
+let sat_mpb = abs(@m.xbias.xmpb.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbias.xmpb.msky130_fd_pr__pfet_01v8[vdsat])
+let vdsat_mp0 = abs(@m.xbias.xmp0.msky130_fd_pr__pfet_01v8[vdsat])
+let vdsat_mpc0 = abs(@m.xbias.xmpc0.msky130_fd_pr__pfet_01v8[vdsat])
+let vdsat_mp1 = abs(@m.xbias.xmp1.msky130_fd_pr__pfet_01v8[vdsat])
+let vdsat_mpc1 = abs(@m.xbias.xmpc1.msky130_fd_pr__pfet_01v8[vdsat])
+let vdsat_mp2 = abs(@m.xbias.xmp2.msky130_fd_pr__pfet_01v8[vdsat])
+let vdsat_mpc2 = abs(@m.xbias.xmpc2.msky130_fd_pr__pfet_01v8[vdsat])
+let vdsat_mp3 = abs(@m.xbias.xmp3.msky130_fd_pr__pfet_01v8[vdsat])
+let vdsat_mpc3 = abs(@m.xbias.xmpc3.msky130_fd_pr__pfet_01v8[vdsat])
+let vdsat_mp4 = abs(@m.xbias.xmp4.msky130_fd_pr__pfet_01v8[vdsat])
+let vdsat_mpc4 = abs(@m.xbias.xmpc4.msky130_fd_pr__pfet_01v8[vdsat])
+let sat_mn0 = @m.xbias.xmn0.msky130_fd_pr__nfet_01v8[vds] - @m.xbias.xmn0.msky130_fd_pr__nfet_01v8[vdsat]
+let sat_mnc0 = @m.xbias.xmnc0.msky130_fd_pr__nfet_01v8[vds] - @m.xbias.xmnc0.msky130_fd_pr__nfet_01v8[vdsat]
+let sat_mn1 = @m.xbias.xmn1.msky130_fd_pr__nfet_01v8[vds] - @m.xbias.xmn1.msky130_fd_pr__nfet_01v8[vdsat]
+let sat_mnc1 = @m.xbias.xmnc1.msky130_fd_pr__nfet_01v8[vds] - @m.xbias.xmnc1.msky130_fd_pr__nfet_01v8[vdsat]
+let sat_mn2 = @m.xbias.xmn2.msky130_fd_pr__nfet_01v8[vds] - @m.xbias.xmn2.msky130_fd_pr__nfet_01v8[vdsat]
+print sat_mp0 sat_mpc0 sat_mp1 sat_mpc1 sat_mp2 sat_mpc2 sat_mp3 sat_mpc3 sat_mp4 sat_mpc4 sat_mpb
+print vdsat_mp0 vdsat_mpc0 vdsat_mp1 vdsat_mpc1 vdsat_mp2 vdsat_mpc2 vdsat_mp3 vdsat_mpc3 vdsat_mp4 vdsat_mpc4
+print sat_mn0 sat_mnc0 sat_mn1 sat_mnc1 sat_mn2
 
 * EN low
 alter ven dc = 0
@@ -64,11 +94,9 @@ op
 let ibt_off_ua = i(vibt)*1e6
 let idd_off_ua = -i(vdd)*1e6
 print ibt_off_ua idd_off_ua
-alter ven dc = $&bias1_v
-alterparam vdd = {vdd}
+alter ven dc = $vddnom
 
 * supply sweep, 1.6 to 1.95 V
-alter ven dc = 1.8
 dc vdd 1.6 1.95 0.005
 let i1 = -i(vd1)
 let i2 = -i(vd2)
@@ -79,7 +107,6 @@ let rf3_spread_pct = (vecmax(i3) - vecmin(i3))/mean(i3)*100
 print rf1_spread_pct rf2_spread_pct rf3_spread_pct
 
 * supply rejection at 20 MHz
-op
 ac lin 1 20meg 20meg
 let bias1_psr = mag(v(bias1))/mag(v(vdd))
 let bias2_psr = mag(v(bias2))/mag(v(vdd))

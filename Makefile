@@ -1,0 +1,27 @@
+# ----------------------------------------------------------------------------
+# Makefile  Build of ladder-pulse
+# ----------------------------------------------------------------------------
+
+PDK_ROOT ?= /opt/pdk
+PYTHON   ?= python3
+SC_HD    := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+LIBERTY  := $(SC_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+KIT_SPICE := $(SC_HD)/spice/sky130_fd_sc_hd.spice
+
+.PHONY: all decoder clean
+
+all: decoder
+
+# ---------------------------------------------------------------- decoder
+# abc hangs when TMPDIR is long, so Yosys runs with /tmp.
+decoder: build/rtl/lp_decode.spice
+
+build/rtl/lp_decode.json: rtl/lp_decode.sv rtl/synth.tcl
+	@mkdir -p $(@D)
+	TMPDIR=/tmp LIBERTY=$(LIBERTY) OUTPUT=$@ yosys -q -l build/rtl/yosys.log -c rtl/synth.tcl
+
+build/rtl/lp_decode.spice: build/rtl/lp_decode.json rtl/write_spice.py
+	$(PYTHON) rtl/write_spice.py $< $(KIT_SPICE) $@
+
+clean:
+	rm -rf build/rtl
