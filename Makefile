@@ -25,3 +25,21 @@ build/rtl/lp_decode.spice: build/rtl/lp_decode.json rtl/write_spice.py
 
 clean:
 	rm -rf build/rtl
+
+# ---------------------------------------------------------------- logic bench
+# Run by signoff as the command bench "logic"; OUT is its run folder.
+OUT ?= build/logic
+.PHONY: logic-bench
+logic-bench:
+	@mkdir -p $(OUT)
+	iverilog -g2012 -o $(OUT)/lp_decode_tb tb/lp_decode_tb.sv rtl/lp_decode.sv
+	vvp -n $(OUT)/lp_decode_tb
+
+# ---------------------------------------------------------------- detector curve
+# Made at tt on the schematic and committed; rerun after any change to the
+# stages or the test block.
+CURVE_RUN := build/curve/spec/detector_curve/tt
+.PHONY: detector-curve
+detector-curve: decoder
+	signoff sim signoff/ladder_pulse.toml detector_curve --corner tt --out build/curve
+	$(PYTHON) -m ladder_pulse.curve $(CURVE_RUN) ladder_pulse/data/detector_curve.csv

@@ -9,7 +9,7 @@
 * The stage-1 feedback end FB is a port of lp_core so that the loop bench
 * can open the loop there; lp_top ties it to D1.
 .subckt lp_core RFIN RFOUT VDD VSS BIAS1 BIAS2 BIAS3 ICOPY1 ICOPY3 D1 FB1 D3
-+ l1=3n l2=1.5n l3=2.5n l4=1.2n
++ l1=2.5n l2=1.5n l3=3.5n l4=1.5n
 XL1  RFIN in1      lp_ind l={l1}
 XS1  in1 D1 FB1 ld1 BIAS1 ICOPY1 VSS      lp_stage1
 XL2  VDD ld1       lp_ind l={l2}

@@ -161,20 +161,26 @@ def detector_bench(folder):
 
 
 # ---------------------------------------------------------------- main
+def copy_errors(settings):
+    """Error of each current copy at ATEST against 1/100 of its stage's drain current."""
+    errors = {}
+    for copy in ("copy1", "copy3"):
+        expected = settings[f"{copy}_expected"]
+        if expected <= 0:
+            raise MeasurementError(f"{copy}: the stage carries no current")
+        for level in ("low", "high"):
+            errors[f"{copy}_{level}_error_pct"] = 100.0 * (settings[f"{copy}_{level}"] - expected) / expected
+    return errors
+
+
 def main_bench(folder):
     settings = read_settings(folder / "main.cfg", [
         "pulse_start", "pulse_stop", "quiet_start", "quiet_stop", "step",
-        "copy1_expected", "copy1_low", "copy1_high", "copy3_expected", "copy3_low", "copy3_high",
-        "copy_tolerance"])
-    for copy in ("copy1", "copy3"):
-        for level in ("low", "high"):
-            measured = settings[f"{copy}_{level}"]
-            expected = settings[f"{copy}_expected"]
-            error = 100.0 * (measured - expected) / expected
-            emit(f"{copy}_{level}_error_pct", error)
-            if abs(error) > settings["copy_tolerance"]:
-                raise MeasurementError(
-                    f"{copy} at ATEST {level}: {measured * 1e6:.1f} uA against {expected * 1e6:.1f} uA")
+        "copy1_expected", "copy1_low", "copy1_high", "copy3_expected", "copy3_low", "copy3_high"])
+    errors = copy_errors(settings)
+    for name, value in errors.items():
+        emit(name, value)
+    emit("copy_error_pct", rf.worst([abs(value) for value in errors.values()], max))
     record = read_columns(folder / "main.txt", ["time", "v(source)", "v(rfout)"])
     figures = pulse.pulse_figures(
         record["time"], record["v(source)"], record["v(rfout)"],

@@ -61,7 +61,6 @@ echo "copy3_low = $&copy3_low" >> main.cfg
 echo "copy3_high = $&copy3_high" >> main.cfg
 echo "copy1_expected = $&copy1_expected" >> main.cfg
 echo "copy3_expected = $&copy3_expected" >> main.cfg
-echo "copy_tolerance = 25" >> main.cfg
 echo "quiet_start = 1.255e-6" >> main.cfg
 echo "quiet_stop = 1.275e-6" >> main.cfg
 echo "pulse_start = 1.277e-6" >> main.cfg

@@ -135,3 +135,19 @@ def test_probe_labels():
     assert post.probe_label("v(xdut.bias3)") == "bias3"
     with pytest.raises(MeasurementError):
         post.probe_label("v(xdut.d3)")
+
+
+@pytest.mark.parametrize("low, high", [(38e-6, 50e-6), (50e-6, 38e-6)])
+def test_copy_errors_pick_the_worst_in_both_orders(low, high):
+    settings = {"copy1_expected": 45e-6, "copy1_low": low, "copy1_high": high,
+                "copy3_expected": 120e-6, "copy3_low": 118e-6, "copy3_high": 121e-6}
+    errors = post.copy_errors(settings)
+    assert max(abs(value) for value in errors.values()) == pytest.approx(100 * 7 / 45, abs=1e-6)
+
+
+def test_swapped_copies_are_far_out():
+    settings = {"copy1_expected": 45e-6, "copy1_low": 120e-6, "copy1_high": 120e-6,
+                "copy3_expected": 120e-6, "copy3_low": 45e-6, "copy3_high": 45e-6}
+    errors = post.copy_errors(settings)
+    assert errors["copy1_low_error_pct"] == pytest.approx(166.7, abs=0.1)
+    assert errors["copy3_high_error_pct"] == pytest.approx(-62.5, abs=0.1)
