@@ -43,3 +43,9 @@ CURVE_RUN := build/curve/spec/detector_curve/tt
 detector-curve: decoder
 	signoff sim signoff/ladder_pulse.toml detector_curve --corner tt --out build/curve
 	$(PYTHON) -m ladder_pulse.curve $(CURVE_RUN) ladder_pulse/data/detector_curve.csv
+
+# ---------------------------------------------------------------- datasheet plots
+# From the last whole sign-off run; the PNG files are committed.
+.PHONY: plots
+plots:
+	$(PYTHON) -m ladder_pulse.plots build/signoff/ladder_pulse/spec doc/plots

@@ -20,22 +20,31 @@ XDUT rfin rfout vdd 0 iref test_en sel1 sel0 atest lp_top
 set num_threads=1
 ac lin 3 19e6 21e6
 let gate1 = abs(v(xdut.xcore.xs1.g))
+let gate1 = gate1[1]
 let gate2 = abs(v(xdut.xcore.xs2.g))
+let gate2 = gate2[1]
 let gate3 = abs(v(xdut.xcore.xs3.g))
+let gate3 = gate3[1]
 let bias1 = abs(v(xdut.bias1))
+let bias1 = bias1[1]
 let bias2 = abs(v(xdut.bias2))
+let bias2 = bias2[1]
 let bias3 = abs(v(xdut.bias3))
+let bias3 = bias3[1]
 let drain1 = abs(v(xdut.d1))
+let drain1 = drain1[1]
 let drain2 = abs(v(xdut.xcore.d2))
+let drain2 = drain2[1]
 let drain3 = abs(v(xdut.d3))
-echo "gate1_per_vdd = $&gate1[1]"
-echo "gate2_per_vdd = $&gate2[1]"
-echo "gate3_per_vdd = $&gate3[1]"
-echo "bias1_per_vdd = $&bias1[1]"
-echo "bias2_per_vdd = $&bias2[1]"
-echo "bias3_per_vdd = $&bias3[1]"
-echo "drain1_per_vdd = $&drain1[1]"
-echo "drain2_per_vdd = $&drain2[1]"
-echo "drain3_per_vdd = $&drain3[1]"
+let drain3 = drain3[1]
+echo "gate1_per_vdd = $&gate1"
+echo "gate2_per_vdd = $&gate2"
+echo "gate3_per_vdd = $&gate3"
+echo "bias1_per_vdd = $&bias1"
+echo "bias2_per_vdd = $&bias2"
+echo "bias3_per_vdd = $&bias3"
+echo "drain1_per_vdd = $&drain1"
+echo "drain2_per_vdd = $&drain2"
+echo "drain3_per_vdd = $&drain3"
 .endc
 .end

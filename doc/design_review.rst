@@ -1,0 +1,159 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst  Review findings of the plan and their cover
+.. ----------------------------------------------------------------------------
+
+==============================
+ladder-pulse design review
+==============================
+
+1. Findings
+===========
+
+The plan was reviewed before design work by reviewers who had only the
+specification and the plan, and who worked concrete cases by hand. The
+table below gives each finding, its severity, the fix taken into the plan,
+the test or run that covers it, and the first-cut result. Every result is
+from a schematic simulation at the named corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 22 20 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - First-cut result
+   * - DR1
+     - M1 at 60 um and 4.5 mA gives gm1 near 20 mS, so Re(Zin) at the gate
+       stays near 110 ohm and a series L and C cannot match it (S11 about
+       -6 dB).
+     - serious
+     - M1 widened to 120 um at the same current; L1 with the gate capacitance
+       and a 133 fF shunt MIM form an L-section; C1 only blocks DC.
+     - Row s11_max at every corner; the sp bench prints Re(Zin) at 3.1, 4.0
+       and 4.8 GHz and gm1.
+     - S11 -12.5 dB or better; Re(Zin) 58.5, 51.8 and 46.5 ohm and gm1
+       32.9 mS at tt; gm1 27.9 mS at ss_hot.
+   * - DR2
+     - BIASx is not an AC ground at 20 MHz with a 5 pF filter, so gate
+       ripple reaches 0.075 to 0.12 of the drain ripple and the sidebands
+       sit near -30 dBc.
+     - serious
+     - Cf 30 pF with Rf 3.3 kohm; Rb Cc of 300 ps in every gate path, Cfb
+       included; L of 0.18 um or longer.
+     - design_supply (.ac from VDD, gate and BIASx ratios at 20 MHz); ripple
+       bench with each gate's 20 MHz amplitude; row supply_sidebands.
+     - Gate/VDD 0.030 to 0.038 at tt, 0.035 to 0.045 at ss_cold (gate 3 over
+       the 0.04 budget, design note 1.4); sidebands -40.0, -40.6, -39.8 and
+       -38.0 dBc at tt, ss_hot, ss_cold and ff_cold.
+   * - DR3
+     - With currents fixed by mirrors the least gain is at slow transistors
+       with low resistors, about 6.2 dB, and the most near 20 dB.
+     - serious
+     - Corners re-assigned (ss_hot with res and cap low, ss_cold and ff_cold
+       high); gain budget of 9.5 dB at ss_hot.
+     - Rows s21_avg_test_on and s21_avg_test_off at every corner.
+     - 14.63, 9.93, 17.00 and 18.68 dB at tt, ss_hot, ss_cold and ff_cold;
+       the 16 dB ceiling at ff_cold is missed (design note 1.1).
+   * - DR4
+     - With |S12| near -55 dB, mu reads about 1/|S22| and cannot show a
+       stage-1 loop with no phase margin.
+     - serious
+     - Row stage1_loop_phase_margin by double injection with the real
+       source and load, TEST_EN high and low; the main bench prints the
+       output power with no input.
+     - loop bench at every corner; quiet_out_dbm in the main bench, which
+       refuses a pulse gain above -60 dBm; a copy with L2 tripled.
+     - The loop gain peaks at -5.0 dB at tt and -4.6 dB at ff_cold, so it
+       has no unity crossing (printed as 180 degrees) and 34 dB or more of
+       gain margin. With L2 tripled the peak rises to -2.4 dB at tt and
+       -2.5 dB at ff_cold, so that copy does not fail the loop bench either.
+       Quiet output -100 dBm or less.
+   * - DR5
+     - A plain PMOS cascode needs about 1.2 V, so the replica sources leave
+       saturation at ss_cold at the 1.66 V ripple trough.
+     - serious
+     - Wide-swing PMOS cascodes, every PMOS at 0.15 V Vdsat or less.
+     - design_bias at ss_cold with VDD at 1.66 V (VSD - Vdsat of every
+       PMOS); VDD sweep 1.6 to 1.95 V.
+     - Least PMOS margin 73 mV, largest Vdsat 0.144 V; RF currents flat
+       within 0.14 %; replica VGS 1.10 V for M2, over the 1.0 V guide
+       (design note 2.6).
+   * - DR6
+     - A Touchstone file cut at a row boundary is still valid, so the band
+       and mu figures could be computed on a short grid.
+     - moderate
+     - The extraction holds the grid read back to the sweep the deck
+       declares and needs the band edges on it.
+     - tests/test_touchstone.py with cases cut at 12 GHz, at 4.5 GHz and in
+       mid-row.
+     - All three cases raise.
+   * - DR7
+     - Bias settling at a carrier-limited step gives 144,000 points for main
+       and 77,000 for ripple.
+     - moderate
+     - No global maximum step; carrier off while the bias settles; ripple
+       and detector start from an operating point.
+     - ``rusage all`` on main and ripple at tt.
+     - main 55,740 points in 27.1 s, ripple 55,008 points in 33.7 s (design
+       note 4.3); a whole sign-off run took 2.3 minutes on 8 cores.
+   * - DR8
+     - At ss_cold the follower source sits near 0.2 V and leaves no room for
+       a series enable switch.
+     - moderate
+     - Single tail device switched at its gate by EN.
+     - design_test at ss_cold with SENSE at 0.85 V.
+     - Tail VDS - Vdsat 135 mV, tail current 9.23 uA.
+   * - DR9
+     - Replicas at VDS = VGS under-count each stage's current, and the
+       stage-3 copy was counted in VDD power.
+     - moderate
+     - Table currents are real drain currents; replica references are set to
+       land on them; the power bench prints each block's share.
+     - Row supply_power at tt with its shares.
+     - 37.83 mW at tt: stages 35.92 mW, test block 0.06 mW, bias and
+       decoder 1.85 mW.
+
+2. Cases from the second review
+===============================
+
+A second reading of the plan and the specification raised three cases. Each
+held for the plan and is now covered as below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run and result
+   * - C1
+     - No figure checks the current copies at ATEST, so swapped or dead
+       copies pass every row.
+     - serious
+     - The main bench holds ATEST at 0.6 V and 1.2 V for SEL 10 and 11 and
+       compares each copy with 1/100 of its stage's drain current; the
+       project's row copy_currents allows 25 %.
+     - Worst error 17.6 % at tt, 21.3 % at ss_cold (the copy at 0.6 V
+       against M1 near 1.1 V). The planted fault
+       decoder_copies_swapped_main gives about +167 % and -63 %.
+   * - C2
+     - A detector error with only an upper limit passes a reading far too
+       low.
+     - serious
+     - gain_error_db is the absolute value of reading minus S21, for each
+       run and sample.
+     - tests/test_detector.py checks errors of both signs; worst 1.75 dB at
+       ss_hot over 8 mismatch samples.
+   * - C3
+     - An oscillation adds energy to the pulse gain, and quiet_out_dbm was
+       printed but not held.
+     - serious
+     - The main bench prints no pulse gain when the quiet output is above
+       -60 dBm, and takes the quiet energy off the pulse energy.
+     - tests/test_pulse.py (a -10 dBm tone fails, a -70 dBm one is taken
+       off); quiet output -100 dBm or less at every corner.

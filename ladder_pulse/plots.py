@@ -1,0 +1,94 @@
+# ----------------------------------------------------------------------------
+# plots.py  Datasheet curves from a sign-off run
+# ----------------------------------------------------------------------------
+"""Run as `python3 -m ladder_pulse.plots SPEC_FOLDER OUTPUT_FOLDER`.
+
+SPEC_FOLDER is the spec folder of a sign-off run, holding BENCH/CORNER run
+folders. Every curve is of the schematic.
+"""
+
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+from ladder_pulse import rf, touchstone  # noqa: E402
+from ladder_pulse.wave import read_columns  # noqa: E402
+
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
+
+
+def band_network(spec, corner):
+    folder = spec / "sp" / corner
+    sweeps = touchstone.declared_sweeps((folder / "run.sp").read_text())
+    return touchstone.read(folder / "band_on.s2p", sweeps["band_on.s2p"])
+
+
+def s_parameters(spec, output):
+    figure, (gain, match) = plt.subplots(2, 1, figsize=(6, 6), sharex=True)
+    for corner in CORNERS:
+        network = band_network(spec, corner)
+        gain.plot(network.f / 1e9, rf.db(network.s[:, 1, 0]), label=corner)
+        match.plot(network.f / 1e9, rf.db(network.s[:, 0, 0]), label=f"S11 {corner}")
+        match.plot(network.f / 1e9, rf.db(network.s[:, 1, 1]), "--", label=f"S22 {corner}")
+    for axis in (gain, match):
+        axis.axvspan(3.1, 4.8, color="0.92")
+        axis.grid(True)
+    gain.set_ylabel("S21 (dB)")
+    gain.axhline(8, color="k", linewidth=0.8)
+    gain.legend(fontsize=8)
+    match.set_ylabel("S11, S22 (dB)")
+    match.axhline(-7, color="k", linewidth=0.8)
+    match.set_xlabel("Frequency (GHz)")
+    match.legend(fontsize=6, ncol=2)
+    figure.suptitle("S-parameters, TEST_EN high, schematic")
+    figure.tight_layout()
+    figure.savefig(output / "s_parameters.png", dpi=90)
+
+
+def group_delay(spec, output):
+    figure, axis = plt.subplots(figsize=(6, 3.5))
+    for corner in CORNERS:
+        network = band_network(spec, corner)
+        delay = rf.group_delay(network.f, network.s[:, 1, 0]) * 1e12
+        axis.plot(network.f / 1e9, delay, label=corner)
+    axis.axvspan(3.1, 4.8, color="0.92")
+    axis.set_xlim(2, 6)
+    axis.set_xlabel("Frequency (GHz)")
+    axis.set_ylabel("Group delay (ps)")
+    axis.grid(True)
+    axis.legend(fontsize=8)
+    figure.suptitle("Group delay of S21, schematic")
+    figure.tight_layout()
+    figure.savefig(output / "group_delay.png", dpi=90)
+
+
+def pulse(spec, output):
+    record = read_columns(spec / "main" / "tt" / "main.txt", ["time", "v(source)", "v(rfout)"])
+    inside = (record["time"] > 1.277e-6) & (record["time"] < 1.285e-6)
+    time = (record["time"][inside] - 1.28e-6) * 1e9
+    figure, axis = plt.subplots(figsize=(6, 3.5))
+    axis.plot(time, record["v(source)"][inside] * 1e3 / 2, label="input (source / 2)")
+    axis.plot(time, record["v(rfout)"][inside] * 1e3, label="RFOUT")
+    axis.set_xlim(-1.5, 2.0)
+    axis.set_xlabel("Time from pulse centre (ns)")
+    axis.set_ylabel("Voltage (mV)")
+    axis.grid(True)
+    axis.legend(fontsize=8)
+    figure.suptitle("Gaussian pulse at 3.95 GHz, tt, schematic (main bench)")
+    figure.tight_layout()
+    figure.savefig(output / "pulse.png", dpi=90)
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 3:
+        sys.exit("usage: python3 -m ladder_pulse.plots SPEC_FOLDER OUTPUT_FOLDER")
+    spec, output = Path(sys.argv[1]), Path(sys.argv[2])
+    output.mkdir(parents=True, exist_ok=True)
+    s_parameters(spec, output)
+    group_delay(spec, output)
+    pulse(spec, output)
