@@ -48,7 +48,9 @@ between 0.6 and 1.2 V.
 ==================
 
 The table below gives the figures of the whole sign-off run of 2026-12-22
-(``signoff run signoff/ladder_pulse.toml``) over the corners tt (1.80 V,
+(``signoff run signoff/ladder_pulse.toml``) and, for figures that this run
+prints at fewer corners, of ``signoff sim`` runs of the same benches and
+netlists, over the corners tt (1.80 V,
 27 C), ss_hot (1.71 V, 85 C, resistors and capacitors low), ss_cold (1.71 V,
 -20 C, high) and ff_cold (1.89 V, -20 C, high), with a 50 ohm source and load.
 
@@ -70,8 +72,7 @@ Detector gain error at -20 dBm               0.16     0.89     0.27     0.25    
 Stage-1 loop gain, peak                      -5.0     -5.4     -5.2     -4.6     dB
 ============================================ ======== ======== ======== ======== ======
 
-Power at ss_hot, ss_cold and ff_cold is from ``signoff sim`` runs of the power
-bench at those corners; the specification holds power at tt only. At tt the
+The specification holds power at tt only. At tt the
 power divides into 35.9 mW in the stages, 1.85 mW in the bias block and
 decoder, and 0.06 mW in the test block.
 
