@@ -198,3 +198,62 @@ ripple   55,008      33.7         0.61
 No global maximum step is set. The main bench holds its step to 2.5 ps only
 over the quiet and pulse windows, with an idle clock source, because its
 behavioural pulse source sets no breakpoints.
+
+5. Design runs
+==============
+
+These runs are made by hand with ``signoff sim``; no row reads them. All are
+schematic.
+
+5.1 Supply ripple transfer
+--------------------------
+
+design_supply is an .ac run from VDD through the whole IP. The ratios below
+are at 20 MHz.
+
+========= ======== ======== ======== ======== ======== ========
+Corner    gate1    gate2    gate3    BIAS1    BIAS2    BIAS3
+========= ======== ======== ======== ======== ======== ========
+tt        0.0303   0.0315   0.0383   0.0113   0.0124   0.0197
+ss_cold   0.0349   0.0368   0.0445   0.0110   0.0122   0.0196
+ff_cold   0.0324   0.0343   0.0407   0.0097   0.0107   0.0171
+========= ======== ======== ======== ======== ======== ========
+
+5.2 Bias headroom and supply sweep
+----------------------------------
+
+design_bias holds each RF device's drain at its tt voltage (1.19, 1.25 and
+1.04 V) with its gate on BIASx. At ss_cold with VDD at 1.66 V the least PMOS
+VSD over Vdsat is 73 mV (top devices) and 178 mV (cascodes), the largest
+PMOS Vdsat is 0.144 V (ss_hot), and the least NMOS margin is 99 mV. Over a VDD
+sweep from 1.6 to 1.95 V each RF-device current stays within 0.143 %. IBT is
+9.97 to 10.01 uA with EN high and 20 pA or less with EN low. lp_bias draws
+1.05 mA at tt.
+
+5.3 Detector tail headroom
+--------------------------
+
+design_test at ss_cold with SENSE at 0.85 V gives 135 mV of tail VDS over
+Vdsat and 9.23 uA of tail current. At tt the margin is 201 mV.
+
+5.4 Crossings
+-------------
+
+tb/design/crossings.toml puts fast transistors with low resistors and slow
+ones with high resistors, at both ends of the supply and temperature ranges.
+The sp and detector benches and the bias and test design runs were run once
+at each crossing, and every block works there.
+
+============= ============ ======= ======== ========== ========== ==============
+Crossing      Process, V,  S21     S11 max  GD var     Detector   Tail margin
+              C, R and C   (dB)    (dB)     (ps)       error (dB) at 0.85 V (mV)
+============= ============ ======= ======== ========== ========== ==============
+ff_hot_low    ff 1.71 85 L 10.82   -13.3    1.00       0.46       275
+ff_cold_low   ff 1.89 -20 L 15.93  -11.7    0.61       0.74       226
+ss_hot_high   ss 1.71 85 H 12.95   -12.6    1.17       1.26       193
+ss_cold_low   ss 1.89 -20 L 14.45  -12.9    1.06       0.35       139
+============= ============ ======= ======== ========== ========== ==============
+
+Every crossing meets the rows of these benches. The flatness stretch goal is
+missed at ff_hot_low (1.16 dB), ff_cold_low (1.04 dB) and ss_cold_low
+(1.19 dB), as it is at ss_hot.
