@@ -43,7 +43,7 @@ better at every corner.
 1.3 mu factor at low frequency
 ------------------------------
 
-Both ports are DC blocked, so at low frequency mu tends to 1/|S22|, which is
+Both ports are DC blocked, so at low frequency mu tends to 1/\|S22\|, which is
 1.0001 at 10 MHz. That meets the row only by a small, passive margin, so the
 extraction reads mu over exactly 10 MHz to 30 GHz and keeps full precision.
 Above 1 GHz mu is 1.28 or more at every corner.
@@ -241,18 +241,18 @@ Vdsat and 9.23 uA of tail current. At tt the margin is 201 mV.
 
 tb/design/crossings.toml puts fast transistors with low resistors and slow
 ones with high resistors, at both ends of the supply and temperature ranges.
+The tail margin is that of the detector at SENSE 0.85 V.
 The sp and detector benches and the bias and test design runs were run once
 at each crossing, and every block works there.
 
-============= ============ ======= ======== ========== ========== ==============
-Crossing      Process, V,  S21     S11 max  GD var     Detector   Tail margin
-              C, R and C   (dB)    (dB)     (ps)       error (dB) at 0.85 V (mV)
-============= ============ ======= ======== ========== ========== ==============
-ff_hot_low    ff 1.71 85 L 10.82   -13.3    1.00       0.46       275
-ff_cold_low   ff 1.89 -20 L 15.93  -11.7    0.61       0.74       226
-ss_hot_high   ss 1.71 85 H 12.95   -12.6    1.17       1.26       193
-ss_cold_low   ss 1.89 -20 L 14.45  -12.9    1.06       0.35       139
-============= ============ ======= ======== ========== ========== ==============
+=========== ====================== ======== ============ =========== =================== ================
+Crossing    Conditions             S21 (dB) S11 max (dB) GD var (ps) Detector error (dB) Tail margin (mV)
+=========== ====================== ======== ============ =========== =================== ================
+ff_hot_low  ff, 1.71 V, 85 C, low  10.82    -13.3        1.00        0.46                275
+ff_cold_low ff, 1.89 V, -20 C, low 15.93    -11.7        0.61        0.74                226
+ss_hot_high ss, 1.71 V, 85 C, high 12.95    -12.6        1.17        1.26                193
+ss_cold_low ss, 1.89 V, -20 C, low 14.45    -12.9        1.06        0.35                139
+=========== ====================== ======== ============ =========== =================== ================
 
 Every crossing meets the rows of these benches. The flatness stretch goal is
 missed at ff_hot_low (1.16 dB), ff_cold_low (1.04 dB) and ss_cold_low

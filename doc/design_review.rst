@@ -58,7 +58,7 @@ from a schematic simulation at the named corner.
      - 14.63, 9.93, 17.00 and 18.68 dB at tt, ss_hot, ss_cold and ff_cold;
        the 16 dB ceiling at ff_cold is missed (design note 1.1).
    * - DR4
-     - With |S12| near -55 dB, mu reads about 1/|S22| and cannot show a
+     - With \|S12\| near -55 dB, mu reads about 1/\|S22\| and cannot show a
        stage-1 loop with no phase margin.
      - serious
      - Row stage1_loop_phase_margin by double injection with the real
