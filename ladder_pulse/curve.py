@@ -6,9 +6,9 @@
 import sys
 from pathlib import Path
 
-from ladder_pulse import MeasurementError, spectrum
-from ladder_pulse.post import delivered_dbm
-from ladder_pulse.wave import read_columns, read_settings
+from ladder_pulse import MeasurementError
+from ladder_pulse.post import fundamental_dbm
+from ladder_pulse.wave import read_settings
 
 
 def points(folder):
@@ -18,10 +18,7 @@ def points(folder):
         names = [f"detector_{step}", f"replica_{step}"]
         if any(name not in settings for name in names):
             raise MeasurementError(f"curve.cfg has no reading for step {step}")
-        record = read_columns(folder / f"curve_{step}.txt", ["time", "v(rfout)"])
-        samples = spectrum.uniform(record["time"], record["v(rfout)"], settings["window_start"],
-                                   settings["window_length"], int(settings["points"]))
-        output = delivered_dbm(abs(spectrum.tone(samples, settings["window_length"], settings["carrier"])))
+        output = fundamental_dbm(folder / f"curve_{step}.txt", settings)
         rows.append((1e3 * (settings[names[0]] - settings[names[1]]), output))
     return rows
 

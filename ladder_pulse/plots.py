@@ -14,7 +14,6 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
-import numpy as np  # noqa: E402
 
 from ladder_pulse import rf, touchstone  # noqa: E402
 from ladder_pulse.wave import read_columns  # noqa: E402
@@ -23,9 +22,15 @@ CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 
 
 def band_network(spec, corner):
-    folder = spec / "sp" / corner
-    sweeps = touchstone.declared_sweeps((folder / "run.sp").read_text())
-    return touchstone.read(folder / "band_on.s2p", sweeps["band_on.s2p"])
+    return touchstone.read_declared(spec / "sp" / corner, "band_on.s2p")
+
+
+def finish(figure, axes, title, path):
+    for axis in axes:
+        axis.grid(True)
+    figure.suptitle(title)
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
 
 
 def s_parameters(spec, output):
@@ -37,7 +42,6 @@ def s_parameters(spec, output):
         match.plot(network.f / 1e9, rf.db(network.s[:, 1, 1]), "--", label=f"S22 {corner}")
     for axis in (gain, match):
         axis.axvspan(3.1, 4.8, color="0.92")
-        axis.grid(True)
     gain.set_ylabel("S21 (dB)")
     gain.axhline(8, color="k", linewidth=0.8)
     gain.legend(fontsize=8)
@@ -45,9 +49,7 @@ def s_parameters(spec, output):
     match.axhline(-7, color="k", linewidth=0.8)
     match.set_xlabel("Frequency (GHz)")
     match.legend(fontsize=6, ncol=2)
-    figure.suptitle("S-parameters, TEST_EN high, schematic")
-    figure.tight_layout()
-    figure.savefig(output / "s_parameters.png", dpi=90)
+    finish(figure, (gain, match), "S-parameters, TEST_EN high, schematic", output / "s_parameters.png")
 
 
 def group_delay(spec, output):
@@ -60,11 +62,8 @@ def group_delay(spec, output):
     axis.set_xlim(2, 6)
     axis.set_xlabel("Frequency (GHz)")
     axis.set_ylabel("Group delay (ps)")
-    axis.grid(True)
     axis.legend(fontsize=8)
-    figure.suptitle("Group delay of S21, schematic")
-    figure.tight_layout()
-    figure.savefig(output / "group_delay.png", dpi=90)
+    finish(figure, (axis,), "Group delay of S21, schematic", output / "group_delay.png")
 
 
 def pulse(spec, output):
@@ -77,11 +76,8 @@ def pulse(spec, output):
     axis.set_xlim(-1.5, 2.0)
     axis.set_xlabel("Time from pulse centre (ns)")
     axis.set_ylabel("Voltage (mV)")
-    axis.grid(True)
     axis.legend(fontsize=8)
-    figure.suptitle("Gaussian pulse at 3.95 GHz, tt, schematic (main bench)")
-    figure.tight_layout()
-    figure.savefig(output / "pulse.png", dpi=90)
+    finish(figure, (axis,), "Gaussian pulse at 3.95 GHz, tt, schematic (main bench)", output / "pulse.png")
 
 
 if __name__ == "__main__":

@@ -38,20 +38,22 @@ def delivered_dbm(load_peak, resistance=50.0):
     return pulse.dbm(load_peak ** 2 / (2.0 * resistance))
 
 
+def fundamental_dbm(path, settings):
+    """Carrier power at RFOUT over the coherent window that `settings` names."""
+    record = read_columns(path, ["time", "v(rfout)"])
+    samples = spectrum.uniform(record["time"], record["v(rfout)"], settings["window_start"],
+                               settings["window_length"], int(settings["points"]))
+    return delivered_dbm(abs(spectrum.tone(samples, settings["window_length"], settings["carrier"])))
+
+
 # ---------------------------------------------------------------- sp
 def sp(folder):
-    sweeps = touchstone.declared_sweeps((folder / "run.sp").read_text())
     figures = {}
     for state in ("on", "off"):
-        name = f"band_{state}.s2p"
-        if name not in sweeps:
-            raise MeasurementError(f"the deck writes no {name}")
-        network = touchstone.read(folder / name, sweeps[name])
+        network = touchstone.read_declared(folder, f"band_{state}.s2p")
         figures[state] = rf.band_figures(network.f, network.s)
         name = f"mu_{state}.s2p"
-        if name not in sweeps:
-            raise MeasurementError(f"the deck writes no {name}")
-        network = touchstone.read(folder / name, sweeps[name])
+        network = touchstone.read_declared(folder, name)
         inside = (network.f >= rf.MU_RANGE[0] * (1 - 1e-6)) & (network.f <= rf.MU_RANGE[1] * (1 + 1e-6))
         if network.f[0] > rf.MU_RANGE[0] * (1 + 1e-6) or network.f[-1] < rf.MU_RANGE[1] * (1 - 1e-6):
             raise MeasurementError(f"{name} does not span {rf.MU_RANGE[0]:g} to {rf.MU_RANGE[1]:g} Hz")
@@ -97,12 +99,8 @@ def p1db(folder):
         amplitude = settings.get(f"source_{step}")
         if amplitude is None:
             raise MeasurementError(f"p1db.cfg has no source_{step}")
-        record = read_columns(folder / f"p1db_{step}.txt", ["time", "v(rfout)"])
-        samples = spectrum.uniform(record["time"], record["v(rfout)"], settings["window_start"],
-                                   settings["window_length"], int(settings["points"]))
-        fundamental = abs(spectrum.tone(samples, settings["window_length"], settings["carrier"]))
         input_dbm.append(available_dbm(amplitude))
-        output_dbm.append(delivered_dbm(fundamental))
+        output_dbm.append(fundamental_dbm(folder / f"p1db_{step}.txt", settings))
     emit("gain_4ghz_db", output_dbm[0] - input_dbm[0])
     emit("op1db_dbm", compression.op1db(input_dbm, output_dbm))
 

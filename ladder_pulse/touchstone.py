@@ -115,3 +115,11 @@ def read(path, sweep):
     if not np.allclose(frequency, expected, rtol=1e-5, atol=0):
         raise MeasurementError(f"{path}: the frequency grid is not the declared sweep")
     return network
+
+
+def read_declared(folder, name, deck="run.sp"):
+    """Read `name` from a run folder, held to the sweep that its deck declares."""
+    sweeps = declared_sweeps((folder / deck).read_text())
+    if name not in sweeps:
+        raise MeasurementError(f"the deck writes no {name}")
+    return read(folder / name, sweeps[name])
