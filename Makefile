@@ -3,14 +3,28 @@
 # ----------------------------------------------------------------------------
 
 PDK_ROOT ?= /opt/pdk
-PYTHON   ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
+VENV     := build/venv
+PYTHON   ?= $(VENV)/bin/python
+SIGNOFF  := PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+STAGES   := lp_stage1 lp_stage2 lp_stage3
 SC_HD    := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LIBERTY  := $(SC_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 KIT_SPICE := $(SC_HD)/spice/sky130_fd_sc_hd.spice
 
-.PHONY: all decoder clean
+.PHONY: all venv decoder layout main test clean
 
-all: decoder
+all: venv decoder layout merged
+
+# ---------------------------------------------------------------- python
+venv: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q --upgrade pip
+	$(VENV)/bin/python -m pip install -q -r requirements.txt
+	touch $@
 
 # ---------------------------------------------------------------- decoder
 # abc hangs when TMPDIR is long, so Yosys runs with /tmp.
@@ -21,10 +35,56 @@ build/rtl/lp_decode.json: rtl/lp_decode.sv rtl/synth.tcl
 	TMPDIR=/tmp LIBERTY=$(LIBERTY) OUTPUT=$@ yosys -q -l build/rtl/yosys.log -c rtl/synth.tcl
 
 build/rtl/lp_decode.spice: build/rtl/lp_decode.json rtl/write_spice.py
-	$(PYTHON) rtl/write_spice.py $< $(KIT_SPICE) $@
+	python3 rtl/write_spice.py $< $(KIT_SPICE) $@
+
+# ---------------------------------------------------------------- layout
+# The GDS goes to build/layout and is never committed.
+layout: $(STAGES:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/lp_stages.tcl layout/%.tcl
+	@mkdir -p $(@D)
+	LAYOUT_OUT=$(@D) LAYOUT_CELLS=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/lp_stages.tcl > build/layout/$*.log 2>&1
+	@test -s $@ || { echo "layout: $@ not written, see build/layout/$*.log" >&2; exit 1; }
+
+# Magic's extraction, from the sign-off command, with each RF device's
+# fingers folded into one instance for the long transient benches.
+.PHONY: merged
+merged: $(STAGES:%=build/merged/%.spice)
+
+build/extracted/%.spice: build/layout/%.gds ip/%.spice
+	$(SIGNOFF) extract signoff/ladder_pulse_core.toml $* -j 1 --out build/extract/$* --to build/extracted
+
+build/merged/%.spice: build/extracted/%.spice layout/merge_fingers.py
+	@mkdir -p $(@D)
+	python3 layout/merge_fingers.py $< $@
+
+# Checks of the drawn stages, by the project's sign-off command.
+.PHONY: drc lvs extract layout-plots
+drc: layout
+	$(SIGNOFF) run signoff/ladder_pulse_core.toml --only drc --out build/drc
+
+lvs: layout
+	$(SIGNOFF) run signoff/ladder_pulse_core.toml --only lvs --out build/lvs
+
+extract: $(STAGES:%=build/extracted/%.spice)
+
+# PNG views of the stage cells for the datasheet; committed with plot.py.
+layout-plots: layout
+	$(PYTHON_EXE) layout/plot.py $(STAGES:%=build/layout/%.gds) doc/plots
+
+# ---------------------------------------------------------------- main job
+# Whole IP at tt from a supply ramp with a Gaussian pulse, on the drawn stages.
+main: all
+	$(SIGNOFF) sim signoff/ladder_pulse.toml main --corner tt --out build/main
+	$(PYTHON) -m ladder_pulse.plots build/main/spec build/main pulse
+	@echo "pulse plot: build/main/pulse.png"
+
+# ---------------------------------------------------------------- tests
+test: venv
+	$(PYTHON) -m pytest -q tests
 
 clean:
-	rm -rf build/rtl
+	rm -rf build/rtl build/layout build/extract build/extracted build/merged build/main
 
 # ---------------------------------------------------------------- logic bench
 # Run by signoff as the command bench "logic"; OUT is its run folder.
@@ -41,7 +101,7 @@ logic-bench:
 CURVE_RUN := build/curve/spec/detector_curve/tt
 .PHONY: detector-curve
 detector-curve: decoder
-	signoff sim signoff/ladder_pulse.toml detector_curve --corner tt --out build/curve
+	$(SIGNOFF) sim signoff/ladder_pulse.toml detector_curve --corner tt --out build/curve
 	$(PYTHON) -m ladder_pulse.curve $(CURVE_RUN) ladder_pulse/data/detector_curve.csv
 
 # ---------------------------------------------------------------- datasheet plots

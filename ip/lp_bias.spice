@@ -60,9 +60,11 @@ XMPC3 REP3  GC    PX3  VDD  sky130_fd_pr__pfet_01v8 w={wsrc3} l=0.5 nf={nsrc3}
 
 * ---------------------------------------------------------------- replicas
 * 1/20 of M1, M2 and M3 in their own finger widths (1.2, 2 and 1.6 um)
-XMQ1  REP1  REP1  VSS  VSS  sky130_fd_pr__nfet_01v8 w=6   l=0.18 nf=5  ad=1.044  as=1.044  pd=8.94   ps=8.94
+* Single fingers with mult, as the stage devices, so that replica and RF
+* device take the same corner shift.
+XMQ1  REP1  REP1  VSS  VSS  sky130_fd_pr__nfet_01v8 w=1.2 l=0.18 nf=1  m=5 mult=5 ad=0.2088 as=0.2088 pd=1.788 ps=1.788
 XMQ2  REP2  REP2  VSS  VSS  sky130_fd_pr__nfet_01v8 w=2   l=0.18 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMQ3  REP3  REP3  VSS  VSS  sky130_fd_pr__nfet_01v8 w=8   l=0.18 nf=5  ad=1.392  as=1.392  pd=11.34  ps=11.34
+XMQ3  REP3  REP3  VSS  VSS  sky130_fd_pr__nfet_01v8 w=1.6 l=0.18 nf=1  m=5 mult=5 ad=0.2784 as=0.2784 pd=2.268 ps=2.268
 
 * filters, 3.3 kohm and 30 pF
 XRF1  REP1  BIAS1 VSS       sky130_fd_pr__res_high_po  w=1.41 l=13.1

@@ -5,13 +5,14 @@
 .subckt lp_stage3 IN D LD OUT BIAS ICOPY VSS
 
 * coupling and gate bias, 0.6 pF and 500 ohm (300 ps)
-XCC3  IN    G     sky130_fd_pr__cap_mim_m3_1 w=17.17 l=17.17
+XCC3  G     IN    sky130_fd_pr__cap_mim_m3_1 w=17.17 l=17.17
 XRB3  BIAS  G     VSS sky130_fd_pr__res_high_po w=1.41 l=0.96
 
 * RF device, 100 fingers of 1.6 um
 * The width keeps the bias replica's VGS at 1.0 V or less at ss_cold.
-XM3   D     G     VSS VSS sky130_fd_pr__nfet_01v8 w=160 l=0.18 nf=100
-+ ad=23.2 as=23.664 pd=189 ps=192.78
+* single fingers, as in lp_stage1
+XM3   D     G     VSS VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.18 nf=1 m=100 mult=100
++ ad=0.232 as=0.2366 pd=1.89 ps=1.93
 
 * load, 60 ohm as ten 600 ohm segments
 XR4A  D     LD    VSS sky130_fd_pr__res_high_po w=5.73 l=9.29
@@ -25,17 +26,19 @@ XR4H  D     LD    VSS sky130_fd_pr__res_high_po w=5.73 l=9.29
 XR4I  D     LD    VSS sky130_fd_pr__res_high_po w=5.73 l=9.29
 XR4J  D     LD    VSS sky130_fd_pr__res_high_po w=5.73 l=9.29
 
-* output coupling, 2 pF
-XC2   D     OUT   sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
+* output coupling, 2 pF, bottom plate on OUT
+* Drawn as two 22.25 um units, since Magic's MIM generator stops at 30 um.
+XC2A  D     OUT   sky130_fd_pr__cap_mim_m3_1 w=22.25 l=22.25
+XC2B  D     OUT   sky130_fd_pr__cap_mim_m3_1 w=22.25 l=22.25
 
-* current copy, one finger of M3
-XM3C  ICOPY BIAS  VSS VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.18 nf=1
+* DC bleed, 3 kohm
+* Keeps RFOUT from floating when the board AC-couples it.
+XRBL  OUT   VSS   VSS sky130_fd_pr__res_high_po w=1.41 l=11.6
+
+* current copy, one finger of M3, and its cascode on LD
+XM3C  CP    BIAS  VSS VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.18 nf=1
 + ad=0.464 as=0.464 pd=3.78 ps=3.78
-
-* estimated wire loads, removed once the cell is drawn
-CWG   G     VSS   10f
-CWD   D     VSS   30f
-CWLD  LD    VSS   15f
-CWOUT OUT   VSS   15f
+XM3K  ICOPY LD    CP  VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2
++ ad=1.45 as=2.9 pd=10.58 ps=21.16
 
 .ends lp_stage3

@@ -4,7 +4,8 @@
 """Run as `python3 -m ladder_pulse.plots SPEC_FOLDER OUTPUT_FOLDER`.
 
 SPEC_FOLDER is the spec folder of a sign-off run, holding BENCH/CORNER run
-folders. Every curve is of the schematic.
+folders. Every curve is of the extracted stages, with lp_bias, lp_test and
+the decoder as schematic.
 """
 
 import sys
@@ -49,7 +50,7 @@ def s_parameters(spec, output):
     match.axhline(-7, color="k", linewidth=0.8)
     match.set_xlabel("Frequency (GHz)")
     match.legend(fontsize=6, ncol=2)
-    finish(figure, (gain, match), "S-parameters, TEST_EN high, schematic", output / "s_parameters.png")
+    finish(figure, (gain, match), "S-parameters, TEST_EN high, extracted stages", output / "s_parameters.png")
 
 
 def group_delay(spec, output):
@@ -63,7 +64,7 @@ def group_delay(spec, output):
     axis.set_xlabel("Frequency (GHz)")
     axis.set_ylabel("Group delay (ps)")
     axis.legend(fontsize=8)
-    finish(figure, (axis,), "Group delay of S21, schematic", output / "group_delay.png")
+    finish(figure, (axis,), "Group delay of S21, extracted stages", output / "group_delay.png")
 
 
 def pulse(spec, output):
@@ -77,14 +78,15 @@ def pulse(spec, output):
     axis.set_xlabel("Time from pulse centre (ns)")
     axis.set_ylabel("Voltage (mV)")
     axis.legend(fontsize=8)
-    finish(figure, (axis,), "Gaussian pulse at 3.95 GHz, tt, schematic (main bench)", output / "pulse.png")
+    finish(figure, (axis,), "Gaussian pulse at 3.95 GHz, tt, extracted stages (main bench)", output / "pulse.png")
 
+
+PLOTS = {"s_parameters": s_parameters, "group_delay": group_delay, "pulse": pulse}
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        sys.exit("usage: python3 -m ladder_pulse.plots SPEC_FOLDER OUTPUT_FOLDER")
+    if len(sys.argv) < 3 or any(name not in PLOTS for name in sys.argv[3:]):
+        sys.exit(f"usage: python3 -m ladder_pulse.plots SPEC_FOLDER OUTPUT_FOLDER [{' '.join(PLOTS)}]")
     spec, output = Path(sys.argv[1]), Path(sys.argv[2])
     output.mkdir(parents=True, exist_ok=True)
-    s_parameters(spec, output)
-    group_delay(spec, output)
-    pulse(spec, output)
+    for name in sys.argv[3:] or PLOTS:
+        PLOTS[name](spec, output)

@@ -70,6 +70,14 @@ def sp(folder):
     emit("mu_min", rf.worst([f["mu_min"] for f in both], min))
 
 
+# ---------------------------------------------------------------- core
+def core(folder):
+    network = touchstone.read_declared(folder, "core.s2p")
+    figures = rf.band_figures(network.f, network.s)
+    for name in ("s21_avg_db", "s11_max_db", "s22_max_db", "flatness_db", "gd_var_ps"):
+        emit(name, figures[name])
+
+
 # ---------------------------------------------------------------- loop
 def loop_bench(folder):
     margins = []
@@ -158,7 +166,7 @@ def detector_bench(folder):
     emit("gain_error_db", error)
 
 
-# ---------------------------------------------------------------- main
+# ---------------------------------------------------------------- copy
 def copy_errors(settings):
     """Error of each current copy at ATEST against 1/100 of its stage's drain current."""
     errors = {}
@@ -171,14 +179,19 @@ def copy_errors(settings):
     return errors
 
 
-def main_bench(folder):
-    settings = read_settings(folder / "main.cfg", [
-        "pulse_start", "pulse_stop", "quiet_start", "quiet_stop", "step",
+def copy_bench(folder):
+    settings = read_settings(folder / "copy.cfg", [
         "copy1_expected", "copy1_low", "copy1_high", "copy3_expected", "copy3_low", "copy3_high"])
     errors = copy_errors(settings)
     for name, value in errors.items():
         emit(name, value)
     emit("copy_error_pct", rf.worst([abs(value) for value in errors.values()], max))
+
+
+# ---------------------------------------------------------------- main
+def main_bench(folder):
+    settings = read_settings(folder / "main.cfg", [
+        "pulse_start", "pulse_stop", "quiet_start", "quiet_stop", "step"])
     record = read_columns(folder / "main.txt", ["time", "v(source)", "v(rfout)"])
     figures = pulse.pulse_figures(
         record["time"], record["v(source)"], record["v(rfout)"],
@@ -189,8 +202,8 @@ def main_bench(folder):
     emit("pulse_gain_db", figures["pulse_gain_db"])
 
 
-BENCHES = {"sp": sp, "loop": loop_bench, "p1db": p1db, "ripple": ripple,
-           "detector": detector_bench, "main": main_bench}
+BENCHES = {"sp": sp, "core": core, "loop": loop_bench, "p1db": p1db, "ripple": ripple,
+           "detector": detector_bench, "copy": copy_bench, "main": main_bench}
 
 
 def run(arguments):

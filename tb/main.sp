@@ -16,8 +16,8 @@ RSEL1   sel1_src sel1 1k
 RSEL0   sel0_src sel0 1k
 
 * ---------------------------------------------------------------- tester on ATEST
-* While a current copy is selected the tester holds ATEST at 0.6 V, then 1.2 V.
-VHOLD   hold     0  pwl(0 0.6 1.05u 0.6 1.051u 1.2 1.1u 1.2 1.101u 0.6 1.15u 0.6 1.151u 1.2)
+* While a current copy is selected the tester holds ATEST at 1.5 V.
+VHOLD   hold     0  dc 1.5
 SHOLD   atest hold relay_on 0 relay
 VRELAY  relay_on 0  pwl(0 0 1.0u 0 1.001u 1 1.2u 1 1.201u 0)
 .model relay sw vt=0.5 vh=0.1 ron=10 roff=1e12
@@ -44,24 +44,7 @@ set wr_vecnames
 option numdgt=10
 tran 0.5n 1.285u
 
-* current copies against each stage's drain current
-let copy = -i(VHOLD)
-let drain1 = i(l.xdut.xcore.xl2.l1) / 100
-let drain3 = i(l.xdut.xcore.xl4.l1) / 100
-meas tran copy1_low avg copy from=1.03u to=1.05u
-meas tran copy1_high avg copy from=1.08u to=1.10u
-meas tran copy3_low avg copy from=1.13u to=1.15u
-meas tran copy3_high avg copy from=1.18u to=1.20u
-meas tran copy1_expected avg drain1 from=1.03u to=1.10u
-meas tran copy3_expected avg drain3 from=1.13u to=1.20u
-
-echo "copy1_low = $&copy1_low" > main.cfg
-echo "copy1_high = $&copy1_high" >> main.cfg
-echo "copy3_low = $&copy3_low" >> main.cfg
-echo "copy3_high = $&copy3_high" >> main.cfg
-echo "copy1_expected = $&copy1_expected" >> main.cfg
-echo "copy3_expected = $&copy3_expected" >> main.cfg
-echo "quiet_start = 1.255e-6" >> main.cfg
+echo "quiet_start = 1.255e-6" > main.cfg
 echo "quiet_stop = 1.275e-6" >> main.cfg
 echo "pulse_start = 1.277e-6" >> main.cfg
 echo "pulse_stop = 1.285e-6" >> main.cfg

@@ -42,10 +42,5 @@ wrs2p band_off.s2p
 sp dec 50 3e6 30e9
 let Rbase = 50
 wrs2p mu_off.s2p
-
-* operating point of M1
-op
-let gm1_ms = 1e3 * @m.xdut.xcore.xs1.xm1.msky130_fd_pr__nfet_01v8[gm]
-echo "gm1_ms = $&gm1_ms"
 .endc
 .end

@@ -151,3 +151,9 @@ def test_swapped_copies_are_far_out():
     errors = post.copy_errors(settings)
     assert errors["copy1_low_error_pct"] == pytest.approx(166.7, abs=0.1)
     assert errors["copy3_high_error_pct"] == pytest.approx(-62.5, abs=0.1)
+
+
+def test_copy_bench_needs_every_reading(tmp_path):
+    (tmp_path / "copy.cfg").write_text("copy1_low = 4.4e-05\ncopy1_expected = 4.5e-05\n")
+    with pytest.raises(MeasurementError):
+        post.copy_bench(tmp_path)

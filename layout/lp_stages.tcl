@@ -1,0 +1,65 @@
+# ----------------------------------------------------------------------------
+# lp_stages.tcl  Magic script drawing the ladder-pulse stage cells
+# ----------------------------------------------------------------------------
+# Run by make layout:
+#   LAYOUT_OUT=build/layout LAYOUT_CELLS="lp_stage1 lp_stage2 lp_stage3" \
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/lp_stages.tcl
+
+drc off
+set layout_dir [file dirname [file normalize [info script]]]
+
+# ---------------------------------------------------------------- shapes
+# Every coordinate is in um.
+proc rect {layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+# Via arrays are cut by Magic from the contact area painted here.
+proc via {layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+# ---------------------------------------------------------------- devices
+# Generates a kit device, puts its lower-left corner at x y and returns its
+# bounding box.
+proc device {name gencell x y args} {
+    box 0 0 0 0
+    magic::gencell sky130::$gencell $name {*}$args
+    select cell $name
+    move to ${x}um ${y}um
+    return [bounds $name]
+}
+
+proc bounds {name} {
+    select cell $name
+    set values {}
+    foreach value [box values] {
+        lappend values [expr {$value / 200.0}]
+    }
+    select clear
+    return $values
+}
+
+# ---------------------------------------------------------------- ports
+# Labels a port on metal in the cell's top level, in schematic order.
+proc pin {name index layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name c $layer
+    port make $index
+}
+
+# ---------------------------------------------------------------- cells
+set out $env(LAYOUT_OUT)
+file mkdir $out
+foreach cell $env(LAYOUT_CELLS) {
+    source [file join $layout_dir $cell.tcl]
+    load $cell
+    box 0 0 0 0
+    draw_$cell
+    select top cell
+    gds write [file join $out $cell.gds]
+}
+quit -noprompt
