@@ -2,16 +2,16 @@
 # Makefile  Build of ladder-pulse
 # ----------------------------------------------------------------------------
 
-PDK_ROOT ?= /opt/pdk
+PDK_ROOT   ?= /opt/pdk
 PYTHON_EXE ?= /opt/eda/bin/python3
-VENV     := build/venv
-PYTHON   ?= $(VENV)/bin/python
-SIGNOFF  := PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff
-MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-STAGES   := lp_stage1 lp_stage2 lp_stage3
-SC_HD    := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
-LIBERTY  := $(SC_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
-KIT_SPICE := $(SC_HD)/spice/sky130_fd_sc_hd.spice
+VENV       := build/venv
+PYTHON     ?= $(VENV)/bin/python
+SIGNOFF    := PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+STAGES     := lp_stage1 lp_stage2 lp_stage3
+SC_HD      := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+LIBERTY    := $(SC_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+KIT_SPICE  := $(SC_HD)/spice/sky130_fd_sc_hd.spice
 
 .PHONY: all venv decoder layout main test clean
 

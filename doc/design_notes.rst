@@ -6,9 +6,13 @@
 ladder-pulse design notes
 =================================
 
-Each note gives a failure met while designing the first cut, its cause and
-its fix. Figures are from schematic runs (``signoff sim`` on the named bench
-and corner) unless marked otherwise.
+Each note gives a failure met while designing, its cause and its fix.
+Sections 1 to 5 are from the first cut, whose figures come from schematic
+runs (``signoff sim`` on the named bench and corner). Sections 6 to 8 are from
+the drawn stages. There, *extracted* means the three stage cells simulated
+from their layouts (Magic's capacitance extraction, fingers folded as in
+section 6.3) with lp_bias, lp_test and the decoder as schematic, and
+*schematic* means every block from its schematic.
 
 1. Stages
 =========
@@ -46,7 +50,8 @@ better at every corner.
 Both ports are DC blocked, so at low frequency mu tends to 1/\|S22\|, which is
 1.0001 at 10 MHz. That meets the row only by a small, passive margin, so the
 extraction reads mu over exactly 10 MHz to 30 GHz and keeps full precision.
-Above 1 GHz mu is 1.28 or more at every corner.
+Above 1 GHz mu is 1.28 or more at every corner. The DC bleeds of section 7.1
+lift it to 1.03.
 
 1.4 Gate ripple above the per-path budget at ss_cold
 ----------------------------------------------------
@@ -257,3 +262,278 @@ ss_cold_low ss, 1.89 V, -20 C, low 14.45    -12.9        1.06        0.35       
 Every crossing meets the rows of these benches. The flatness stretch goal is
 missed at ff_hot_low (1.16 dB), ff_cold_low (1.04 dB) and ss_cold_low
 (1.19 dB), as it is at ss_hot.
+
+6. Drawn stages
+===============
+
+6.1 Gain taken by the layout
+----------------------------
+
+The first extraction of the three drawn cells took the band average of S21
+at ss_hot from 9.63 dB to 8.27 dB. The cells add 32 to 50 fF to VSS on each
+drain and gate and 31.5 fF of C1's bottom plate at the stage-1 input, where
+the first cut carried 10 to 30 fF of estimated wire load (table below). Most
+of it is the generators' own: the poly heads of the 100 gate contacts, the
+side coupling of adjacent source and drain strips, and the resistor end pads.
+
+The table gives the capacitance to VSS that ``signoff extract`` found on each
+node of the final cells.
+
+========= ======== ======== ======== ======== ======== ==============
+Cell      IN (fF)  G (fF)   D (fF)   LD (fF)  OUT (fF) D to G (fF)
+========= ======== ======== ======== ======== ======== ==============
+lp_stage1 31.5     35.9     45.2     14.6     \        11.3
+lp_stage2 5.9      9.8      17.6     5.9      \        2.4
+lp_stage3 6.8      31.9     50.1     27.1     21.9     11.9
+========= ======== ======== ======== ======== ======== ==============
+
+The stage currents buy little of the gain back. In a design run with the
+estimated loads, 23 % more current in stage 2 (0.79 mA, 1.4 mW) raised the
+band average at ss_hot by only 0.23 dB, because at 87 uA/um and L 0.18 um
+gm follows the current weakly. The added capacitance instead lowers each
+load's pole, and the flat-delay inductance L = m R^2 C rises with C. The
+inductors were therefore raised with the extracted capacitance, keeping the
+group-delay variation near 5 ps against the 60 ps limit. A constant-gm bias
+was not taken, because it changes the architecture and needs a start-up row.
+
+The table gives the band average of S21 (TEST_EN high) for each step. Rows
+marked *design run* are ``signoff sim`` runs of the sp bench on a scratch
+configuration, which is not committed.
+
+=============================================================== =============== ======== ========
+Netlist                                                         L2/L3/L4 (nH)   tt (dB)  ss_hot
+=============================================================== =============== ======== ========
+schematic, first cut with estimated wire loads (first sign-off) 1.5/3.5/1.5     14.63    9.93
+schematic after sections 6.2 and 7.1, same wire loads           1.5/3.5/1.5     14.46    9.63
+schematic with the review's load estimate (design run)          1.5/3.5/1.5     13.32    8.54
+schematic with the extracted node loads above (design run)      1.5/3.5/1.5     12.81    8.14
+extracted                                                       1.5/3.5/1.5     12.88    8.27
+extracted, L2 2.0, L3 4.5, L4 2.0                               2.0/4.5/2.0     \        10.11
+extracted, L3 5.0                                               2.0/5.0/2.0     14.66    10.48
+extracted, L2 and L4 2.2                                        2.2/4.5/2.2     \        10.47
+schematic with the extracted node loads above (design run)      2.2/5.0/2.2     14.91    10.75
+extracted (sign-off run, section 8)                             2.2/5.0/2.2     15.01    10.89
+=============================================================== =============== ======== ========
+
+Fix: L2 2.2 nH, L3 5.0 nH and L4 2.2 nH, with the stage currents and power
+unchanged (37.7 mW at tt). The schematic with the extracted loads keeps
+2.75 dB over the 8 dB limit at ss_hot. S11 falls to -9.9 dB at ff_cold,
+because the real part at the gate drops with the added gate capacitance, and
+the flatness stretch goal is missed at ss_cold (1.37 dB).
+
+6.2 Corner shift of a multi-finger instance
+-------------------------------------------
+
+With the copies cascoded (section 7.2), the stage-1 copy still read 10 % low
+at ss_cold and 10 % high at ff_cold with its drain within 0.1 V of M1's. The kit
+models scale the corner shift of Vth by the instance width, so
+``w=120 nf=100`` takes the shift of a 120 um device while each drawn 1.2 um
+finger, and the single-finger copy, take that of a 1.2 um one. At the same
+bias the nf=100 instance carried 8.6 % more current per finger than one
+finger at ss and 6.3 % less at ff. Magic extracts the drawn fingers one by
+one, so the extracted stages were right and the schematic was not.
+
+Fix: every stage device and bias replica is written as single fingers with
+``m`` and ``mult`` (``w=1.2 nf=1 m=100 mult=100``). The kit scales the
+mismatch draw by mult, so the whole device keeps its mismatch. The systematic
+copy error then fell to 3.7 % or less.
+
+6.3 Run time of the extracted fingers
+-------------------------------------
+
+Magic's netlist holds each finger as an instance, 274 transistors for the
+three cells. The main bench then took 483 s at tt against 27 s on the
+schematic, and ripple 553 s, which would have put CI near 30 minutes.
+layout/merge_fingers.py folds fingers with the same nets and sizes into one
+instance with ``m`` and ``mult`` set to their count, and signoff/ladder_pulse.toml
+signs off on that netlist (``extracted``, made by ``make merged``). The
+capacitors are copied unchanged. At tt the folded netlist gave the same
+figures as the finger-by-finger one (S21 15.007 dB for both, pulse gain 14.968
+against 14.966 dB), and main ran in 60.5 s. signoff/ladder_pulse_core.toml
+keeps Magic's own netlist, so the core bench runs finger by finger.
+
+6.4 MIM plates counted twice by the extraction
+----------------------------------------------
+
+Magic's sky130A extraction adds a metal4-to-metal3 capacitance of about
+84 aF/um2 under every MIM, in parallel with the MIM device, although the
+capm top plate lies between them. It adds about 4.5 % to each MIM (83 fF
+across C1, 83 fF across C2, 25 fF across Cc3, 16 fF across Cfb and Cc2). In
+a design run of the sp bench on a scratch copy of the folded netlists with
+those terms taken out, the band average was 14.89 dB at tt and 10.76 dB at
+ss_hot, 0.12 and 0.13 dB under the sign-off figures. The extraction is the
+sign-off command's, so the figures are left as it gives them, and the
+margin at ss_hot is read as 2.76 dB rather than 2.89 dB.
+
+6.5 Layout rule traps
+---------------------
+
+Each trap below failed DRC or LVS while the cells were drawn.
+
+===================================================== ================================================================
+Failure                                               Cause and fix
+===================================================== ================================================================
+via.5a at both ends of each finger strip              One long via1 box on a 0.23 um strip. The strip is widened to
+                                                      0.26 um and the via cut into 0.32 um boxes at a 0.36 um pitch.
+m1.2 notches between those via boxes                  The strip is painted at the via width over its whole length.
+met2.3a beside the wide VSS strap                     Two 0.22 um apart source stubs of the dummy finger, merged
+                                                      into one.
+met1.3b and met2.3a (wide metal spacing)              Metal over 3 um wide needs 0.28 um. The gate bar keeps 0.28 um
+                                                      from the source strap.
+m3.4 around via2 and via3                             A 0.32 um box leaves 0.06 um of metal round its single cut.
+                                                      Stacked via boxes are 0.64 um.
+licon.2 where two guard rings overlap                 Each generator cuts its own tap contacts. Rings either share
+                                                      one side exactly or keep 0.4 um apart, tied with metal.
+ct.2, mcon.2 and m1.1 at a guard-ring corner          Contacts on two adjacent ring sides. One side per ring, or
+                                                      left and right only.
+met1.4 at ring contacts                               Metal1 is extended 0.03 um beyond the 0.17 um ring side.
+A ring with one contact only                          The generator's via settings are percentages: 100, not 1.
+MIM over 30 um (C1, C2)                               Magic's generator stops at 30 um. C1 is two 30 by 16.51 um
+                                                      units and C2 two 22.25 um squares, in the schematic too.
+Arrayed MIM units left apart                          Magic's MIM array (nx 2) joins nothing. Bottom plates are
+                                                      joined on metal3 and top plates on metal4.
+No via on a MIM top plate                             The top-plate contact does not stack. Top plates are reached
+                                                      from their edge on metal4.
+Coordinates off the 5 nm grid                         Sums of finger pitches drift. lp_stage3 snaps every
+                                                      coordinate to 5 nm.
+LVS refuses the stage schematics                      The estimated wire loads are ideal capacitors. They were
+                                                      removed from the drawn cells.
+===================================================== ================================================================
+
+7. Repairs of the first cut
+===========================
+
+7.1 DC path at the RF ports
+---------------------------
+
+A 3 kohm res_high_po bleed (1.41 by 11.6 um) now ties the stage-1 input and
+the stage-3 output to VSS inside the cells, so neither pad floats when the
+board AC-couples it. The bleed costs about 0.14 dB of S21 (50 ohm against
+3 kohm). The table gives the least mu over 10 MHz to 30 GHz from the first
+sign-off run (before, where it fell at 10 MHz) and from the sign-off run of
+section 8 (after, extracted).
+
+======== ======== ======== ======== ========
+mu_min   tt       ss_hot   ss_cold  ff_cold
+======== ======== ======== ======== ========
+before   1.0001   1.0001   1.0001   1.0001
+after    1.0346   1.0396   1.0312   1.0308
+======== ======== ======== ======== ========
+
+7.2 Current copies held by the tester
+-------------------------------------
+
+The copy's drain sat at the tester's voltage, so at 0.6 V it worked 0.5 V
+below M1 and read 11 to 21 % low. Each copy now has an nfet_01v8_lvt cascode
+with its gate on LD, which holds the copy's drain at LD less the cascode's
+VGS, near the stage drain (LD less I R). The cascode is 8 fingers of 5 um at
+L 0.15 um for stage 1 and 2 fingers of 5 um for stage 3, sized so that its
+VGS at the copy current is close to the load's drop at tt. The tester must
+hold ATEST between 1.4 and 1.7 V while SEL is 1x. The lower end leaves the
+cascode about 0.2 V from drain to source where its source sits highest
+(1.20 V at ff_cold), and the upper end stays under the least VDD. The copy bench (tb/copy.sp, a DC run) reads both ends.
+
+The table gives the systematic error from the sign-off run of section 8
+(extracted). Over the hold range each reading moves by 1 % or less.
+
+=================== ======== ======== ======== ========
+Copy error (%)      tt       ss_hot   ss_cold  ff_cold
+=================== ======== ======== ======== ========
+stage 1, 1.4 V      -2.44    -3.70    -3.19    +0.77
+stage 1, 1.7 V      -1.89    -3.32    -2.76    +1.73
+stage 3, 1.4 V      -1.38    -3.02    -1.31    +2.09
+stage 3, 1.7 V      -0.94    -2.72    -0.97    +2.99
+=================== ======== ======== ======== ========
+
+Over 8 fixed-seed mismatch samples at tt the copies spread with a sigma of
+about 7 % and a worst error of 16.0 %, from the single 1.2 um finger against
+its 100-finger device. The project's row copy_currents is therefore held at
+5 % at every corner and copy_currents_mismatch at 20 % over the samples,
+against the 25 % of the first cut. The residual error follows the load's
+drop, which the cascode's VGS does not track with the resistor corner. At the
+crossing ss, 1.89 V, -20 C with low resistors the stage-1 copy reads 6.2 %
+low (section 8.2). A cascode twice as wide gave 5.6 % there, so the width was
+kept.
+
+7.3 MIM plates
+--------------
+
+Every MIM now names its top plate first, with the bottom plate on the
+lower-impedance node: IN for C1, the driving drain (IN) for Cc2 and Cc3, OUT
+for C2, R1's side for Cfb and VSS for CSH. FB stays a port of lp_stage1 and
+lp_top joins it to D. LVS of the three cells passes (ladder_pulse_core run),
+and a copy of the stage-1 schematic with one C1 unit's plates swapped failed
+it.
+
+7.4 Filter MIM multiplier
+-------------------------
+
+The simulated kit models (libs.tech/combined) declare the MIM multiplier as
+``mult`` and scale the mismatch draw by it. The libs.ref model calls it
+``mf``. ngspice ignores an undeclared instance parameter without a word, so
+an ``mf=20`` instance would simulate the right value with the mismatch of one
+unit. lp_bias keeps ``mult=20 m=20``, now with a comment.
+
+8. Schematic against extracted
+==============================
+
+8.1 Every row at every corner
+-----------------------------
+
+The table gives each row as *schematic / extracted*. The extracted figures
+are from the sign-off run of 2026-12-22 (``signoff run
+signoff/ladder_pulse.toml``, build/signoff/ladder_pulse), and the schematic
+ones from ``signoff sim signoff/ladder_pulse.toml BENCH --corner CORNER
+--schematic`` on the same sources. Both use L2 2.2, L3 5.0 and L4 2.2 nH, so
+the schematic, which has no wire loads left in the stage cells, is over-peaked
+(flatness 1.80 dB at ss_hot). Supply power is held at tt only. signoff's own
+table marks the extracted rows "on the schematic" because lp_bias, lp_test
+and the decoder stay schematic; the run folders' cells.spice hold the folded
+extraction of the three stages.
+
+========================== ===== =============== =============== =============== ===============
+Row                        Unit  tt              ss_hot          ss_cold         ff_cold
+========================== ===== =============== =============== =============== ===============
+s21_avg_test_on            dB    17.16 / 15.01   12.82 / 10.89   19.23 / 16.85   20.80 / 18.59
+s21_avg_test_off           dB    17.17 / 15.02   12.83 / 10.90   19.24 / 16.87   20.81 / 18.60
+s11_max                    dB    -12.9 / -11.1   -13.7 / -12.2   -12.8 / -11.0   -11.5 / -9.9
+group_delay_variation      ps    1.54 / 4.33     3.72 / 3.43     1.53 / 5.24     1.60 / 5.51
+stability_mu                     1.0346 / 1.0346 1.0396 / 1.0396 1.0312 / 1.0313 1.0308 / 1.0308
+stage1_loop_phase_margin   deg   180 / 180       180 / 180       180 / 180       180 / 180
+op1db                      dBm   +2.58 / +2.20   +1.71 / +1.14   +2.14 / +1.79   +3.19 / +2.81
+supply_sidebands           dBc   -40.0 / -40.3   -40.5 / -40.8   -39.6 / -39.9   -38.2 / -38.2
+supply_power               mW    37.7 / 37.7     \               \               \
+detector_gain_error        dB    0.26 / 0.15     0.87 / 0.88     0.46 / 0.23     0.08 / 0.31
+pulse_gain_corners         dB    17.07 / 14.97   12.84 / 10.92   18.99 / 16.71   20.57 / 18.47
+copy_currents              %     2.44 / 2.44     3.65 / 3.70     3.13 / 3.19     2.94 / 2.99
+flatness                   dB    0.89 / 0.85     1.80 / 0.76     0.39 / 1.37     0.37 / 1.32
+s22_max                    dB    -11.3 / -10.4   -11.0 / -10.2   -11.0 / -10.1   -11.9 / -10.6
+========================== ===== =============== =============== =============== ===============
+
+Over 8 fixed-seed mismatch samples at tt, the worst detector error is
+0.29 dB (schematic) and 0.31 dB (extracted), and the worst copy error 16.0 %
+for both. The drawn core alone (tb/core.sp, Magic's netlist finger by finger,
+signoff/ladder_pulse_core.toml) gives 15.04, 10.92, 16.88 and 18.62 dB at tt,
+ss_hot, ss_cold and ff_cold, with DRC and LVS clean.
+
+8.2 Crossings
+-------------
+
+The sp, detector and copy benches were run once at each crossing of
+tb/design/crossings.toml on the extracted stages. lp_bias and lp_test did not
+change, so their design runs of section 5.4 stand.
+
+=========== ====================== ======== ============ =========== =================== ===============
+Crossing    Conditions             S21 (dB) S11 max (dB) GD var (ps) Detector error (dB) Copy error (%)
+=========== ====================== ======== ============ =========== =================== ===============
+ff_hot_low  ff, 1.71 V, 85 C, low  11.81    -11.3        3.16        0.46                1.80
+ff_cold_low ff, 1.89 V, -20 C, low 16.84    -9.3         4.64        0.72                4.61
+ss_hot_high ss, 1.71 V, 85 C, high 12.77    -12.7        3.82        1.24                0.62
+ss_cold_low ss, 1.89 V, -20 C, low 15.39    -10.2        4.94        0.31                6.23
+=========== ====================== ======== ============ =========== =================== ===============
+
+Every locked row of these benches is met at the crossings. The project's
+copy_currents row (5 %) is missed at ss_cold_low, where low resistors put D1
+at 1.36 V and the copy's drain at 1.10 V (section 7.2). This case is listed
+here and in the datasheet rather than mended. Both stretch goals are missed
+at ss_hot_high (flatness 1.28 dB, S22 -9.99 dB).

@@ -135,12 +135,12 @@ held for the plan and is now covered as below.
      - No figure checks the current copies at ATEST, so swapped or dead
        copies pass every row.
      - serious
-     - The main bench holds ATEST at 0.6 V and 1.2 V for SEL 10 and 11 and
-       compares each copy with 1/100 of its stage's drain current; the
-       project's row copy_currents allows 25 %.
-     - Worst error 17.6 % at tt, 21.3 % at ss_cold (the copy at 0.6 V
-       against M1 near 1.1 V). The planted fault
-       decoder_copies_swapped_main gives about +167 % and -63 %.
+     - The copy bench holds ATEST at both ends of the tester's range for
+       SEL 10 and 11 and compares each copy with 1/100 of its stage's drain
+       current (first cut: 0.6 and 1.2 V in the main bench, row at 25 %;
+       now DR16).
+     - Row copy_currents. The planted fault decoder_copies_swapped_copy
+       gives about +167 % and -63 %.
    * - C2
      - A detector error with only an upper limit passes a reading far too
        low.
@@ -157,3 +157,89 @@ held for the plan and is now covered as below.
        -60 dBm, and takes the quiet energy off the pulse energy.
      - tests/test_pulse.py (a -10 dBm tone fails, a -70 dBm one is taken
        off); quiet output -100 dBm or less at every corner.
+
+3. Findings of the first-cut review
+===================================
+
+The first cut and the plan for the drawn core, the model and the flow were
+reviewed by one reviewer who had no part in them. The table gives each
+finding with its result on the drawn stages. Results are from the sign-off
+run of 2026-12-22 on the extracted stages unless marked (design notes,
+section 8).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 22 20 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - DR10
+     - Layout loads take the least gain from 9.93 dB to about 8.3 dB at
+       ss_hot.
+     - serious
+     - The three cells were drawn and extracted first. L2, L3 and L4 were
+       raised to 2.2, 5.0 and 2.2 nH with the extracted capacitance; the
+       currents were kept, since they buy little gain (design note 6.1).
+     - Rows s21_avg_test_on, s21_avg_test_off and core_s21_avg at every
+       corner; design note 6.1.
+     - Extracted with the first-cut inductors 8.27 dB at ss_hot. Now 10.89
+       dB (10.75 dB for the schematic with the extracted node loads),
+       15.01 dB at tt; power 37.7 mW at tt.
+   * - DR11
+     - The MIM plates were reversed against LVS, which takes the top plate
+       first, and the bottom plates sat on the gate side.
+     - serious
+     - Every MIM names its top plate first, with the bottom plate on the
+       driving or lower-impedance node (design note 7.3).
+     - lvs of the three cells in signoff/ladder_pulse_core.toml.
+     - LVS passes; a copy with one C1 unit's plates swapped fails it.
+   * - DR12
+     - The stock flow has no slow or fast Liberty for sky130hd, a 10 um
+       core breaks the power grid, and no derate is applied.
+     - serious
+     - The flow script sets SLOW_LIB_FILES and FAST_LIB_FILES, a fixed die
+       of 60 by 60 um or more and the derate in its SDC.
+     - Rows flow_violations, flow_slack_slow and flow_slack_fast.
+     - Not built yet; the three rows are on the pending list.
+   * - DR13
+     - The model's fault cannot fail model_agreement, because the model and
+       the transistors read the same slipped cells.
+     - moderate
+     - The model bench also prints its own band average, held by a project
+       row; the fault goes in the bias block.
+     - Model fault and the model's own row.
+     - Not built yet; the model and its fault are on the pending list.
+   * - DR14
+     - FB was not in the stage-1 port list, so a drawn R1 tied to D inside
+       the cell would fail LVS or lose the loop bench.
+     - moderate
+     - FB stays a port of lp_stage1 and lp_top ties it to D.
+     - lvs of lp_stage1; row stage1_loop_phase_margin.
+     - LVS passes with 7 ports. The loop gain peaks at -6.3 dB at tt and
+       has no unity crossing (printed as 180 degrees) at every corner.
+   * - DR15
+     - RFIN and RFOUT have no DC path in the IP, so both pads float, and mu
+       at 10 MHz is 1.0001.
+     - moderate
+     - A 3 kohm res_high_po bleed to VSS at the stage-1 input and the
+       stage-3 output.
+     - Row stability_mu with mu at 10 MHz before and after; rows s11_max
+       and s21.
+     - mu 1.0308 or more at every corner (was 1.0001); the bleeds cost
+       about 0.14 dB of S21 (design note 7.1).
+   * - DR16
+     - The copies read 11 to 21 % low at 0.6 V and up to 10 % high at
+       1.2 V, because the copy's drain follows the tester.
+     - moderate
+     - An LVT cascode with its gate on LD pins each copy's drain near its
+       stage's drain; the tester holds ATEST at 1.4 to 1.7 V; the stage
+       devices are written as single fingers, which removed a model
+       corner artefact (design notes 6.2 and 7.2).
+     - Row copy_currents (5 %) at both ends of the range at every corner;
+       row copy_currents_mismatch (20 %) over 8 samples at tt.
+     - Worst systematic error 3.70 % (ss_hot); mismatch sigma about 7 %,
+       worst sample 16.0 %; 6.2 % at one crossing (design note 8.2).

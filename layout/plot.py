@@ -11,7 +11,7 @@ import klayout.db as db
 import klayout.lay as lay
 
 LAYER_PROPERTIES = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
-PIXELS_PER_UM = 6
+PIXELS_PER_UM = 8
 MAX_PIXELS = 900
 
 

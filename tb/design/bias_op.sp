@@ -19,10 +19,10 @@ Xbias iref bias1 bias2 bias3 ibt en vdd 0 lp_bias
 Vibt  ibt   ibtd  0
 XT    ibtd  ibtd  0 0 sky130_fd_pr__nfet_01v8 w=20  l=1    nf=4   ad=2.9  as=4.35   pd=21.16 ps=31.74
 
-* RF devices sized as in the stage cells
-XR1   d1    bias1 0 0 sky130_fd_pr__nfet_01v8 w=120 l=0.18 nf=100 ad=17.4 as=17.748 pd=149   ps=151.98
-XR2   d2    bias2 0 0 sky130_fd_pr__nfet_01v8 w=40  l=0.18 nf=20  ad=5.8  as=6.38   pd=45.8  ps=50.38
-XR3   d3    bias3 0 0 sky130_fd_pr__nfet_01v8 w=160 l=0.18 nf=100 ad=23.2 as=23.664 pd=189   ps=192.78
+* RF devices written as in the stage cells
+XR1   d1    bias1 0 0 sky130_fd_pr__nfet_01v8 w=1.2 l=0.18 nf=1 m=100 mult=100 ad=0.174 as=0.1775 pd=1.49 ps=1.52
+XR2   d2    bias2 0 0 sky130_fd_pr__nfet_01v8 w=2   l=0.18 nf=1 m=20  mult=20  ad=0.29  as=0.319  pd=2.29 ps=2.52
+XR3   d3    bias3 0 0 sky130_fd_pr__nfet_01v8 w=1.6 l=0.18 nf=1 m=100 mult=100 ad=0.232 as=0.2366 pd=1.89 ps=1.93
 Vd1   d1    0     {vdrain1}
 Vd2   d2    0     {vdrain2}
 Vd3   d3    0     {vdrain3}

@@ -15,52 +15,78 @@ test pin.
         Csh    +-Cfb--R1 (shunt feedback)                                  +-> detector gate (lp_test)
  IREF -> lp_bias -> BIAS1, BIAS2, BIAS3 (3.3 kohm, 30 pF) -Rb1/Rb2/Rb3-> gates;  IBT -> lp_test tails
  TEST_EN, SEL[1:0] -> lp_decode (sky130_fd_sc_hd) -> EN, one-hot selects -> lp_test mux -> ATEST
+ Rbl (3 kohm) from the stage-1 input and from RFOUT to VSS; 1:100 copies of M1 and M3, cascoded from LD
 ```
 
 ## Results
 
 The table below gives every row of the specification from the whole sign-off
-run `signoff run signoff/ladder_pulse.toml` of 2026-12-22, on the schematic
-(transistors with estimated wire loads; no block is drawn yet, so no figure is
-extracted and none comes from the model). Worst is the worst value over the
-corners tt, ss_hot, ss_cold and ff_cold, at the corner named.
+run `signoff run signoff/ladder_pulse.toml` of 2026-12-22. The three stage
+cells are simulated from their extracted layouts (Magic, capacitance only,
+fingers folded by `make merged`); lp_bias, lp_test and the decoder stay
+schematic with their estimated wire loads. signoff's own table marks these
+rows "on the schematic" for that reason. No figure comes from the model,
+which is not built yet. Worst is the worst value over the corners tt,
+ss_hot, ss_cold and ff_cold, at the corner named.
 
 | Row | Limit | tt | Worst (corner) | Status |
 |---|---|---|---|---|
-| Average S21, TEST_EN high | 8 dB min | 14.63 dB | 9.93 dB (ss_hot) | met, schematic |
-| Average S21, TEST_EN low | 8 dB min | 14.64 dB | 9.94 dB (ss_hot) | met, schematic |
-| Worst S11 in band | -7 dB max | -14.2 dB | -12.5 dB (ff_cold) | met, schematic |
-| Group-delay variation | 60 ps max | 0.76 ps | 2.71 ps (ff_cold) | met, schematic |
-| Least mu, 10 MHz to 30 GHz | 1 min | 1.0001 | 1.0001 (every corner) | met, schematic |
-| Stage-1 loop phase margin | 45 deg min | no crossing | no crossing (loop gain peak -4.6 dB, ff_cold) | met, schematic |
-| Output 1 dB compression at 4 GHz | -6 dBm min | +1.46 dBm | +0.16 dBm (ss_hot) | met, schematic |
-| Supply sidebands, 50 mV at 20 MHz | -30 dBc max | -40.0 dBc | -38.0 dBc (ff_cold) | met, schematic |
-| Supply power, test block on | 45 mW max | 37.8 mW | tt only | met, schematic |
-| Detector gain error | 3 dB max | 0.16 dB | 0.89 dB (ss_hot) | met, schematic |
-| Detector gain error, 8 mismatch samples | 3 dB max | 0.59 dB | tt only | met, schematic |
-| Pulse gain, whole IP at tt | 8 dB min | 14.55 dB | tt only | met, schematic |
-| Pulse gain, whole IP at every corner | 8 dB min | 14.55 dB | 9.93 dB (ss_hot) | met, schematic |
+| Average S21, TEST_EN high | 8 dB min | 15.01 dB | 10.89 dB (ss_hot) | met, extracted |
+| Average S21, TEST_EN low | 8 dB min | 15.02 dB | 10.90 dB (ss_hot) | met, extracted |
+| Worst S11 in band | -7 dB max | -11.1 dB | -9.9 dB (ff_cold) | met, extracted |
+| Group-delay variation | 60 ps max | 4.33 ps | 5.51 ps (ff_cold) | met, extracted |
+| Least mu, 10 MHz to 30 GHz | 1 min | 1.0346 | 1.0308 (ff_cold) | met, extracted |
+| Stage-1 loop phase margin | 45 deg min | no crossing | no crossing (loop gain peak -4.9 dB, ff_cold) | met, extracted |
+| Output 1 dB compression at 4 GHz | -6 dBm min | +2.20 dBm | +1.14 dBm (ss_hot) | met, extracted |
+| Supply sidebands, 50 mV at 20 MHz | -30 dBc max | -40.3 dBc | -38.2 dBc (ff_cold) | met, extracted |
+| Supply power, test block on | 45 mW max | 37.7 mW | tt only | met, extracted |
+| Detector gain error | 3 dB max | 0.15 dB | 0.88 dB (ss_hot) | met, extracted |
+| Detector gain error, 8 mismatch samples | 3 dB max | 0.31 dB | tt only | met, extracted |
+| Pulse gain, whole IP at tt | 8 dB min | 14.97 dB | tt only | met, extracted |
+| Pulse gain, whole IP at every corner | 8 dB min | 14.97 dB | 10.92 dB (ss_hot) | met, extracted |
 | Model against transistors | 1 dB max | | | pending: model not built |
 | Decoder testbench failures | 0 max | 0 | RTL, no corner | met |
 | Decoder outputs unknown | 0 max | 0 | RTL, no corner | met |
 | Flow violations and slack | 0 max, 0 ns min | | | pending: flow not built |
-| Flatness (stretch) | 1 dB max | 0.41 dB | 1.25 dB (ss_hot) | missed, schematic |
-| Worst S22 (stretch) | -10 dB max | -11.2 dB | -10.7 dB (ss_cold) | met, schematic |
-| Current copies at ATEST (own row) | 25 % max | 17.6 % | 21.3 % (ss_cold) | met, schematic |
+| Flatness (stretch) | 1 dB max | 0.85 dB | 1.37 dB (ss_cold) | missed, extracted |
+| Worst S22 (stretch) | -10 dB max | -10.4 dB | -10.1 dB (ss_cold) | met, extracted |
+| Current copies at ATEST, 1.4 and 1.7 V (own row) | 5 % max | 2.44 % | 3.70 % (ss_hot) | met, extracted |
+| Current copies, 8 mismatch samples (own row) | 20 % max | 16.0 % | tt only | met, extracted |
 
 The verdict of that run is SIGNOFF OPEN: every failing item is on the pending
 list, signoff/pending, which also lists what is not built yet.
 
+The drawn core has its own sign-off, `signoff run
+signoff/ladder_pulse_core.toml`, which ended in SIGNOFF PASS on 2026-12-22:
+DRC and LVS clean for the three cells, and the average S21 of the drawn
+stages with their inductors and the schematic bias block (core bench, Magic's
+netlist finger by finger) at 15.04, 10.92, 16.88 and 18.62 dB at tt, ss_hot,
+ss_cold and ff_cold against 8 dB. The planted layout fault fails its LVS.
+
+| Cell | Size (um) | Area (um2) |
+|---|---|---|
+| lp_stage1 | 102.9 by 36.6 | 3761 |
+| lp_stage2 | 32.2 by 27.3 | 881 |
+| lp_stage3 | 75.6 by 55.2 | 4175 |
+
 ## Quick start
 
-On a machine with the tools below, the first command installs the Python
-packages into build/venv, builds the decoder netlist, runs the tests and the
-whole sign-off; the second runs the tests alone.
+On a machine with the tools below, each of these two commands works on its
+own in a fresh clone. The first runs the main job: it sets up the Python
+packages in build/venv, builds the decoder netlist, draws and extracts the
+stages, runs the whole IP at tt from a supply ramp with a Gaussian pulse,
+prints its figures and writes build/main/pulse.png. The second passes the
+tests: it installs what CI needs, builds everything, runs the test command
+`make test` and then the whole sign-off of every configuration.
 
 ```
+make main
 bash .ci/run
-build/venv/bin/python -m pytest -q tests
 ```
+
+Other targets: `make layout` (GDS into build/layout), `make drc`, `make lvs`
+and `make extract` (the sign-off command on the drawn stages),
+`make layout-plots`, `make detector-curve` and `make plots`.
 
 ## Required tools
 
@@ -68,6 +94,8 @@ build/venv/bin/python -m pytest -q tests
 |---|---|
 | signoff | the project's sign-off; only SIGNOFF PASS is signed off |
 | ngspice 45 | every bench |
+| Magic 8.3 | drawing the stage cells with the kit's device generators |
+| KLayout's Python module ($PYTHON_EXE) | layout pictures |
 | Yosys with read_slang | decoder synthesis to sky130_fd_sc_hd |
 | Icarus Verilog | decoder testbench |
 | sky130A in $PDK_ROOT | device models and standard cells |
@@ -80,11 +108,12 @@ off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 | Folder | Contents |
 |---|---|
-| ip/ | one subcircuit a file: lp_stage1, lp_stage2, lp_stage3, lp_bias, lp_test, lp_ind, lp_top |
+| ip/ | one subcircuit a file: lp_stage1, lp_stage2, lp_stage3, lp_bias, lp_test, lp_ind, lp_core, lp_top |
+| layout/ | the Magic script that draws the three stage cells, the finger-folding script and the layout plot script |
 | rtl/ | lp_decode.sv, its Yosys script and the SPICE netlist writer |
-| tb/ | benches (sp, loop, p1db, ripple, power, detector, main, detector_curve), design runs in tb/design/, the decoder testbench |
+| tb/ | benches (sp, loop, p1db, ripple, power, detector, copy, main, core, detector_curve), design runs in tb/design/, the decoder testbench |
 | ladder_pulse/ | measurement code (Touchstone, group delay, mu, sidebands, compression, pulse gain, detector reading, loop gain), the detector curve and plots |
-| signoff/ | the configuration, the copy of the locked limits, the pending list |
+| signoff/ | the two configurations (whole IP, drawn core), the copies of the locked limits, the pending list |
 | tests/ | pytest tests, cases written by the project in tests/cases/, planted faults in tests/faults/ |
 | doc/ | datasheet, design review, design notes, plots |
 
