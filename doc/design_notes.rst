@@ -191,14 +191,23 @@ such as ``real(zin)``. An inductor's current is ``i(l.x...l1)``, without
 4.3 CPU time per time point
 ---------------------------
 
-Measured with ``rusage all`` at tt on the schematic, one thread each:
+Measured with ``rusage all`` at tt, one thread each. The schematic rows are
+from the first cut. The extracted rows are from the whole CI run of
+2026-12-22 on a clean clone (``bash .ci/run``, 8 cores, every bench running
+beside others), with the stages' fingers folded (section 6.3); main alone
+took 60.5 s.
 
-======== =========== ============ ==================
-Bench    Time points Analysis (s) CPU per point (ms)
-======== =========== ============ ==================
-main     55,740      27.1         0.49
-ripple   55,008      33.7         0.61
-======== =========== ============ ==================
+======== ========== =========== ============ ==================
+Bench    Netlist    Time points Analysis (s) CPU per point (ms)
+======== ========== =========== ============ ==================
+main     schematic  55,740      27.1         0.49
+ripple   schematic  55,008      33.7         0.61
+main     extracted  55,811      75.4         1.35
+ripple   extracted  55,008      89.3         1.62
+======== ========== =========== ============ ==================
+
+That CI run took 5 min 4 s in all, 4 minutes of it in the sign-off of the
+whole IP.
 
 No global maximum step is set. The main bench holds its step to 2.5 ps only
 over the quiet and pulse windows, with an idle clock source, because its

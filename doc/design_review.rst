@@ -97,8 +97,9 @@ from a schematic simulation at the named corner.
      - No global maximum step; carrier off while the bias settles; ripple
        and detector start from an operating point.
      - ``rusage all`` on main and ripple at tt.
-     - main 55,740 points in 27.1 s, ripple 55,008 points in 33.7 s (design
-       note 4.3); a whole sign-off run took 2.3 minutes on 8 cores.
+     - First cut: main 55,740 points in 27.1 s, ripple 55,008 points in
+       33.7 s. Extracted stages: 75.4 s and 89.3 s (1.35 and 1.62 ms a
+       point, design note 4.3); the whole CI run took 5 min 4 s on 8 cores.
    * - DR8
      - At ss_cold the follower source sits near 0.2 V and leaves no room for
        a series enable switch.

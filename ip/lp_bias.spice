@@ -67,6 +67,8 @@ XMQ2  REP2  REP2  VSS  VSS  sky130_fd_pr__nfet_01v8 w=2   l=0.18 nf=1  ad=0.58  
 XMQ3  REP3  REP3  VSS  VSS  sky130_fd_pr__nfet_01v8 w=1.6 l=0.18 nf=1  m=5 mult=5 ad=0.2784 as=0.2784 pd=2.268 ps=2.268
 
 * filters, 3.3 kohm and 30 pF
+* mult is the multiplier that the simulated kit models declare, and they
+* scale the mismatch draw by it. ngspice drops an undeclared mf silently.
 XRF1  REP1  BIAS1 VSS       sky130_fd_pr__res_high_po  w=1.41 l=13.1
 XRF2  REP2  BIAS2 VSS       sky130_fd_pr__res_high_po  w=1.41 l=13.1
 XRF3  REP3  BIAS3 VSS       sky130_fd_pr__res_high_po  w=1.41 l=13.1

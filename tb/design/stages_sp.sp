@@ -4,7 +4,7 @@ design_stages  lp_stage1 to lp_stage3 cascade, S-parameters and operating point
 * ----------------------------------------------------------------------------
 .include ip/lp_ind.spice
 
-.param l1=2.5n l2=1.5n l3=3.5n l4=1.5n
+.param l1=2.5n l2=2.2n l3=5.0n l4=2.2n
 .param iref1=207.5u iref2=168u iref3=598u
 
 * ---------------------------------------------------------------- supply
@@ -13,8 +13,8 @@ VDD   vdd    0  {vdd}
 * ---------------------------------------------------------------- bias stand-in
 * Bench current into a 1/20 diode replica, filtered by 3.3 kohm and 30 pF.
 I1    vdd    rep1  {iref1}
-XQ1   rep1   rep1  0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.18 nf=5
-+ ad=1.044 as=1.044 pd=8.94 ps=8.94
+XQ1   rep1   rep1  0 0 sky130_fd_pr__nfet_01v8 w=1.2 l=0.18 nf=1 m=5 mult=5
++ ad=0.2088 as=0.2088 pd=1.788 ps=1.788
 XRF1  rep1   bias1 0 sky130_fd_pr__res_high_po w=1.41 l=13.1
 XCF1  bias1  0     sky130_fd_pr__cap_mim_m3_1 w=122.3 l=122.3
 
@@ -25,8 +25,8 @@ XRF2  rep2   bias2 0 sky130_fd_pr__res_high_po w=1.41 l=13.1
 XCF2  bias2  0     sky130_fd_pr__cap_mim_m3_1 w=122.3 l=122.3
 
 I3    vdd    rep3  {iref3}
-XQ3   rep3   rep3  0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.18 nf=5
-+ ad=1.392 as=1.392 pd=11.34 ps=11.34
+XQ3   rep3   rep3  0 0 sky130_fd_pr__nfet_01v8 w=1.6 l=0.18 nf=1 m=5 mult=5
++ ad=0.2784 as=0.2784 pd=2.268 ps=2.268
 XRF3  rep3   bias3 0 sky130_fd_pr__res_high_po w=1.41 l=13.1
 XCF3  bias3  0     sky130_fd_pr__cap_mim_m3_1 w=122.3 l=122.3
 
