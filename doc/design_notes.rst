@@ -278,8 +278,8 @@ missed at ff_hot_low (1.16 dB), ff_cold_low (1.04 dB) and ss_cold_low
 6.1 Gain taken by the layout
 ----------------------------
 
-The first extraction of the three drawn cells took the band average of S21
-at ss_hot from 9.63 dB to 8.27 dB. The cells add 32 to 50 fF to VSS on each
+The extraction of the three drawn cells took the band average of S21 at
+ss_hot from 9.63 dB to 8.32 dB. The cells add 32 to 50 fF to VSS on each
 drain and gate and 31.5 fF of C1's bottom plate at the stage-1 input, where
 the first cut carried 10 to 30 fF of estimated wire load (table below). Most
 of it is the generators' own: the poly heads of the 100 gate contacts, the
@@ -307,7 +307,7 @@ was not taken, because it changes the architecture and needs a start-up row.
 
 The table gives the band average of S21 (TEST_EN high) for each step. Rows
 marked *design run* are ``signoff sim`` runs of the sp bench on a scratch
-configuration, which is not committed.
+configuration with lp_core's inductors changed, which is not committed.
 
 =============================================================== =============== ======== ========
 Netlist                                                         L2/L3/L4 (nH)   tt (dB)  ss_hot
@@ -316,10 +316,10 @@ schematic, first cut with estimated wire loads (first sign-off) 1.5/3.5/1.5     
 schematic after sections 6.2 and 7.1, same wire loads           1.5/3.5/1.5     14.46    9.63
 schematic with the review's load estimate (design run)          1.5/3.5/1.5     13.32    8.54
 schematic with the extracted node loads above (design run)      1.5/3.5/1.5     12.81    8.14
-extracted                                                       1.5/3.5/1.5     12.88    8.27
-extracted, L2 2.0, L3 4.5, L4 2.0                               2.0/4.5/2.0     \        10.11
-extracted, L3 5.0                                               2.0/5.0/2.0     14.66    10.48
-extracted, L2 and L4 2.2                                        2.2/4.5/2.2     \        10.47
+extracted (design run)                                          1.5/3.5/1.5     12.94    8.32
+extracted (design run)                                          2.0/4.5/2.0     14.42    10.17
+extracted (design run)                                          2.0/5.0/2.0     14.72    10.53
+extracted (design run)                                          2.2/4.5/2.2     14.71    10.53
 schematic with the extracted node loads above (design run)      2.2/5.0/2.2     14.91    10.75
 extracted (sign-off run, section 8)                             2.2/5.0/2.2     15.01    10.89
 =============================================================== =============== ======== ========
@@ -419,8 +419,9 @@ A 3 kohm res_high_po bleed (1.41 by 11.6 um) now ties the stage-1 input and
 the stage-3 output to VSS inside the cells, so neither pad floats when the
 board AC-couples it. The bleed costs about 0.14 dB of S21 (50 ohm against
 3 kohm). The table gives the least mu over 10 MHz to 30 GHz from the first
-sign-off run (before, where it fell at 10 MHz) and from the sign-off run of
-section 8 (after, extracted).
+sign-off run (before) and from the sign-off run of section 8 (after,
+extracted). Both before and after, the least value falls at the 10 MHz end
+of the sweep (read from the sp bench's Touchstone file).
 
 ======== ======== ======== ======== ========
 mu_min   tt       ss_hot   ss_cold  ff_cold
@@ -461,8 +462,8 @@ its 100-finger device. The project's row copy_currents is therefore held at
 against the 25 % of the first cut. The residual error follows the load's
 drop, which the cascode's VGS does not track with the resistor corner. At the
 crossing ss, 1.89 V, -20 C with low resistors the stage-1 copy reads 6.2 %
-low (section 8.2). A cascode twice as wide gave 5.6 % there, so the width was
-kept.
+low (section 8.2). A cascode twice as wide gave 5.6 % there (schematic
+design run), so the width was kept.
 
 7.3 MIM plates
 --------------

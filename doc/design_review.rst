@@ -187,7 +187,7 @@ section 8).
        currents were kept, since they buy little gain (design note 6.1).
      - Rows s21_avg_test_on, s21_avg_test_off and core_s21_avg at every
        corner; design note 6.1.
-     - Extracted with the first-cut inductors 8.27 dB at ss_hot. Now 10.89
+     - Extracted with the first-cut inductors 8.32 dB at ss_hot. Now 10.89
        dB (10.75 dB for the schematic with the extracted node loads),
        15.01 dB at tt; power 37.7 mW at tt.
    * - DR11
