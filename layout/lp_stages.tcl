@@ -15,11 +15,8 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# Via arrays are cut by Magic from the contact area painted here.
-proc via {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
+# A via is painted as its contact area, from which Magic cuts the array.
+interp alias {} via {} rect
 
 # ---------------------------------------------------------------- devices
 # Generates a kit device, puts its lower-left corner at x y and returns its
@@ -46,7 +43,6 @@ proc bounds {name} {
 # Labels a port on metal in the cell's top level, in schematic order.
 proc pin {name index layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
-    box ${x1}um ${y1}um ${x2}um ${y2}um
     label $name c $layer
     port make $index
 }
