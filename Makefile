@@ -86,6 +86,22 @@ test: venv
 clean:
 	rm -rf build/rtl build/layout build/extract build/extracted build/merged build/main
 
+# ---------------------------------------------------------------- flow bench
+# Run by signoff as the command bench "flow", with OUT as its run folder. OUT
+# defaults to the logic bench's folder, so a run without it goes to build/flow.
+FLOW_RUN  = $(if $(filter file,$(origin OUT)),build/flow,$(OUT))
+FLOW_GDS := build/flow/results/sky130hd/lp_decode/base/6_final.gds
+.PHONY: flow-bench flow
+flow-bench:
+	@PYTHON=$(PYTHON) flow/run.sh $(FLOW_RUN)
+
+# The same run into build/flow, with the PNG of the routed block; the PNG is
+# committed.
+flow:
+	PYTHON=$(PYTHON) flow/run.sh build/flow
+	$(PYTHON_EXE) layout/plot.py $(FLOW_GDS) build/flow/plot
+	cp build/flow/plot/lp_decode.png doc/plots/lp_decode_routed.png
+
 # ---------------------------------------------------------------- logic bench
 # Run by signoff as the command bench "logic"; OUT is its run folder.
 OUT ?= build/logic
@@ -109,3 +125,11 @@ detector-curve: decoder
 .PHONY: plots
 plots:
 	$(PYTHON) -m ladder_pulse.plots build/signoff/ladder_pulse/spec doc/plots
+
+# ---------------------------------------------------------------- datasheet
+# Writes doc/datasheet.rst and the README's results table from the last
+# sign-off runs and their model bench; both are committed with the generator.
+# KLayout's Python reads the cell sizes from build/layout.
+.PHONY: datasheet
+datasheet: venv
+	PYTHON_EXE=$(PYTHON_EXE) PDK_ROOT=$(PDK_ROOT) $(PYTHON) -m ladder_pulse.datasheet

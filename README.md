@@ -29,6 +29,7 @@ rows "on the schematic" for that reason. No figure comes from the model,
 which is not built yet. Worst is the worst value over the corners tt,
 ss_hot, ss_cold and ff_cold, at the corner named.
 
+<!-- results: written by make datasheet from the last sign-off run -->
 | Row | Limit | tt | Worst (corner) | Status |
 |---|---|---|---|---|
 | Average S21, TEST_EN high | 8 dB min | 15.01 dB | 10.89 dB (ss_hot) | met, extracted |
@@ -52,6 +53,7 @@ ss_hot, ss_cold and ff_cold, at the corner named.
 | Worst S22 (stretch) | -10 dB max | -10.4 dB | -10.1 dB (ss_cold) | met, extracted |
 | Current copies at ATEST, 1.4 and 1.7 V (own row) | 5 % max | 2.44 % | 3.70 % (ss_hot) | met, extracted |
 | Current copies, 8 mismatch samples (own row) | 20 % max | 16.0 % | tt only | met, extracted |
+<!-- end of results -->
 
 The verdict of that run is SIGNOFF OPEN: every failing item is on the pending
 list, signoff/pending, which also lists what is not built yet.
