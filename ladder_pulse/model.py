@@ -283,3 +283,34 @@ def read_parameters(path):
     except json.JSONDecodeError as error:
         raise MeasurementError(f"{path}: {error}") from None
     return amplifier_from_dict(data, str(path))
+
+
+# ---------------------------------------------------------------- node voltages
+def stage_gate_ratio(stage, omega, load):
+    """Gate voltage over stage input voltage, with `load` on the stage output."""
+    y, n = stage_matrix(stage, omega)
+    out = n["out"] if "out" in n else n["d"]
+    y[out, out] += load
+    inner = [i for i in range(len(n)) if i != n["in"]]
+    voltages = np.linalg.solve(y[np.ix_(inner, inner)], -y[inner, n["in"]])
+    return voltages[inner.index(n["g"])]
+
+
+def gate_ratios(amplifier, frequency):
+    """Each stage's gate voltage over the source's open-circuit voltage, at one frequency."""
+    omega = 2.0 * math.pi * frequency
+    loads, gains = [], []
+    load = 1.0 / Z0
+    for stage in reversed(amplifier.stages):
+        loads.insert(0, load)
+        gain, load = loaded(stage_two_port(stage, omega), load)
+        gains.insert(0, gain)
+    z_series = amplifier.rl1 + 1j * omega * amplifier.l1
+    z_stage = 1.0 / load
+    z_in = 1.0 / (amplifier.pad.admittance(omega) + 1.0 / (z_series + z_stage))
+    at_input = z_in / (Z0 + z_in) * z_stage / (z_series + z_stage)
+    ratios = []
+    for stage, stage_load, gain in zip(amplifier.stages, loads, gains):
+        ratios.append(at_input * stage_gate_ratio(stage, omega, stage_load))
+        at_input *= gain
+    return np.array(ratios)

@@ -16,8 +16,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ladder_pulse import MeasurementError, blocks, model, noise, pulse, rf, spice, supply, touchstone
-from ladder_pulse.wave import read_columns
+from ladder_pulse import MeasurementError, blocks, large_signal, model, noise, pulse, rf, spice, supply, touchstone
 
 ROOT = spice.ROOT
 DECKS = ROOT / "tb" / "model"
@@ -27,6 +26,7 @@ RIPPLE = 0.05           # amplitude on VDD
 RIPPLE_HZ = 20e6
 CARRIER = 4e9
 GRID = np.linspace(1e9, 8e9, 701)
+INPUT_DBM = np.arange(-40.0, 0.01, 0.5)
 
 
 def emit(name, value):
@@ -64,6 +64,17 @@ def ripple_transfer(folder, header, netlist):
     spice.run(spice.compose(DECKS / "supply.sp", header, netlist), folder, "supply")
     frequency, values = blocks.read_complex(folder / "supply.txt", len(blocks.OP_NODES))
     return frequency, values.T
+
+
+def compression(folder, header, netlist, amplifier, voltages):
+    spice.run(spice.compose(DECKS / "transfer.sp", header, netlist), folder, "transfer")
+    curves, bias = [], []
+    for k, stage in enumerate(amplifier.stages, 1):
+        gate, current, drain = large_signal.read_transfer(folder / f"transfer_{k}.txt", stage)
+        vg0 = voltages[f"g{k}"]
+        curves.append((gate, large_signal.operating_point(gate, current, drain, stage, vg0)))
+        bias.append(vg0)
+    return large_signal.compression_curve(amplifier, curves, bias, CARRIER, INPUT_DBM)
 
 
 # ---------------------------------------------------------------- figures
@@ -137,6 +148,7 @@ def main():
     ripple_frequency, transfer = ripple_transfer(folder, header, netlist)
     supply_result = supply_figures(amplifiers, voltages, ripple_frequency, transfer)
     noise_result = noise.measure(folder, header, netlist)
+    large = compression(folder, header, netlist, nominal, voltages["nominal"])
 
     emit("s21_avg_db", model_avg)
     emit("transistor_s21_avg_db", transistor["s21_avg_db"])
@@ -146,6 +158,7 @@ def main():
     emit("fidelity", fidelity)
     emit("sideband_dbc", supply_result["sideband_dbc"])
     emit("nf_db_4g", noise_result["nf_db_4g"])
+    emit("op1db_dbm", large["op1db_dbm"])
 
     result = {
         "corner": settings["corner"], "process": settings["process"],
@@ -159,6 +172,8 @@ def main():
                  "transistor_s11_max_db": transistor["s11_max_db"]},
         "stages": stage_table(nominal, spot),
         "pulse": {"gain_db": pulse_gain, "fidelity": fidelity},
+        "compression": {"pin_dbm": large["pin_dbm"].tolist(), "pout_dbm": large["pout_dbm"].tolist(),
+                        "gain_db": large["gain_db"].tolist(), "op1db_dbm": large["op1db_dbm"]},
         "supply": supply_result,
         "noise": {"nf_db_4g": noise_result["nf_db_4g"], "nf_db_max": noise_result["nf_db_max"],
                   "out_nv_rthz_4g": noise_result["onoise_4g_v_rthz"] * 1e9,
