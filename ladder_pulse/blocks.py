@@ -76,6 +76,8 @@ def read_op(folder, step):
         values = {name: float(value) for name, value in zip(lines[0], lines[1])}
     except ValueError as error:
         raise MeasurementError(f"{path}: {error}") from None
+    if not all(math.isfinite(value) for value in values.values()):
+        raise MeasurementError(f"{path}: a value is not finite")
     return {node: values[name] for node, name in zip(OP_NODES, names)}
 
 
@@ -142,14 +144,20 @@ class Elements:
                      c=float(self.residue(node, self.high).imag / self.omega_high))
 
     def supply_inductor(self, node):
-        """Inductor from node to VDD, which is no port: it stays in the node's
-        residue. At LOW the node capacitance passes under 1e-3 of its current,
-        so L and r come from there and the capacitance from HIGH.
+        """Inductor from node to VDD, which is no port, and the node's capacitance.
+
+        Both stay in the node's residue. L and r are read at LOW once the
+        capacitance is taken off, and the capacitance at HIGH once the
+        inductor is; a few passes settle both (the first alone leaves L
+        about 1e-3 low, because wL is only 1.4 ohm against r at LOW).
         """
-        z = 1.0 / self.residue(node, self.low)
-        inductance, loss = z.imag / self.omega_low, z.real
-        rest = self.residue(node, self.high) - 1.0 / (loss + 1j * self.omega_high * inductance)
-        return inductance, loss, float(rest.imag / self.omega_high)
+        low, high = self.residue(node, self.low), self.residue(node, self.high)
+        capacitance = 0.0
+        for _ in range(8):
+            z = 1.0 / (low - 1j * self.omega_low * capacitance)
+            inductance, loss = z.imag / self.omega_low, z.real
+            capacitance = (high - 1.0 / (loss + 1j * self.omega_high * inductance)).imag / self.omega_high
+        return inductance, loss, float(capacitance)
 
 
 def identify(y):

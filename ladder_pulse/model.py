@@ -25,6 +25,7 @@ from dataclasses import dataclass, field, fields
 import numpy as np
 
 from ladder_pulse import MeasurementError
+from ladder_pulse.pulse import fidelity
 
 Z0 = 50.0
 
@@ -185,7 +186,7 @@ def cascade(amplifier, frequency):
 
 
 # ---------------------------------------------------------------- pulse
-def pulse_response(amplifier, carrier=3.95e9, width=0.4e-9, peak=0.0632, step=2.5e-12, points=16384):
+def pulse_response(amplifier, carrier=3.95e9, width=0.4e-9, peak=0.0632, step=2.5e-12, points=4096):
     """Source and output of the Gaussian-modulated pulse through the model.
 
     The source is the open-circuit voltage behind 50 ohm, as the main bench
@@ -199,6 +200,15 @@ def pulse_response(amplifier, carrier=3.95e9, width=0.4e-9, peak=0.0632, step=2.
     response[inside] = cascade(amplifier, frequency[inside])["s21"] / 2.0
     output = np.fft.irfft(np.fft.rfft(np.fft.ifftshift(source)) * response, points)
     return time, source, np.fft.fftshift(output)
+
+
+def pulse_figures(amplifier, **pulse):
+    """Pulse gain in dB (output energy over the source's available energy) and fidelity."""
+    time, source, output = pulse_response(amplifier, **pulse)
+    step = time[1] - time[0]
+    available = np.sum(source ** 2) * step / (4.0 * Z0)
+    delivered = np.sum(output ** 2) * step / Z0
+    return float(10.0 * np.log10(delivered / available)), fidelity(source, output)
 
 
 # ---------------------------------------------------------------- parameter files
@@ -262,6 +272,9 @@ def amplifier_from_dict(data, where="parameters"):
     for key in ("l1", "rl1", "pad", "stages"):
         if key not in data:
             raise MeasurementError(f"{where}: no {key}")
+    unknown = set(data) - {"l1", "rl1", "pad", "stages"}
+    if unknown:
+        raise MeasurementError(f"{where}: unknown keys {sorted(unknown)}")
     stages = data["stages"]
     if not isinstance(stages, list) or len(stages) != 3:
         raise MeasurementError(f"{where}: three stages expected")

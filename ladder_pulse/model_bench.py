@@ -16,7 +16,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ladder_pulse import MeasurementError, blocks, large_signal, model, noise, pulse, rf, spice, supply, touchstone
+from ladder_pulse import MeasurementError, blocks, large_signal, model, noise, rf, spice, supply, touchstone
 
 ROOT = spice.ROOT
 DECKS = ROOT / "tb" / "model"
@@ -138,12 +138,7 @@ def main():
     spot = model.cascade(nominal, [CARRIER])["h"][:, 0]
 
     # pulse through the model
-    time, source, output = model.pulse_response(nominal)
-    step = time[1] - time[0]
-    drive_energy = np.sum(source ** 2) * step / (4.0 * model.Z0)
-    output_energy = np.sum(output ** 2) * step / model.Z0
-    pulse_gain = float(10.0 * np.log10(output_energy / drive_energy))
-    fidelity = pulse.fidelity(source, output)
+    pulse_gain, fidelity = model.pulse_figures(nominal)
 
     ripple_frequency, transfer = ripple_transfer(folder, header, netlist)
     supply_result = supply_figures(amplifiers, voltages, ripple_frequency, transfer)

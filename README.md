@@ -20,14 +20,16 @@ test pin.
 
 ## Results
 
-The table below gives every row of the specification from the whole sign-off
-run `signoff run signoff/ladder_pulse.toml` of 2026-12-22. The three stage
-cells are simulated from their extracted layouts (Magic, capacitance only,
-fingers folded by `make merged`); lp_bias, lp_test and the decoder stay
-schematic with their estimated wire loads. signoff's own table marks these
-rows "on the schematic" for that reason. No figure comes from the model,
-which is not built yet. Worst is the worst value over the corners tt,
-ss_hot, ss_cold and ff_cold, at the corner named.
+The table below is written by `make datasheet` from the last whole sign-off
+run, `signoff run signoff/ladder_pulse.toml`, and agrees with the datasheet
+(doc/datasheet.rst, which names the run and its date). The three stage cells
+are simulated from their extracted layouts (Magic, capacitance only, fingers
+folded by `make merged`); lp_bias, lp_test and the decoder stay schematic
+with their estimated wire loads. signoff's own table marks these rows "on the
+schematic" for that reason. The model rows come from the stage model, whose
+parameters are read at each corner from block simulations of the same
+circuit. Worst is the worst value over the corners tt, ss_hot, ss_cold and
+ff_cold, at the corner named.
 
 <!-- results: written by make datasheet from the last sign-off run -->
 | Row | Limit | tt | Worst (corner) | Status |
@@ -56,20 +58,15 @@ ss_hot, ss_cold and ff_cold, at the corner named.
 <!-- end of results -->
 
 The verdict of that run is SIGNOFF OPEN: every failing item is on the pending
-list, signoff/pending, which also lists what is not built yet.
+list, signoff/pending, which holds only what is not built yet (the power-down
+mode).
 
 The drawn core has its own sign-off, `signoff run
-signoff/ladder_pulse_core.toml`, which ended in SIGNOFF PASS on 2026-12-22:
-DRC and LVS clean for the three cells, and the average S21 of the drawn
-stages with their inductors and the schematic bias block (core bench, Magic's
-netlist finger by finger) at 15.04, 10.92, 16.88 and 18.62 dB at tt, ss_hot,
-ss_cold and ff_cold against 8 dB. The planted layout fault fails its LVS.
-
-| Cell | Size (um) | Area (um2) |
-|---|---|---|
-| lp_stage1 | 102.9 by 36.6 | 3761 |
-| lp_stage2 | 32.2 by 27.3 | 881 |
-| lp_stage3 | 75.6 by 55.2 | 4175 |
+signoff/ladder_pulse_core.toml`: DRC and LVS of the three cells, and the
+average S21 of the drawn stages with their inductors and the schematic bias
+block (core bench, Magic's netlist finger by finger) against 8 dB. The
+planted layout fault fails its LVS. Cell sizes and areas are in the
+datasheet, section 8.
 
 ## Quick start
 
@@ -88,7 +85,11 @@ bash .ci/run
 
 Other targets: `make layout` (GDS into build/layout), `make drc`, `make lvs`
 and `make extract` (the sign-off command on the drawn stages),
-`make layout-plots`, `make detector-curve` and `make plots`.
+`make layout-plots`, `make detector-curve`, `make plots`, `make flow` (the
+decoder through the stock OpenROAD flow into build/flow, with the PNG of the
+routed block), `make records` (the model's long records at the four corners
+into doc/records, with their plots) and `make datasheet` (doc/datasheet.rst
+and the results table above, from the last sign-off run and the model).
 
 ## Required tools
 
@@ -100,6 +101,7 @@ and `make extract` (the sign-off command on the drawn stages),
 | KLayout's Python module ($PYTHON_EXE) | layout pictures |
 | Yosys with read_slang | decoder synthesis to sky130_fd_sc_hd |
 | Icarus Verilog | decoder testbench |
+| OpenROAD-flow-scripts in $FLOW_HOME, with OpenROAD and KLayout | decoder place and route on sky130hd |
 | sky130A in $PDK_ROOT | device models and standard cells |
 | Python 3.11 with numpy, scikit-rf, matplotlib, pytest | measurement code (requirements.txt) |
 
@@ -113,11 +115,12 @@ off. SIGNOFF OPEN means that everything that failed is on the pending list.
 | ip/ | one subcircuit a file: lp_stage1, lp_stage2, lp_stage3, lp_bias, lp_test, lp_ind, lp_core, lp_top |
 | layout/ | the Magic script that draws the three stage cells, the finger-folding script and the layout plot script |
 | rtl/ | lp_decode.sv, its Yosys script and the SPICE netlist writer |
-| tb/ | benches (sp, loop, p1db, ripple, power, detector, copy, main, core, detector_curve), design runs in tb/design/, the decoder testbench |
-| ladder_pulse/ | measurement code (Touchstone, group delay, mu, sidebands, compression, pulse gain, detector reading, loop gain), the detector curve and plots |
+| tb/ | benches (sp, loop, p1db, ripple, power, detector, copy, main, core, detector_curve), the model's block decks in tb/model/, design runs in tb/design/, the decoder testbench |
+| ladder_pulse/ | measurement code (Touchstone, group delay, mu, sidebands, compression, pulse gain, detector reading, loop gain, noise, flow reports), the stage model and its bench, the long records, the datasheet generator, the detector curve and plots |
+| flow/ | the decoder's stock-flow script, its settings, SDC and per-corner slack script |
 | signoff/ | the two configurations (whole IP, drawn core), the copies of the locked limits, the pending list |
 | tests/ | pytest tests, cases written by the project in tests/cases/, planted faults in tests/faults/ |
-| doc/ | datasheet, design review, design notes, plots |
+| doc/ | datasheet (generated), design review, design notes, plots, the model's long records in doc/records/ |
 
 `make detector-curve` remakes the detector conversion curve at tt, and
 `make plots` remakes the datasheet plots from the last sign-off run.
