@@ -84,7 +84,7 @@ test: venv
 	$(PYTHON) -m pytest -q tests
 
 clean:
-	rm -rf build/rtl build/layout build/extract build/extracted build/merged build/main
+	rm -rf build/rtl build/layout build/extract build/extracted build/merged build/main build/records build/flow
 
 # ---------------------------------------------------------------- flow bench
 # Run by signoff as the command bench "flow", with OUT as its run folder. OUT
@@ -125,6 +125,18 @@ detector-curve: decoder
 .PHONY: plots
 plots:
 	$(PYTHON) -m ladder_pulse.plots build/signoff/ladder_pulse/spec doc/plots
+
+# ---------------------------------------------------------------- records
+# The stage model at four corners. Its CSV records in doc/records and its
+# four PNG plots in doc/plots are committed. The corners go in one call,
+# because signoff empties its --out folder first and keeps only the last of
+# repeated --corner flags. A missed row is recorded too: only a bench that
+# wrote nothing stops the records.
+RECORD_CORNERS := tt,ss_hot,ss_cold,ff_cold
+.PHONY: records
+records: venv merged
+	-$(SIGNOFF) sim signoff/ladder_pulse.toml model --corner $(RECORD_CORNERS) -j 1 --out build/records
+	$(PYTHON) -m ladder_pulse.records build/records/spec doc/records doc/plots --corners $(RECORD_CORNERS)
 
 # ---------------------------------------------------------------- datasheet
 # Writes doc/datasheet.rst and the README's results table from the last

@@ -547,3 +547,73 @@ copy_currents row (5 %) is missed at ss_cold_low, where low resistors put D1
 at 1.36 V and the copy's drain at 1.10 V (section 7.2). This case is listed
 here and in the datasheet rather than mended. Both stretch goals are missed
 at ss_hot_high (flatness 1.28 dB, S22 -9.99 dB).
+
+9. Stage model
+==============
+
+The model (ladder_pulse/model.py) is a nodal description of each stage with
+the elements named in its docstring. Its command bench, ``model``, reads the
+elements at each corner from the Y matrix of the whole IP at sixteen internal
+nodes (tb/model/blocks.sp), with the extracted stages, lp_bias and lp_test as
+signoff hands them. Each element is one off-diagonal term of that matrix, gm
+is Y(d,g) less Y(g,d) at 100 MHz, and every capacitance is read at 4 GHz. The
+notes below are the failures met while building it.
+
+9.1 .sp with many ports
+-----------------------
+
+The first blocks deck used ngspice's ``.sp`` with sixteen port sources. Eight
+ports ran in 1.3 s and nine in 6.2 s, and ten or more ran for minutes at two
+frequencies without finishing. The deck now drives plain AC sources one at a
+time (``alter @vpN[acmag]``) and reads the port currents, which gives the
+short-circuit Y matrix directly. All four bias steps take about 10 s.
+
+9.2 Drain residue took gm
+-------------------------
+
+The drain's own shunt (gds and Cd) is its diagonal term less the elements
+already read off the node. Taking the gate-drain element from Y(d,g), which
+also holds gm, put gm into gds (28 mS for M1 at ss_hot, against 0.93 mS).
+The drain side now takes Cgd from Y(g,d). A second slip read each coupling
+capacitor twice (once as the next stage's Cc, once as a drain neighbour),
+which made Cd and the next Cgs negative.
+
+9.3 Control-language loops
+--------------------------
+
+``if $step eq 'vdd_up'`` in a foreach loop never matched, so the three bias
+steps silently repeated the nominal point (identical op files). The steps are
+now written out one after the other. ``$var.txt`` in a file name is read as a
+variable named ``var.txt``; ``{$var}`` delimits it. ``ac lin 2`` from 100 MHz
+to 4 GHz gave one point only, so the sweep is ``lin 40`` and the reader picks
+the two rows it needs.
+
+9.4 Supply sensitivity
+----------------------
+
+Both DC steps of VDD move every gate and drain in almost fixed proportion, so
+they cannot split a stage's gain change between its gate and its drain. A
+third step, IREF up by 5 %, moves the gates with a different drain share,
+and the two steps together give each stage's coefficients a and b (change of
+ln S21 per volt at gate and drain, complex). The sideband prediction then
+takes the ripple phasors at each gate and drain from an AC run with VDD as
+the source (tb/model/supply.sp), which keeps the bias filters, Rb and the
+coupling capacitors in the path.
+
+9.5 Compression from DC sweeps
+------------------------------
+
+The model's compression takes each stage's drain current against its gate
+voltage from a DC sweep with that gate forced and the drain on its load line
+(tb/model/transfer.sp), moved back to the operating drain voltage by gds. The
+first version moved it the wrong way, which lowered the slope at the
+operating point to 27 mS for M1 at tt against gm of 32 mS from the Y matrix.
+The describing function ignores drain swing into the triode region and the
+bias shift under drive, so the model's OP1dB lies 1.2 to 1.8 dB under the
+p1db bench's transient figure (section 9.6).
+
+9.6 Model against the transistors
+---------------------------------
+
+The figures come from the model bench of the sign-off run named in the
+datasheet's section 6, with the extracted stages.

@@ -1116,12 +1116,16 @@ def curves_section(inputs):
                            f"{sources.get('sp', 'not run')} stages.",
         "pulse.png": f"Gaussian pulse at 3.95 GHz at tt, main bench of the sign-off run {run}, "
                      f"{sources.get('main', 'not run')} stages.",
-        "compression.png": f"Output power against input power at 4 GHz, p1db bench of the sign-off run {run}, "
-                           f"{sources.get('p1db', 'not run')} stages.",
-        "ripple.png": f"Output spectrum with supply ripple, ripple bench of the sign-off run {run}, "
-                      f"{sources.get('ripple', 'not run')} stages.",
-        "noise.png": f"Noise figure and output noise, model bench of the sign-off run {run}.",
-        "model.png": f"S21 of the model against the transistors, model bench of the sign-off run {run}.",
+        "compression.png": "Output power and gain against input power at 4 GHz, stage model at the four corners "
+                           "with its OP1dB marked (make records, doc/records/compression.csv). The p1db bench's "
+                           "transient figures are in section 4.",
+        "ripple.png": "Worse supply sideband against ripple frequency, 50 mV on VDD, stage model at the four "
+                      "corners (make records, doc/records/ripple_sidebands.csv). The ripple bench's transient "
+                      "figure at 20 MHz is in section 6.",
+        "noise.png": "Noise figure against frequency, .noise of the whole IP at the four corners, run by the "
+                     "model bench of make records.",
+        "model.png": "S21 and group delay of the stage model against the transistors at the four corners "
+                     "(make records, doc/records/model_vs_transistors.csv).",
     }
     for name, caption in captions.items():
         out += [f".. figure:: plots/{name}", "", *("   " + line for line in paragraph(caption)[:-1]), ""]
