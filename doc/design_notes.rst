@@ -9,7 +9,8 @@ ladder-pulse design notes
 Each note gives a failure met while designing, its cause and its fix.
 Sections 1 to 5 are from the first cut, whose figures come from schematic
 runs (``signoff sim`` on the named bench and corner). Sections 6 to 8 are from
-the drawn stages. There, *extracted* means the three stage cells simulated
+the drawn stages, section 9 from the stage model and section 10 from the
+decoder's flow. There, *extracted* means the three stage cells simulated
 from their layouts (Magic's capacitance extraction, fingers folded as in
 section 6.3) with lp_bias, lp_test and the decoder as schematic, and
 *schematic* means every block from its schematic.
@@ -609,11 +610,76 @@ voltage from a DC sweep with that gate forced and the drain on its load line
 first version moved it the wrong way, which lowered the slope at the
 operating point to 27 mS for M1 at tt against gm of 32 mS from the Y matrix.
 The describing function ignores drain swing into the triode region and the
-bias shift under drive, so the model's OP1dB lies 1.2 to 1.8 dB under the
+bias shift under drive, so the model's OP1dB lies 0.5 to 2.2 dB under the
 p1db bench's transient figure (section 9.6).
 
 9.6 Model against the transistors
 ---------------------------------
 
-The figures come from the model bench of the sign-off run named in the
-datasheet's section 6, with the extracted stages.
+The table gives each figure as *model / transistors*, from the sign-off run
+of 2026-12-23 (``signoff run signoff/ladder_pulse.toml``,
+build/signoff/ladder_pulse). The model figures are from its model bench on
+the extracted stages; the transistor figures are from the model bench's own
+S-parameter run (band average) and from the sp, main, p1db and ripple benches
+of the same run.
+
+======================== ===== =============== =============== =============== ===============
+Figure                   Unit  tt              ss_hot          ss_cold         ff_cold
+======================== ===== =============== =============== =============== ===============
+Average S21, 3.1-4.8 GHz dB    15.06 / 15.01   10.92 / 10.89   16.90 / 16.85   18.65 / 18.59
+Difference               dB    0.050           0.033           0.055           0.062
+Group-delay variation    ps    4.06 / 4.33     3.23 / 3.43     4.94 / 5.24     5.22 / 5.51
+Pulse gain               dB    15.12 / 14.97   10.99 / 10.92   16.96 / 16.71   18.71 / 18.47
+Pulse fidelity                 0.989 / 0.989   0.991 / 0.991   0.993 / 0.993   0.993 / 0.992
+Sideband, 20 MHz ripple  dBc   -40.4 / -40.3   -41.1 / -40.8   -40.2 / -39.9   -38.5 / -38.2
+OP1dB at 4 GHz           dBm   +0.97 / +2.20   +0.29 / +1.14   -0.38 / +1.79   +2.29 / +2.81
+Noise figure at 4 GHz    dB    7.25            9.73            6.13            5.34
+======================== ===== =============== =============== =============== ===============
+
+The noise figure has no transistor counterpart: it is the .noise run of the
+whole IP that the model bench makes (tb/model/noise.sp), with the poly
+resistors' share (0.25 to 0.27 of the output noise at 4 GHz) checked to be
+above zero. The planted fault of the model (tests/faults/
+bias_stage1_replica_multiplier.patch, the stage-1 replica entered ten times
+too wide) takes the model's band average to 1.46 dB at ss_hot and below 8 dB
+at two of the four corners, so the row model_s21_avg fails while
+model_agreement still holds.
+
+10. Decoder flow
+================
+
+flow/run.sh takes lp_decode through the stock OpenROAD flow on sky130hd
+(flow/config.mk, flow/lp_decode.sdc), then times the routed design at each
+corner with flow/corner_slack.tcl. The notes below are the failures met on
+the way.
+
+10.1 Derate on one line
+-----------------------
+
+``set_timing_derate -early 0.95 -late 1.05`` stops OpenSTA with STA-0110
+(only one of -early and -late). The SDC sets the two derates on two lines,
+as the flow's own write_sdc writes them.
+
+10.2 Slack by corner
+--------------------
+
+``report_worst_slack -corner`` fails with STA-0562 in this OpenSTA, which
+works with scenes. The slack script uses ``report_checks -scenes CORNER
+-path_delay min_max -format end``, and the reader takes the worst of setup
+and hold at each corner.
+
+10.3 Clean router, empty report
+-------------------------------
+
+The router's DRC report is empty when the design is clean, which cannot be
+told from a lost or cut file. The violation count comes from the router's
+metrics (5_2_route.json) and KLayout's DRC database of the final GDS, each of
+which must be present and readable.
+
+10.4 Make flags and the core size
+---------------------------------
+
+make passes its command-line variables to child makes, so the bench's OUT
+reached the flow's make. run.sh clears MAKEFLAGS, MFLAGS and MAKELEVEL before
+it calls the flow. A core area of 10 10 70 70 snapped to 59.8 by 57.1 um
+(IFP-0028), under the 60 um wanted; 8 8 72 72 gives 63.5 by 62.6 um.

@@ -165,8 +165,8 @@ held for the plan and is now covered as below.
 The first cut and the plan for the drawn core, the model and the flow were
 reviewed by one reviewer who had no part in them. The table gives each
 finding with its result on the drawn stages. Results are from the sign-off
-run of 2026-12-22 on the extracted stages unless marked (design notes,
-section 8).
+run of 2026-12-22 on the extracted stages (design notes, section 8), and
+those of DR12 and DR13 from the run of 2026-12-23.
 
 .. list-table::
    :header-rows: 1
@@ -205,7 +205,11 @@ section 8).
      - The flow script sets SLOW_LIB_FILES and FAST_LIB_FILES, a fixed die
        of 60 by 60 um or more and the derate in its SDC.
      - Rows flow_violations, flow_slack_slow and flow_slack_fast.
-     - Not built yet; the three rows are on the pending list.
+     - flow/run.sh with an 80 by 80 um die (core 63.5 by 62.6 um), both
+       corners and the derate in the SDC: no routing or DRC violation,
+       worst slack 1.405 ns at the slow corner and 0.820 ns at the fast
+       one, both hold (sign-off run of 2026-12-23, design notes section
+       10).
    * - DR13
      - The model's fault cannot fail model_agreement, because the model and
        the transistors read the same slipped cells.
@@ -213,7 +217,11 @@ section 8).
      - The model bench also prints its own band average, held by a project
        row; the fault goes in the bias block.
      - Model fault and the model's own row.
-     - Not built yet; the model and its fault are on the pending list.
+     - Row model_s21_avg (8 dB) holds 10.92 dB or more on the extracted
+       stages, with model_agreement 0.062 dB or less. The fault
+       bias_stage1_replica_multiplier takes the model's average to
+       1.46 dB at ss_hot and is caught by model_s21_avg (design notes
+       section 9.6).
    * - DR14
      - FB was not in the stage-1 port list, so a drawn R1 tied to D inside
        the cell would fail LVS or lose the loop bench.

@@ -1088,10 +1088,25 @@ def model_section(inputs):
         supply = models[corner]["supply"]
         rows.append((corner, *(f"{gain:.3f}" for gain in supply["gain_per_v"]), f"{supply['am_index']:.4f}",
                      f"{supply['sideband_dbc']:.1f}", f"{sidebands[corner]:.1f}"))
-    out += table(("Corner", *(f"Stage {index + 1} (1/V)" for index in range(count)), "AM index",
+    out += table(("Corner", *(f"Stage {index + 1} (dB/V)" for index in range(count)), "AM index",
                   "Model (dBc)", "Transistors (dBc)"), rows, numeric=set(range(1, count + 4)))
+    out += paragraph("The stage columns give the change of each stage's gain at 4 GHz per volt of VDD at DC. The "
+                     "prediction itself splits each stage's change between its gate and its drain with a second "
+                     "bias step (IREF up 5 %), and takes the ripple that reaches each gate and drain at 20 MHz "
+                     "from an AC run of the whole IP.")
 
-    out += title("6.5 Noise", "-")
+    out += title("6.5 Compression", "-")
+    found = [row for row in main.rows if row.figure == "p1db.op1db_dbm"]
+    compression = {where: value for row in found for where, value in row.values}
+    out += paragraph(f"The model's OP1dB at 4 GHz comes from describing functions of each stage's drain current "
+                     f"against gate voltage, from DC sweeps at the corner. The table sets it beside the p1db "
+                     f"bench{' (' + names([row.name for row in found]) + ')' if found else ''}, whose transient "
+                     f"also holds the drain swing and the bias shift under drive that the model leaves out.")
+    rows = [(corner, f"{models[corner]['compression']['op1db_dbm']:.2f}",
+             f"{compression[corner]:.2f}" if corner in compression else "not measured") for corner in corners]
+    out += table(("Corner", "Model (dBm)", "Transistors (dBm)"), rows, numeric={1, 2})
+
+    out += title("6.6 Noise", "-")
     out += paragraph("The table gives the noise figure and the output noise into 50 ohm, with the share of the "
                      "output noise at 4 GHz that comes from resistors.")
     rows = [(corner, f"{models[corner]['noise']['nf_db_4g']:.2f}", f"{models[corner]['noise']['nf_db_max']:.2f}",

@@ -34,32 +34,36 @@ ff_cold, at the corner named.
 <!-- results: written by make datasheet from the last sign-off run -->
 | Row | Limit | tt | Worst (corner) | Status |
 |---|---|---|---|---|
-| Average S21, TEST_EN high | 8 dB min | 15.01 dB | 10.89 dB (ss_hot) | met, extracted |
-| Average S21, TEST_EN low | 8 dB min | 15.02 dB | 10.90 dB (ss_hot) | met, extracted |
-| Worst S11 in band | -7 dB max | -11.1 dB | -9.9 dB (ff_cold) | met, extracted |
-| Group-delay variation | 60 ps max | 4.33 ps | 5.51 ps (ff_cold) | met, extracted |
-| Least mu, 10 MHz to 30 GHz | 1 min | 1.0346 | 1.0308 (ff_cold) | met, extracted |
-| Stage-1 loop phase margin | 45 deg min | no crossing | no crossing (loop gain peak -4.9 dB, ff_cold) | met, extracted |
-| Output 1 dB compression at 4 GHz | -6 dBm min | +2.20 dBm | +1.14 dBm (ss_hot) | met, extracted |
-| Supply sidebands, 50 mV at 20 MHz | -30 dBc max | -40.3 dBc | -38.2 dBc (ff_cold) | met, extracted |
-| Supply power, test block on | 45 mW max | 37.7 mW | tt only | met, extracted |
-| Detector gain error | 3 dB max | 0.15 dB | 0.88 dB (ss_hot) | met, extracted |
-| Detector gain error, 8 mismatch samples | 3 dB max | 0.31 dB | tt only | met, extracted |
-| Pulse gain, whole IP at tt | 8 dB min | 14.97 dB | tt only | met, extracted |
-| Pulse gain, whole IP at every corner | 8 dB min | 14.97 dB | 10.92 dB (ss_hot) | met, extracted |
-| Model against transistors | 1 dB max | | | pending: model not built |
-| Decoder testbench failures | 0 max | 0 | RTL, no corner | met |
-| Decoder outputs unknown | 0 max | 0 | RTL, no corner | met |
-| Flow violations and slack | 0 max, 0 ns min | | | pending: flow not built |
-| Flatness (stretch) | 1 dB max | 0.85 dB | 1.37 dB (ss_cold) | missed, extracted |
-| Worst S22 (stretch) | -10 dB max | -10.4 dB | -10.1 dB (ss_cold) | met, extracted |
-| Current copies at ATEST, 1.4 and 1.7 V (own row) | 5 % max | 2.44 % | 3.70 % (ss_hot) | met, extracted |
-| Current copies, 8 mismatch samples (own row) | 20 % max | 16.0 % | tt only | met, extracted |
+| Average S21, 3.1 to 4.8 GHz, TEST_EN high | min 8 dB | 15.01 dB | 10.89 dB (ss_hot) | met, extracted |
+| Average S21, 3.1 to 4.8 GHz, TEST_EN low | min 8 dB | 15.02 dB | 10.90 dB (ss_hot) | met, extracted |
+| Worst S11, 3.1 to 4.8 GHz | max -7 dB | -11.06 dB | -9.87 dB (ff_cold) | met, extracted |
+| Group-delay variation, half peak to peak | max 60 ps | 4.33 ps | 5.51 ps (ff_cold) | met, extracted |
+| Least mu factor, 10 MHz to 30 GHz | min 1 | 1.0346 | 1.0308 (ff_cold) | met, extracted |
+| Stage-1 feedback loop phase margin | min 45 deg | no crossing | no crossing (tt) | met, extracted |
+| Flatness of S21, peak to peak | max 1 dB | 0.85 dB | 1.37 dB (ss_cold) | missed (stretch), extracted |
+| Worst S22, 3.1 to 4.8 GHz | max -10 dB | -10.37 dB | -10.15 dB (ss_cold) | met (stretch), extracted |
+| Output 1 dB compression point at 4 GHz | min -6 dBm | 2.20 dBm | 1.14 dBm (ss_hot) | met, extracted |
+| Supply sidebands, 50 mV ripple at 20 MHz | max -30 dBc | -40.3 dBc | -38.2 dBc (ff_cold) | met, extracted |
+| VDD power, test block on | max 45 mW | 37.7 mW | 37.7 mW (tt) | met, extracted |
+| Detector gain error at -20 dBm | max 3 dB | 0.15 dB | 0.88 dB (ss_hot) | met, extracted |
+| Detector gain error, mismatch samples | max 3 dB | 0.15 dB (mean) | 0.31 dB (tt sample 4) | met, extracted |
+| Pulse gain, Gaussian pulse, tt row | min 8 dB | 14.97 dB | 14.97 dB (tt) | met, extracted |
+| Pulse gain, Gaussian pulse, every corner | min 8 dB | 14.97 dB | 10.92 dB (ss_hot) | met, extracted |
+| Model against transistors, average S21 | max 1 dB | 0.05 dB | 0.06 dB (ff_cold) | met, model |
+| Decoder testbench failures | max 0 | 0 | 0 (tt) | met, RTL |
+| Decoder outputs unknown, TEST_EN low | max 0 | 0 | 0 (tt) | met, RTL |
+| Decoder flow routing and DRC violations | max 0 | 0 | 0 (tt) | met, flow |
+| Decoder slack, slow corner | min 0 | 1.4053 | 1.4053 (tt) | met, flow |
+| Decoder slack, fast corner | min 0 | 0.8202 | 0.8202 (tt) | met, flow |
+| Current copy error at ATEST | max 5 % | 2.44 % | 3.70 % (ss_hot) | met, extracted |
+| Current copy error, mismatch samples | max 20 % | 9.31 % (mean) | 15.96 % (tt sample 2) | met, extracted |
+| Average S21 over 3.1 to 4.8 GHz of the stage model, parameters from block simulations | min 8 dB | 15.06 dB | 10.92 dB (ss_hot) | met, model |
+| Drawn core average S21, 3.1 to 4.8 GHz | min 8 dB | 15.04 dB | 10.92 dB (ss_hot) | met, extracted |
 <!-- end of results -->
 
-The verdict of that run is SIGNOFF OPEN: every failing item is on the pending
-list, signoff/pending, which holds only what is not built yet (the power-down
-mode).
+The verdict of that run is SIGNOFF PASS. The pending list, signoff/pending,
+holds only what is not built yet: the power-down mode that the specification
+announces. Decoder slacks are in ns.
 
 The drawn core has its own sign-off, `signoff run
 signoff/ladder_pulse_core.toml`: DRC and LVS of the three cells, and the
