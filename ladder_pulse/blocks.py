@@ -7,6 +7,7 @@ import numpy as np
 
 from ladder_pulse import MeasurementError
 from ladder_pulse.model import Amplifier, Shunt, Stage
+from ladder_pulse.wave import read_table
 
 # port order of tb/model/blocks.sp
 NODES = ["rfin", "in1", "g1", "fbm1", "d1", "ld1", "bias1",
@@ -18,26 +19,10 @@ OP_NODES = ["g1", "d1", "g2", "d2", "g3", "d3"]
 # ---------------------------------------------------------------- files
 def read_complex(path, count):
     """Rows of a wrdata file whose vectors are complex: a real and an imaginary column each."""
-    try:
-        lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    except OSError as error:
-        raise MeasurementError(f"cannot read {path}: {error}") from None
-    if len(lines) < 2:
-        raise MeasurementError(f"{path}: no data rows")
+    names, table = read_table(path, 1)
     width = 1 + 2 * count
-    if len(lines[0]) != width:
-        raise MeasurementError(f"{path}: header has {len(lines[0])} columns, expected {width}")
-    rows = []
-    for number, fields in enumerate(lines[1:], 2):
-        if len(fields) != width:
-            raise MeasurementError(f"{path}:{number}: {len(fields)} fields, expected {width}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError as error:
-            raise MeasurementError(f"{path}:{number}: {error}") from None
-    table = np.array(rows)
-    if not np.all(np.isfinite(table)):
-        raise MeasurementError(f"{path}: a value is not finite")
+    if len(names) != width:
+        raise MeasurementError(f"{path}: header has {len(names)} columns, expected {width}")
     return table[:, 0], table[:, 1::2] + 1j * table[:, 2::2]
 
 
@@ -63,22 +48,14 @@ def read_y(folder, step):
 def read_op(folder, step):
     """Node voltages of one operating point, a header and one row."""
     path = folder / f"op_{step}.txt"
-    try:
-        lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    except OSError as error:
-        raise MeasurementError(f"cannot read {path}: {error}") from None
-    if len(lines) != 2 or len(lines[0]) != len(lines[1]):
-        raise MeasurementError(f"{path}: expected a header and one row of as many fields")
-    names = [name for name in lines[0] if name.startswith("v(")]
+    header, table = read_table(path, 1)
+    if len(table) != 1:
+        raise MeasurementError(f"{path}: expected a header and one row")
+    names = [name for name in header if name.startswith("v(")]
     if len(names) != len(OP_NODES):
         raise MeasurementError(f"{path}: {len(names)} node voltages, expected {len(OP_NODES)}")
-    try:
-        values = {name: float(value) for name, value in zip(lines[0], lines[1])}
-    except ValueError as error:
-        raise MeasurementError(f"{path}: {error}") from None
-    if not all(math.isfinite(value) for value in values.values()):
-        raise MeasurementError(f"{path}: a value is not finite")
-    return {node: values[name] for node, name in zip(OP_NODES, names)}
+    values = dict(zip(header, table[0]))
+    return {node: float(values[name]) for node, name in zip(OP_NODES, names)}
 
 
 # ---------------------------------------------------------------- identification

@@ -9,22 +9,18 @@ import numpy as np
 from ladder_pulse import MeasurementError
 
 
-def read_columns(path, required):
-    """Columns of an ngspice wrdata file written with wr_vecnames and wr_singlescale."""
+def read_table(path, least_rows):
+    """Header names and the numeric rows of an ngspice wrdata file."""
     try:
         with open(path) as handle:
-            lines = [line for line in handle if line.strip()]
+            lines = [line.split() for line in handle if line.strip()]
     except OSError as error:
         raise MeasurementError(f"cannot read {path}: {error}") from None
-    if len(lines) < 3:
-        raise MeasurementError(f"{path}: fewer than two data rows")
-    names = lines[0].split()
-    missing = [name for name in required if name not in names]
-    if missing:
-        raise MeasurementError(f"{path}: no column {', '.join(missing)}")
+    if len(lines) < 1 + least_rows:
+        raise MeasurementError(f"{path}: fewer than {least_rows} data rows")
+    names = lines[0]
     rows = []
-    for number, line in enumerate(lines[1:], 2):
-        fields = line.split()
+    for number, fields in enumerate(lines[1:], 2):
         if len(fields) != len(names):
             raise MeasurementError(f"{path}:{number}: {len(fields)} fields, the header names {len(names)}")
         try:
@@ -34,6 +30,15 @@ def read_columns(path, required):
     table = np.array(rows)
     if not np.all(np.isfinite(table)):
         raise MeasurementError(f"{path}: a value is not finite")
+    return names, table
+
+
+def read_columns(path, required):
+    """Columns of an ngspice wrdata file written with wr_vecnames and wr_singlescale."""
+    names, table = read_table(path, 2)
+    missing = [name for name in required if name not in names]
+    if missing:
+        raise MeasurementError(f"{path}: no column {', '.join(missing)}")
     columns = {name: table[:, index] for index, name in enumerate(names)}
     scale = columns[names[0]]
     if np.any(np.diff(scale) < 0):
