@@ -131,9 +131,8 @@ def main():
         raise MeasurementError("band_on.s2p is not on the model's grid")
     transistor = rf.band_figures(frequency, s)
     response = model.cascade(nominal, frequency)
-    inside = rf.band_mask(frequency)
-    model_avg = float(np.mean(rf.db(response["s21"])[inside]))
-    model_delay = rf.group_delay(frequency, response["s21"])[inside]
+    figures = rf.transmission_figures(frequency, response["s21"])
+    model_avg = figures["s21_avg_db"]
     error = abs(model_avg - transistor["s21_avg_db"])
     spot = model.cascade(nominal, [CARRIER])["h"][:, 0]
 
@@ -148,7 +147,7 @@ def main():
     emit("s21_avg_db", model_avg)
     emit("transistor_s21_avg_db", transistor["s21_avg_db"])
     emit("s21_avg_error_db", error)
-    emit("gd_var_ps", (np.max(model_delay) - np.min(model_delay)) / 2.0 * 1e12)
+    emit("gd_var_ps", figures["gd_var_ps"])
     emit("pulse_gain_db", pulse_gain)
     emit("fidelity", fidelity)
     emit("sideband_dbc", supply_result["sideband_dbc"])
@@ -161,9 +160,9 @@ def main():
         "source": "model, parameters from block simulations of the extracted stages",
         "band": {"s21_avg_db": model_avg, "transistor_s21_avg_db": transistor["s21_avg_db"],
                  "s21_avg_error_db": error,
-                 "gd_var_ps": float((np.max(model_delay) - np.min(model_delay)) / 2.0 * 1e12),
+                 "gd_var_ps": figures["gd_var_ps"],
                  "transistor_gd_var_ps": transistor["gd_var_ps"],
-                 "s11_max_db": float(np.max(rf.db(response["s11"])[inside])),
+                 "s11_max_db": float(np.max(rf.db(response["s11"])[rf.band_mask(frequency)])),
                  "transistor_s11_max_db": transistor["s11_max_db"]},
         "stages": stage_table(nominal, spot),
         "pulse": {"gain_db": pulse_gain, "fidelity": fidelity},

@@ -40,21 +40,29 @@ def group_delay(frequency, response):
     return -np.gradient(phase, 2.0 * np.pi * np.asarray(frequency, dtype=float))
 
 
+def transmission_figures(frequency, s21):
+    """Band average, flatness and group-delay figures of one transmission."""
+    inside = band_mask(frequency)
+    s21_db = db(s21)[inside]
+    delay = group_delay(frequency, s21)[inside]
+    return {
+        "s21_avg_db": float(np.mean(s21_db)),
+        "flatness_db": float(np.max(s21_db) - np.min(s21_db)),
+        "gd_var_ps": float((np.max(delay) - np.min(delay)) / 2.0 * 1e12),
+        "gd_mean_ps": float(np.mean(delay) * 1e12),
+    }
+
+
 def band_figures(frequency, s):
     """Figures over the band of one two-port, s shaped (points, 2, 2)."""
     s = np.asarray(s)
     if s.shape != (len(frequency), 2, 2):
         raise MeasurementError(f"S-parameter array has shape {s.shape}")
     inside = band_mask(frequency)
-    s21_db = db(s[:, 1, 0])[inside]
-    delay = group_delay(frequency, s[:, 1, 0])[inside]
     return {
-        "s21_avg_db": float(np.mean(s21_db)),
+        **transmission_figures(frequency, s[:, 1, 0]),
         "s11_max_db": float(np.max(db(s[:, 0, 0])[inside])),
         "s22_max_db": float(np.max(db(s[:, 1, 1])[inside])),
-        "flatness_db": float(np.max(s21_db) - np.min(s21_db)),
-        "gd_var_ps": float((np.max(delay) - np.min(delay)) / 2.0 * 1e12),
-        "gd_mean_ps": float(np.mean(delay) * 1e12),
     }
 
 
