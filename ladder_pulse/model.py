@@ -157,11 +157,31 @@ def loaded(y, load):
 
 
 # ---------------------------------------------------------------- cascade
+def chain(amplifier, omega):
+    """The loaded chain at one frequency, from the output back to the source.
+
+    Returns each stage's load admittance and gain Hk, the input impedance at
+    RFIN, and stage 1's input voltage over the source's open-circuit voltage.
+    """
+    loads, gains = [], []
+    load = 1.0 / Z0
+    for stage in reversed(amplifier.stages):
+        loads.insert(0, load)
+        gain, load = loaded(stage_two_port(stage, omega), load)
+        gains.insert(0, gain)
+
+    # source, pad and L1 ahead of stage 1
+    z_series = amplifier.rl1 + 1j * omega * amplifier.l1
+    z_stage = 1.0 / load
+    z_in = 1.0 / (amplifier.pad.admittance(omega) + 1.0 / (z_series + z_stage))
+    at_input = z_in / (Z0 + z_in) * z_stage / (z_series + z_stage)
+    return loads, gains, z_in, at_input
+
+
 def cascade(amplifier, frequency):
     """S21, S11 and each stage's gain Hk over `frequency` (Hz).
 
-    Returns a dict of complex arrays: s21, s11, h (stages by rows) and the
-    admittance each stage sees as load.
+    Returns a dict of complex arrays: s21, s11 and h (stages by rows).
     """
     frequency = np.asarray(frequency, dtype=float)
     count = len(amplifier.stages)
@@ -169,18 +189,9 @@ def cascade(amplifier, frequency):
     s11 = np.zeros(len(frequency), dtype=complex)
     gains = np.zeros((count, len(frequency)), dtype=complex)
     for point, f in enumerate(frequency):
-        omega = 2.0 * math.pi * f
-        load = 1.0 / Z0
-        for index in reversed(range(count)):
-            gains[index, point], load = loaded(stage_two_port(amplifier.stages[index], omega), load)
-
-        # source, pad and L1 ahead of stage 1
-        z_series = amplifier.rl1 + 1j * omega * amplifier.l1
-        z_stage = 1.0 / load
-        z_in = 1.0 / (amplifier.pad.admittance(omega) + 1.0 / (z_series + z_stage))
-        v_pad = z_in / (Z0 + z_in)
-        v_stage = v_pad * z_stage / (z_series + z_stage)
-        s21[point] = 2.0 * v_stage * np.prod(gains[:, point])
+        _, stage_gains, z_in, at_input = chain(amplifier, 2.0 * math.pi * f)
+        gains[:, point] = stage_gains
+        s21[point] = 2.0 * at_input * np.prod(stage_gains)
         s11[point] = (z_in - Z0) / (z_in + Z0)
     return {"s21": s21, "s11": s11, "h": gains}
 
@@ -312,16 +323,7 @@ def stage_gate_ratio(stage, omega, load):
 def gate_ratios(amplifier, frequency):
     """Each stage's gate voltage over the source's open-circuit voltage, at one frequency."""
     omega = 2.0 * math.pi * frequency
-    loads, gains = [], []
-    load = 1.0 / Z0
-    for stage in reversed(amplifier.stages):
-        loads.insert(0, load)
-        gain, load = loaded(stage_two_port(stage, omega), load)
-        gains.insert(0, gain)
-    z_series = amplifier.rl1 + 1j * omega * amplifier.l1
-    z_stage = 1.0 / load
-    z_in = 1.0 / (amplifier.pad.admittance(omega) + 1.0 / (z_series + z_stage))
-    at_input = z_in / (Z0 + z_in) * z_stage / (z_series + z_stage)
+    loads, gains, _, at_input = chain(amplifier, omega)
     ratios = []
     for stage, stage_load, gain in zip(amplifier.stages, loads, gains):
         ratios.append(at_input * stage_gate_ratio(stage, omega, stage_load))
