@@ -2,7 +2,7 @@
 * lp_bias.spice  Reference mirrors and filtered gate bias
 * ----------------------------------------------------------------------------
 
-.subckt lp_bias IREF BIAS1 BIAS2 BIAS3 IBT EN VDD VSS
+.subckt lp_bias IREF BIAS1 BIAS2 BIAS3 IBT EN SLEEP AWAKE VDD VSS
 
 * ---------------------------------------------------------------- source sizes
 * Each replica current is set by wsrcN alone. A source pair passes about
@@ -21,14 +21,23 @@
 * reference, low-voltage cascode
 * Rn lifts the cascode gate 0.3 V above the mirror gate, which leaves MN0
 * about 0.1 V above Vdsat with no second reference current.
-XMNC0 NG    IREF  NX0  VSS  sky130_fd_pr__nfet_01v8 w=60  l=2    nf=12 ad=8.7    as=10.15  pd=63.48  ps=74.06
+* The reference leg conducts asleep too, so that IREF and NG never move and
+* the pin needs no recharge at wake-up. XSN0 is always on and gives MN0 the
+* drop that XSN1 gives MN1.
+XMNC0 NG    IREF  NS0  VSS  sky130_fd_pr__nfet_01v8 w=60  l=2    nf=12 ad=8.7    as=10.15  pd=63.48  ps=74.06
+XSN0  NS0   VDD   NX0  VSS  sky130_fd_pr__nfet_01v8 w=4   l=0.15 nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
 XMN0  NX0   NG    VSS  VSS  sky130_fd_pr__nfet_01v8 w=60  l=2    nf=12 ad=8.7    as=10.15  pd=63.48  ps=74.06
 XRN   IREF  NG    VSS       sky130_fd_pr__res_high_po w=1.41 l=24.85
 
 * copies into the PMOS reference and the cascode bias
-XMNC1 GP    IREF  NX1  VSS  sky130_fd_pr__nfet_01v8 w=60  l=2    nf=12 ad=8.7    as=10.15  pd=63.48  ps=74.06
+* Each leg is cut asleep by a series switch low in the stack, where its
+* gate keeps over 1 V of drive at ss_cold.
+XMNC1 GP    IREF  NS1  VSS  sky130_fd_pr__nfet_01v8 w=60  l=2    nf=12 ad=8.7    as=10.15  pd=63.48  ps=74.06
+XSN1  NS1   AWAKE NX1  VSS  sky130_fd_pr__nfet_01v8 w=4   l=0.15 nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
 XMN1  NX1   NG    VSS  VSS  sky130_fd_pr__nfet_01v8 w=60  l=2    nf=12 ad=8.7    as=10.15  pd=63.48  ps=74.06
-XMN2  GC    NG    VSS  VSS  sky130_fd_pr__nfet_01v8 w=12  l=2    nf=2  ad=1.74   as=3.48   pd=12.58  ps=25.16
+* 40 uA, so that GC falls in about 60 ns at wake-up
+XSN2  GC    AWAKE NX2  VSS  sky130_fd_pr__nfet_01v8 w=4   l=0.15 nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
+XMN2  NX2   NG    VSS  VSS  sky130_fd_pr__nfet_01v8 w=48  l=2    nf=8  ad=6.96   as=8.7    pd=50.32  ps=62.9
 
 * ---------------------------------------------------------------- PMOS sources
 * Top devices run at 0.5 uA per um with L 1 and cascodes at 1 uA per um with
@@ -39,10 +48,10 @@ XMN2  GC    NG    VSS  VSS  sky130_fd_pr__nfet_01v8 w=12  l=2    nf=2  ad=1.74  
 XMP0  PX0   GP    VDD  VDD  sky130_fd_pr__pfet_01v8 w=100 l=1    nf=20 ad=14.5   as=15.95  pd=105.8  ps=116.38
 XMPC0 GP    GC    PX0  VDD  sky130_fd_pr__pfet_01v8 w=50  l=0.5  nf=10 ad=7.25   as=8.7    pd=52.9   ps=63.48
 
-* cascode gate, 10 uA
+* cascode gate, 40 uA
 * MPB runs at high density, so GC sits low enough to give the top devices
 * about 0.2 V of VSD and the replicas room up to about 1.3 V at 1.66 V VDD.
-XMPB  GC    GC    VDD  VDD  sky130_fd_pr__pfet_01v8 w=2.5 l=1    nf=1  ad=0.725  as=0.725  pd=5.58   ps=5.58
+XMPB  GC    GC    VDD  VDD  sky130_fd_pr__pfet_01v8 w=10  l=1    nf=2  ad=1.45   as=2.9    pd=10.58  ps=21.16
 
 * replica sources
 XMP1  PX1   GP    VDD  VDD  sky130_fd_pr__pfet_01v8 w={2*wsrc1} l=1 nf={2*nsrc1}
@@ -66,15 +75,24 @@ XMQ1  REP1  REP1  VSS  VSS  sky130_fd_pr__nfet_01v8 w=1.2 l=0.18 nf=1  m=5 mult=
 XMQ2  REP2  REP2  VSS  VSS  sky130_fd_pr__nfet_01v8 w=2   l=0.18 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMQ3  REP3  REP3  VSS  VSS  sky130_fd_pr__nfet_01v8 w=1.6 l=0.18 nf=1  m=5 mult=5 ad=0.2784 as=0.2784 pd=2.268 ps=2.268
 
-* filters, 3.3 kohm and 30 pF
+* filters, 3.3 kohm and 10.5 pF
 * mult is the multiplier that the simulated kit models declare, and they
 * scale the mismatch draw by it. ngspice drops an undeclared mf silently.
 XRF1  REP1  BIAS1 VSS       sky130_fd_pr__res_high_po  w=1.41 l=13.1
 XRF2  REP2  BIAS2 VSS       sky130_fd_pr__res_high_po  w=1.41 l=13.1
 XRF3  REP3  BIAS3 VSS       sky130_fd_pr__res_high_po  w=1.41 l=13.1
-XCF1  BIAS1 VSS             sky130_fd_pr__cap_mim_m3_1 w=30   l=25   mult=20 m=20
-XCF2  BIAS2 VSS             sky130_fd_pr__cap_mim_m3_1 w=30   l=25   mult=20 m=20
-XCF3  BIAS3 VSS             sky130_fd_pr__cap_mim_m3_1 w=30   l=25   mult=20 m=20
+XCF1  BIAS1 VSS             sky130_fd_pr__cap_mim_m3_1 w=30   l=25   mult=7 m=7
+XCF2  BIAS2 VSS             sky130_fd_pr__cap_mim_m3_1 w=30   l=25   mult=7 m=7
+XCF3  BIAS3 VSS             sky130_fd_pr__cap_mim_m3_1 w=30   l=25   mult=7 m=7
+
+* ---------------------------------------------------------------- power-down clamps
+* Asleep, both gates of every PMOS stack sit at VDD, and the replicas pull
+* the filters, the RF gates and the copy gates to VSS through Rf and Rb.
+XSPP  GP    AWAKE VDD  VDD  sky130_fd_pr__pfet_01v8 w=2   l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XSPC  GC    AWAKE VDD  VDD  sky130_fd_pr__pfet_01v8 w=2   l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XSR1  REP1  SLEEP VSS  VSS  sky130_fd_pr__nfet_01v8 w=2   l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XSR2  REP2  SLEEP VSS  VSS  sky130_fd_pr__nfet_01v8 w=2   l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XSR3  REP3  SLEEP VSS  VSS  sky130_fd_pr__nfet_01v8 w=2   l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
 
 * ---------------------------------------------------------------- test tail
 * 10 uA, switched off with EN low
@@ -99,5 +117,9 @@ CW8   BIAS1 VSS 20f
 CW9   BIAS2 VSS 20f
 CW10  BIAS3 VSS 20f
 CW11  IBT   VSS 10f
+CW12  SLEEP VSS 20f
+CW13  AWAKE VSS 20f
+CW14  NS1   VSS 5f
+CW15  NX2   VSS 5f
 
 .ends lp_bias

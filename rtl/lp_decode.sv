@@ -1,23 +1,35 @@
 // ----------------------------------------------------------------------------
-// lp_decode.sv  Test-mode select decoder
+// lp_decode.sv  Test-mode select and power-down decoder
 // ----------------------------------------------------------------------------
 
 module lp_decode (
     input  logic       TEST_EN,
     input  logic [1:0] SEL,
+    input  logic       PD,
     output logic       EN,
     output logic       SDET,
     output logic       SREP,
     output logic       SI1,
-    output logic       SI3
+    output logic       SI3,
+    output logic       SLEEP,
+    output logic       AWAKE
 );
 
-    assign EN = TEST_EN;
+    logic test_on;
+
+    // power-down switch drives
+    assign SLEEP = PD;
+    assign AWAKE = ~PD;
+
+    // Asleep, the detector follows a drain at VDD, so no select may reach
+    // ATEST while PD is high.
+    assign test_on = TEST_EN & ~PD;
+    assign EN      = test_on;
 
     // one-hot ATEST select
     always_comb begin
         {SI3, SI1, SREP, SDET} = 4'b0000;
-        if (TEST_EN) begin
+        if (test_on) begin
             case (SEL)
                 2'b00: SDET = 1'b1;
                 2'b01: SREP = 1'b1;

@@ -12,10 +12,11 @@ yosys hierarchy -check -top lp_decode
 
 # map to kit cells
 yosys synth -flatten -top lp_decode
-yosys abc -liberty $liberty
+# The lpflow cells are meant for flows with several power domains.
+yosys abc -liberty $liberty -dont_use sky130_fd_sc_hd__lpflow_*
 yosys opt_clean
 
-# EN is a plain copy of TEST_EN; a buffer keeps the two pins on separate nets
+# SLEEP is a plain copy of PD; a buffer keeps the two pins on separate nets
 yosys insbuf -buf sky130_fd_sc_hd__buf_2 A X
 yosys opt_clean
 yosys check -assert

@@ -10,7 +10,7 @@ import re
 import sys
 
 TOP = "lp_decode"
-PORTS = ["TEST_EN", "SEL1", "SEL0", "EN", "SDET", "SREP", "SI1", "SI3", "VDD", "VSS"]
+PORTS = ["TEST_EN", "SEL1", "SEL0", "PD", "EN", "SDET", "SREP", "SI1", "SI3", "SLEEP", "AWAKE", "VDD", "VSS"]
 SUPPLIES = {"VPWR": "VDD", "VPB": "VDD", "VGND": "VSS", "VNB": "VSS"}
 CONSTANTS = {"0": "VSS", "1": "VDD"}
 

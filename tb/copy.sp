@@ -9,6 +9,7 @@ IREF    0 iref      dc 50u
 VTEST   test_en  0  dc {vdd}
 VSEL1   sel1     0  dc {vdd}
 VSEL0   sel0     0  dc 0
+VPD     pd       0  dc 0
 
 * ---------------------------------------------------------------- tester on ATEST
 VHOLD   atest    0  dc 1.4
@@ -16,7 +17,7 @@ VHOLD   atest    0  dc 1.4
 RSOURCE rfin     0  50
 RLOAD   rfout    0  50
 
-XDUT rfin rfout vdd 0 iref test_en sel1 sel0 atest lp_top
+XDUT rfin rfout vdd 0 iref test_en sel1 sel0 pd atest lp_top
 
 .control
 set num_threads=1

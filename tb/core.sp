@@ -8,9 +8,11 @@
 VDD     vdd      0  {vdd}
 IREF    0 iref      dc 50u
 VEN     en       0  dc 0
+VSLEEP  sleep    0  dc 0
+VAWAKE  awake    0  {vdd}
 VCOPY   icopy    0  dc 1.5
 
-XBIAS   iref bias1 bias2 bias3 ibt en vdd 0                     lp_bias
+XBIAS   iref bias1 bias2 bias3 ibt en sleep awake vdd 0         lp_bias
 XCORE   rfin rfout vdd 0 bias1 bias2 bias3 icopy icopy d1 d1 d3 lp_core
 
 * detector gate of the test block

@@ -13,6 +13,7 @@ VSEL1   sel1     0  dc 0
 * so the replica is read 100 ns after the change
 VSEL0   sel0_src 0  dc 0 pwl(0 0 60n 0 61n {vdd})
 RSEL0   sel0_src sel0 1k
+VPD     pd       0  dc 0
 * tester's voltmeter
 RATEST  atest    0  10meg
 CATEST  atest    0  2p
@@ -22,7 +23,7 @@ VSRC    source   0  dc 0 ac 1 sin(0 0.0632 4e9)
 RSOURCE source   rfin 50
 RLOAD   rfout    0  50
 
-XDUT rfin rfout vdd 0 iref test_en sel1 sel0 atest lp_top
+XDUT rfin rfout vdd 0 iref test_en sel1 sel0 pd atest lp_top
 
 .control
 set num_threads=1

@@ -10,6 +10,7 @@ VTEST   test_src 0  dc {vdd}
 RTEST   test_src test_en 1k
 VSEL1   sel1     0  dc 0
 VSEL0   sel0     0  dc 0
+VPD     pd       0  dc 0
 RATEST  atest    0  10meg
 CATEST  atest    0  2p
 RSOURCE rfin     0  50
@@ -19,9 +20,9 @@ RLOAD   rfout    0  50
 * lp_top's own wiring, with the stage-1 feedback network's drain end (fb1)
 * taken off D1 through the injection probe.
 XCORE   rfin rfout vdd 0 bias1 bias2 bias3 icopy1 icopy3 d1 fb1 d3     lp_core
-XBIAS   iref bias1 bias2 bias3 ibt en vdd 0                          lp_bias
+XBIAS   iref bias1 bias2 bias3 ibt en sleep awake vdd 0              lp_bias
 XTEST   d3 icopy1 icopy3 ibt sdet srep si1 si3 en atest vdd 0        lp_test
-XDECODE test_en sel1 sel0 en sdet srep si1 si3 vdd 0                 lp_decode
+XDECODE test_en sel1 sel0 pd en sdet srep si1 si3 sleep awake vdd 0 lp_decode
 
 VPROBE  d1 fb1  dc 0 ac 1
 IPROBE  0 fb1   dc 0 ac 0

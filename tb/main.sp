@@ -14,6 +14,7 @@ VSEL1   sel1_src 0  pwl(0 0 1.0u 0 1.001u {vdd} 1.2u {vdd} 1.201u 0)
 VSEL0   sel0_src 0  pwl(0 0 0.9u 0 0.901u {vdd} 1.0u {vdd} 1.001u 0 1.1u 0 1.101u {vdd} 1.2u {vdd} 1.201u 0)
 RSEL1   sel1_src sel1 1k
 RSEL0   sel0_src sel0 1k
+VPD     pd       0  dc 0
 
 * ---------------------------------------------------------------- tester on ATEST
 * While a current copy is selected the tester holds ATEST at 1.5 V.
@@ -35,7 +36,7 @@ RLOAD   rfout    0  50
 VSTEP   step     0  pulse(0 1 1.255u 2.5p 2.5p 2.5p 10p 3000)
 RSTEP   step     0  1meg
 
-XDUT rfin rfout vdd 0 iref test_en sel1 sel0 atest lp_top
+XDUT rfin rfout vdd 0 iref test_en sel1 sel0 pd atest lp_top
 
 .control
 set num_threads=1

@@ -14,6 +14,7 @@ VSEL1   sel1_src 0  pwl(0 0 2.4u 0 2.401u {vdd})
 VSEL0   sel0_src 0  pwl(0 0 2.2u 0 2.201u {vdd} 2.4u {vdd} 2.401u 0 2.6u 0 2.601u {vdd})
 RSEL1   sel1_src sel1 1k
 RSEL0   sel0_src sel0 1k
+VPD     pd       0  dc 0
 
 * ---------------------------------------------------------------- tester on ATEST
 * The tester holds ATEST at 0.9 V while a current copy is selected.
@@ -27,7 +28,7 @@ CATEST  atest    0  2p
 RSOURCE rfin     0  50
 RLOAD   rfout    0  50
 
-XDUT rfin rfout vdd 0 iref test_en sel1 sel0 atest lp_top
+XDUT rfin rfout vdd 0 iref test_en sel1 sel0 pd atest lp_top
 
 .control
 set num_threads=1

@@ -11,6 +11,7 @@ VTEST   test_src 0  dc {vdd}
 RTEST   test_src test_en 1k
 VSEL1   sel1     0  dc 0
 VSEL0   sel0     0  dc 0
+VPD     pd       0  dc 0
 RATEST  atest    0  10meg
 CATEST  atest    0  2p
 
@@ -20,7 +21,7 @@ VSRC    source   0  dc 0 sin(0 0.0632 4e9)
 RSOURCE source   rfin 50
 RLOAD   rfout    0  50
 
-XDUT rfin rfout vdd 0 iref test_en sel1 sel0 atest lp_top
+XDUT rfin rfout vdd 0 iref test_en sel1 sel0 pd atest lp_top
 
 .control
 set num_threads=1

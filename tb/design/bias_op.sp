@@ -12,8 +12,10 @@ lp_bias design bench
 Vdd   vdd   0     dc {vdd} ac 1
 Iref  0     iref  50u
 Ven   en    0     {vdd}
+Vslp  sleep 0     0
+Vawk  awake 0     {vdd}
 
-Xbias iref bias1 bias2 bias3 ibt en vdd 0 lp_bias
+Xbias iref bias1 bias2 bias3 ibt en sleep awake vdd 0 lp_bias
 
 * test tail diode, stand-in for lp_test
 Vibt  ibt   ibtd  0

@@ -17,10 +17,11 @@ VTEST   test_src 0  dc {vdd}
 RTEST   test_src test_en 1k
 VSEL1   sel1     0  dc 0
 VSEL0   sel0     0  dc 0
+VPD     pd       0  dc 0
 RATEST  atest    0  10meg
 CATEST  atest    0  2p
 
-XDUT rfin rfout vdd 0 iref test_en sel1 sel0 atest lp_top
+XDUT rfin rfout vdd 0 iref test_en sel1 sel0 pd atest lp_top
 
 * ---------------------------------------------------------------- ports
 VP1    rfin                0  dc 0 ac 0

@@ -10,6 +10,7 @@ VTEST   test_src 0  dc {vdd}
 RTEST   test_src test_en 1k
 VSEL1   sel1     0  dc 0
 VSEL0   sel0     0  dc 0
+VPD     pd       0  dc 0
 RATEST  atest    0  10meg
 CATEST  atest    0  2p
 
@@ -17,7 +18,7 @@ CATEST  atest    0  2p
 VIN     rfin     0  dc 0 ac 1 portnum 1 z0 50
 VOUT    rfout    0  dc 0 ac 1 portnum 2 z0 50
 
-XDUT rfin rfout vdd 0 iref test_en sel1 sel0 atest lp_top
+XDUT rfin rfout vdd 0 iref test_en sel1 sel0 pd atest lp_top
 
 .control
 set num_threads=1
