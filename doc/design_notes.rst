@@ -9,8 +9,8 @@ ladder-pulse design notes
 Each note gives a failure met while designing, its cause and its fix.
 Sections 1 to 5 are from the first cut, whose figures come from schematic
 runs (``signoff sim`` on the named bench and corner). Sections 6 to 8 are from
-the drawn stages, section 9 from the stage model and section 10 from the
-decoder's flow. There, *extracted* means the three stage cells simulated
+the drawn stages, section 9 from the stage model, section 10 from the
+decoder's flow and section 11 from the power-down mode. There, *extracted* means the three stage cells simulated
 from their layouts (Magic's capacitance extraction, fingers folded as in
 section 6.3) with lp_bias, lp_test and the decoder as schematic, and
 *schematic* means every block from its schematic.
@@ -683,3 +683,293 @@ make passes its command-line variables to child makes, so the bench's OUT
 reached the flow's make. run.sh clears MAKEFLAGS, MFLAGS and MAKELEVEL before
 it calls the flow. A core area of 10 10 70 70 snapped to 59.8 by 57.1 um
 (IFP-0028), under the 60 um wanted; 8 8 72 72 gives 63.5 by 62.6 um.
+
+11. Power-down and wake-up
+==========================
+
+With PD high the decoder drives SLEEP high and AWAKE low. In lp_bias the
+series switches XSN1 and XSN2 then cut the MN1 and MN2 legs, XSPP and XSPC
+hold GP and GC at VDD, and XSR1 to XSR3 pull REP1 to REP3 to VSS, so every
+RF gate and copy gate goes to 0 V through Rf and Rb. The reference leg
+(RN, MNC0, XSN0, MN0) keeps conducting the bench's IREF, so the IREF pin and
+NG do not move. When PD falls, GC and GP fall, the replica sources charge
+the filter capacitors and each RF gate follows its BIASx through Rb. The
+final sizes are Cf of 10.5 pF in each filter (7 units of 30 by 25 um, 31.5 pF
+and 15,750 um2 in all, against 90 pF before) and a cascode-gate leg of
+40 uA (MN2 48 um and MPB 10 um wide).
+
+The power-down devices of lp_bias are listed below.
+
+============ ============ ======== =================================
+Device       W / L (um)   Gate     Asleep
+============ ============ ======== =================================
+XSN0         4 / 0.15     VDD      on, matches XSN1's drop for MN0
+XSN1         4 / 0.15     AWAKE    MN1 leg open
+XSN2         4 / 0.15     AWAKE    MN2 leg open
+XSPP         2 / 0.15     AWAKE    GP at VDD
+XSPC         2 / 0.15     AWAKE    GC at VDD
+XSR1 to XSR3 2 / 0.15     SLEEP    REP1 to REP3 at VSS
+============ ============ ======== =================================
+
+11.1 Wake-up budget at ss_cold
+------------------------------
+
+The chain was closed on paper before the wake-up run was trusted. Element
+values and currents come from operating points of lp_bias at ss_cold on a
+scratch deck with the design_bias loads (schematic, not committed). The node
+charges of GP and GC are the sums of the device charges on each node,
+asleep and awake, plus the estimated wire loads. The table gives the
+inputs.
+
+=========================================== ================================
+Quantity at ss_cold                         Value
+=========================================== ================================
+Rf (1.41 by 13.1 um)                        3.65 kohm
+Cf, one 30 by 25 um unit                    1.703 pF (1.517 pF at tt)
+Cf, 7 units                                 11.92 pF
+Rb1                                         0.83 kohm
+Charge moved at GP, VDD to 0.52 V           6.63 pC
+Charge moved at GC, VDD to 0.30 V           1.85 pC
+MN1 and MN2 leg currents                    50 and 42 uA
+GP and GC awake, C over gm                  10.7 pF / 0.72 mS, 2.75 pF / 0.25 mS
+Replica currents                            208, 168 and 601 uA
+Replica 1/gm                                0.60, 1.28 and 0.33 kohm
+BIASx awake                                 0.973, 1.098 and 1.083 V
+Gate-side load on BIASx through Rb          3.0, 0.6 and 1.0 pF
+=========================================== ================================
+
+The gate-side load is an estimate of C1, Cfb and Cgs for stage 1, and of
+Cc and Cgs for the others, at the high capacitor corner. Each filter settles
+as a first-order network with tau = (Rf + 1/gm) (Cf + gate load), limited by
+the replica source while Vf - Vb exceeds I (Rf + 1/gm). Settling within
+12 mV then takes the slew plus tau ln(I (Rf + 1/gm) / 12 mV), about 4.3 tau.
+The table gives each step.
+
+=============================== ============================================ =========
+Step                            Mechanism                                    Time (ns)
+=============================== ============================================ =========
+GC falls                        1.85 pC at 42 uA, then 3 x 11 ns             77
+GP falls                        6.63 pC at 50 uA, then 3 x 15 ns             177
+BIAS1 to 90 %                   tau 63 ns, 6 ns of slew                      146
+BIAS2 to 90 %                   tau 62 ns, 20 ns of slew                     145
+BIAS3 to 90 %                   tau 51 ns, no slew                           118
+BIAS1 within 12 mV              4.30 tau and the slew                        279
+BIAS2 within 12 mV              4.23 tau and the slew                        281
+BIAS3 within 12 mV              4.50 tau                                     231
+RF gate through Rb1             0.83 kohm with 3 pF                          3
+=============================== ============================================ =========
+
+GC falls alongside GP, and the filters are counted from the end of GP's
+fall although the replica sources start during it. The chain is therefore
+177 + 281 + 3 = 461 ns, which leaves 54 % of the 1000 ns limit. Taking GP's
+charge at the full gate area of the top devices instead (2087 um2 at
+8.16 fF/um2, 17.0 pF over 1.19 V, 404 ns) gives 732 ns, still 27 % under the
+limit.
+
+11.2 Wake-up chain per corner
+-----------------------------
+
+tb/design/wake_chain.sp (design_wake) starts from the sleeping operating
+point, lets PD fall in 1 ns at the lp_top pin through 1 kohm, and measures
+every time from PD's crossing of VDD/2 at the pin. TEST_EN is low, IREF is
+50 uA with 20 pF at the pin, RFIN has 50 ohm and no carrier, and RFOUT has
+50 ohm. The awake values come from an operating point with PD low in the
+same deck, and each BIASx ends the transient within 5 uV of its awake
+value. Times are read on a 1 ns grid. Every run printed failed_measures = 0
+and unsettled = 0. The table gives design_wake at each corner (extracted).
+
+=============================== ========= ========= ========= =========
+Time after PD falls (ns)        tt        ss_hot    ss_cold   ff_cold
+=============================== ========= ========= ========= =========
+GC, 90 % of its fall            32        30        35        34
+GP, 90 % of its fall            112       108       120       117
+GC within 10 mV                 155       152       163       157
+GP within 10 mV                 158       156       165       160
+BIAS1 at 90 %                   258       229       295       290
+BIAS2 at 90 %                   261       236       295       286
+BIAS3 at 90 %                   222       196       254       252
+BIAS1 within 12 mV              381       329       449       439
+BIAS2 within 12 mV              388       343       452       435
+BIAS3 within 12 mV              337       289       398       390
+Stage-1 current within 5 %      407       345       488       477
+Stage-2 current within 5 %      383       334       452       432
+Stage-3 current within 5 %      335       283       401       390
+IREF pin asleep (V)             0.967     0.917     1.040     1.014
+IREF pin awake (V)              0.967     0.917     1.040     1.014
+IREF pin, largest move (mV)     7.4       7.5       7.0       7.1
+=============================== ========= ========= ========= =========
+
+At ss_cold the run gives 452 ns for the last BIASx against 461 ns on paper.
+The IREF pin holds the same voltage asleep and awake. It moves by 7.5 mV
+at most while the leg switches close, as NS1 (0.75 to 0.27 V) and NX1 (0 to
+0.26 V) step under the gates of MNC1 and MN1. The stage-1 current is the
+last to settle because M1 runs at a low current density. With gm/Id of 6
+per volt or more, 5 % of its current is under 10 mV of VGS, a tighter band
+than 12 mV.
+
+design_wake was also run at the crossings of tb/design/crossings.toml
+(extracted). The slowest is ss_hot_high, with slow transistors at 85 C
+and high resistors and capacitors.
+
+=========== ====================== ================= ===================
+Crossing    Conditions             BIASx in 12 mV    Currents in 5 %
+=========== ====================== ================= ===================
+ff_hot_low  ff, 1.71 V, 85 C, low  328               335
+ff_cold_low ff, 1.89 V, -20 C, low 329               350
+ss_hot_high ss, 1.71 V, 85 C, high 459               474
+ss_cold_low ss, 1.89 V, -20 C, low 343               358
+=========== ====================== ================= ===================
+
+11.3 Filter capacitance
+-----------------------
+
+Cf was swept with the same value in all three filters, in whole 30 by
+25 um units, and is given at tt (the 7 units of the cell are 10.6 pF, called
+10.5 pF elsewhere). The sidebands are the ripple bench at ss_cold and ff_cold
+(extracted), the gate-3 ripple is that bench's gate3_ripple_mv at ss_cold,
+and the chain is the last BIASx within 12 mV, on paper (section 11.1) and
+from design_wake at ss_cold (extracted). The table gives the trade.
+
+====== ===== ========== =========== =========== ========== ========== ========== ==========
+Cf     Units MIM area   Sideband    Sideband    Gate 3     Chain on   Chain      Currents
+(pF)         (um2)      ss_cold     ff_cold     ss_cold    paper      ss_cold    in 5 %
+                        (dBc)       (dBc)       (mV)       (ns)       (ns)       (ns)
+====== ===== ========== =========== =========== ========== ========== ========== ==========
+30.3   20    45,000     -39.91      -38.25      2.34       959        952        948
+19.7   13    29,250     -39.69      -38.16      2.56       691        682        700
+15.2   10    22,500     -39.50      -38.09      2.80       576        567        594
+10.6   7     15,750     -39.17      -37.95      3.30       461        452        488
+7.6    5     11,250     -38.77      -37.79      3.98       395        386        418
+====== ===== ========== =========== =========== ========== ========== ========== ==========
+
+The sidebands move by 1.1 dB over the whole sweep, while the chain falls
+from 952 to 386 ns. Only 10.6 pF and below close with 20 % to spare under
+the pessimistic GP charge of section 11.1, and 10.6 pF keeps the gate and
+BIASx ripple closer to their budgets than 7.6 pF, so it was taken.
+
+11.4 Supply ripple at 10.5 pF
+-----------------------------
+
+The table gives the ripple bench at each corner with 10.5 pF (extracted):
+the worst sideband and each gate's and BIASx's 20 MHz amplitude with 50 mV
+of ripple on VDD.
+
+========= =========== ======= ======= ======= ======= ======= =======
+Corner    Sideband    Gate 1  Gate 2  Gate 3  BIAS1   BIAS2   BIAS3
+          (dBc)       (mV)    (mV)    (mV)    (mV)    (mV)    (mV)
+========= =========== ======= ======= ======= ======= ======= =======
+tt        -39.42      1.91    2.22    3.18    1.33    1.62    2.55
+ss_hot    -39.73      1.93    2.23    3.24    1.50    1.82    2.78
+ss_cold   -39.17      1.99    2.34    3.30    1.30    1.61    2.54
+ff_cold   -37.95      1.82    2.14    2.96    1.13    1.38    2.20
+========= =========== ======= ======= ======= ======= ======= =======
+
+With 30 pF the same bench gave 1.83 to 2.34 mV at the gates and 0.56 to
+1.01 mV at BIASx at ss_cold, and 1.68 to 2.13 mV and 0.49 to 0.87 mV at
+ff_cold. The table gives the design_supply ratios at 20 MHz with both
+values (extracted). Section 5.1 has the first-cut figures with 30 pF on the
+schematic.
+
+========= ======= ======== ======== ======== ======== ======== ========
+Corner    Cf (pF) gate1    gate2    gate3    BIAS1    BIAS2    BIAS3
+========= ======= ======== ======== ======== ======== ======== ========
+tt        10.5    0.0380   0.0440   0.0635   0.0268   0.0325   0.0515
+tt        30      0.0320   0.0330   0.0405   0.0116   0.0125   0.0203
+ss_cold   10.5    0.0396   0.0465   0.0659   0.0262   0.0323   0.0514
+ss_cold   30      0.0365   0.0384   0.0469   0.0112   0.0124   0.0202
+ff_cold   10.5    0.0362   0.0425   0.0588   0.0227   0.0277   0.0442
+ff_cold   30      0.0336   0.0355   0.0425   0.0098   0.0107   0.0174
+========= ======= ======== ======== ======== ======== ======== ========
+
+The per-path budget of 0.04 gate/VDD at ss_cold and ff_cold is missed by
+gate 2 (0.0465 and 0.0425) and gate 3 (0.0659 and 0.0588) with 10.5 pF.
+Gate 3 already missed it with 30 pF (0.0469 and 0.0425), as section 1.4
+records on the schematic. The 0.5 mV budget for BIASx is missed at every
+corner (1.13 to 2.78 mV). With 30 pF it was missed too, except by BIAS1 at
+ff_cold (0.49 mV). At 20 MHz
+10.5 pF is about 760 ohm, against 265 ohm for 30 pF, and the drain ripple
+returns into it through Cc and Rb. The supply_sidebands row that these
+budgets serve holds at every corner, at -37.95 dBc or less, which is an AM
+index of 0.025 against the plan's phasor sum of 0.045 and its 0.03 target.
+No change was made. Cf alone cannot bring gate 3 to 0.04, and the fix of
+section 1.4 (a lower Rb3 with a larger Cc3) lies in the drawn stage 3.
+
+11.5 Headroom and the other rows
+--------------------------------
+
+The leg switches sit between each cascode and its mirror device, where
+AWAKE gives them 1.4 V of gate drive at ss_cold. The table gives the
+saturation margins (VDS less Vdsat) from design_bias at ss_cold
+(schematic), at 1.71 V and with VDD at 1.66 V, and the drops across the
+switches.
+
+======================== ============= =============
+Margin (mV)              VDD 1.71 V    VDD 1.66 V
+======================== ============= =============
+PMOS top devices, least  82 (MP4)      80 (MP4)
+PMOS cascodes, least     214 (MPC4)    171 (MPC4)
+MN0                      159           158
+MNC0                     333           333
+MN1                      158           156
+MNC1                     149           99
+MN2                      190           142
+XSN0 drop                11.1          11.9
+XSN1 drop                11.1          11.9
+XSN2 drop                9.8           9.6
+======================== ============= =============
+
+The largest PMOS Vdsat at ss_cold is 0.120 V. Over a VDD sweep from 1.6 to
+1.95 V each RF-device current stays within 0.066 %, and lp_bias draws
+1.08 mA at ss_cold. With 10.5 pF, BIASx/VDD at 20 MHz in lp_bias alone is
+0.0046 to 0.0079 at ss_cold, against about 0.003 with 30 pF (section 1.4).
+
+The table gives the other rows at tt and ss_hot with the final lp_bias
+(sp, power and copy benches, extracted). They match the extracted figures
+of section 8.1 to within 0.02 dB and 0.01 ps.
+
+============================ ======= ======= =======
+Row                          Unit    tt      ss_hot
+============================ ======= ======= =======
+s21_avg_test_on              dB      15.00   10.87
+s21_avg_test_off             dB      15.01   10.89
+s11_max                      dB      -11.1   -12.2
+group_delay_variation        ps      4.32    3.42
+stability_mu                         1.0346  1.0396
+supply_power                 mW      37.75   35.50
+copy_currents                %       2.44    3.70
+============================ ======= ======= =======
+
+Over 8 fixed-seed mismatch samples at tt the worst copy error is 14.6 %
+(16.0 % in section 8.1, before the power-down devices were added).
+
+11.6 Filters at 30 pF
+---------------------
+
+With 30 pF in each filter, design_wake at ss_cold gave 952 ns for BIAS2 to
+come within 12 mV, and 948 ns for the stage currents to come within 5 %,
+against the 800 ns that leaves 20 % of the limit. The paper figure was
+959 ns. BIAS2's tau is (3.65 + 1.28 kohm) x 34.7 pF, 171 ns, and it needs
+4.2 tau after GP has fallen. Fix: Cf of 10.5 pF (section 11.3).
+
+11.7 GC settles with GP
+-----------------------
+
+GC falls by 90 % within 35 ns at every corner, but comes within 10 mV of its
+awake value only at 152 to 163 ns, together with GP. As GP falls, the top
+devices turn on and the cascode sources PX0 to PX3 drop from VDD to about
+1.51 V (PX3 is within 10 mV at 145 ns at ss_cold, scratch copy of
+design_wake), and each cascode's gate capacitance carries that step into
+GC. The paper's separate GC line (77 ns) holds for the fall only. No
+change was made, because the cascodes are on once GC has fallen and the
+chain is set by GP and the filters.
+
+11.8 A measure that finds nothing voids the run
+-----------------------------------------------
+
+A scratch check of ``meas tran ... when`` on a level that the waveform
+never crosses left the measure unset, and signoff voided every figure that
+rests on it. A node that never leaves its band would do the same in
+design_wake. Fix: the settle times are read from vectors, as the last time
+point outside each band, and a node still outside at the end of the run is
+counted in ``unsettled``. The one ``meas`` left (PD's crossing) starts from
+-1 and is counted in ``failed_measures`` if it stays there.

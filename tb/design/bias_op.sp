@@ -90,6 +90,12 @@ print sat_mp0 sat_mpc0 sat_mp1 sat_mpc1 sat_mp2 sat_mpc2 sat_mp3 sat_mpc3 sat_mp
 print vdsat_mp0 vdsat_mpc0 vdsat_mp1 vdsat_mpc1 vdsat_mp2 vdsat_mpc2 vdsat_mp3 vdsat_mpc3 vdsat_mp4 vdsat_mpc4
 print sat_mn0 sat_mnc0 sat_mn1 sat_mnc1 sat_mn2
 
+* drops across the power-down leg switches
+let vds_sn0 = @m.xbias.xsn0.msky130_fd_pr__nfet_01v8[vds]
+let vds_sn1 = @m.xbias.xsn1.msky130_fd_pr__nfet_01v8[vds]
+let vds_sn2 = @m.xbias.xsn2.msky130_fd_pr__nfet_01v8[vds]
+print vds_sn0 vds_sn1 vds_sn2
+
 * EN low
 alter ven dc = 0
 op
