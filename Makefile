@@ -126,6 +126,13 @@ detector-curve: decoder
 plots:
 	$(PYTHON) -m ladder_pulse.plots build/signoff/ladder_pulse/spec doc/plots
 
+# The wake-up curves at the four corners, from the wake folders of the last
+# whole sign-off run unless WAKE_SPEC names another spec folder.
+WAKE_SPEC ?= build/signoff/ladder_pulse/spec
+.PHONY: wake-plot
+wake-plot:
+	$(PYTHON) -m ladder_pulse.plots $(WAKE_SPEC) doc/plots wake
+
 # ---------------------------------------------------------------- records
 # The stage model at four corners. Its CSV records in doc/records and its
 # four PNG plots in doc/plots are committed. The corners go in one call,

@@ -683,3 +683,229 @@ make passes its command-line variables to child makes, so the bench's OUT
 reached the flow's make. run.sh clears MAKEFLAGS, MFLAGS and MAKELEVEL before
 it calls the flow. A core area of 10 10 70 70 snapped to 59.8 by 57.1 um
 (IFP-0028), under the 60 um wanted; 8 8 72 72 gives 63.5 by 62.6 um.
+
+12. Sleep and wake benches
+==========================
+
+Two benches of signoff/ladder_pulse.toml hold the power-down rows: sleep
+(tb/sleep.sp) holds power_down_current, and wake (tb/wake.sp, post script
+ladder_pulse/wake.py) holds wake_up_time. Every figure below is from
+``signoff sim signoff/ladder_pulse.toml BENCH --corner CORNER``, or at a
+crossing from ``signoff sim tb/design/crossings.toml BENCH --corner
+CROSSING``, with the three stages extracted and lp_bias, lp_test and the
+decoder as schematic. The bias filters are at 10.5 pF, so the wake-up figures
+will move a little when Cf is final.
+
+12.1 Sleep bench
+----------------
+
+VDD and IREF ramp in 100 ns with PD low, and the IP is awake by 0.9 us. PD
+rises at 1.0 us through 1 kohm with a 1 ns edge. From 20 us, TEST_EN, SEL1
+and SEL0 count up through their eight states every 100 ns, each through
+1 kohm. ATEST is open (the 10 Mohm and 2 pF meter alone) until 20.9 us, is
+then held at 1.4 V by a tester relay, and from 40.9 us at 1.7 V. Each load is
+read in a block of nine windows starting 20 us, 40 us and 60 us into the run:
+the eight states and then state 000 again. A window is the second half of its
+100 ns state, so every edge has passed. The run lasts 60.9 us.
+
+The bench prints the figures below, all VDD currents.
+
+=================== ======================================================
+Figure              Meaning
+=================== ======================================================
+vdd_current_ua      worst window of the three blocks (power_down_current)
+atest_open_ua       worst window with ATEST open
+atest_1v4_ua        worst window with ATEST held at 1.4 V
+atest_1v7_ua        worst window with ATEST held at 1.7 V
+least_window_ua     least window of the three blocks
+block_drift_ua      largest change of state 000 from the start to the end
+                    of its block
+awake_ma            mean from 0.9 to 1.0 us, before PD rises
+=================== ======================================================
+
+Every window is preset to -1e9, so a measure that fails leaves a value that
+no figure can take. The figures are printed only when no window holds that
+value and the run has reached its last window.
+
+12.2 Wake bench
+---------------
+
+The deck runs two transients with -20 dBm available at 4 GHz from a 50 ohm
+source throughout, TEST_EN and SEL low through 1 kohm, ATEST open, and IREF
+at 50 uA with 20 pF to VSS. The reference run holds PD low and lasts 200 ns
+from its operating point. The wake-up run starts from the operating point
+with PD high, and PD falls at 30 ns through 1 kohm with a 1 ns edge. It lasts
+1.28 us, so a 1000 ns wake-up still leaves 250 ns of record. Before each
+transient the deck writes the three stage currents of its operating point.
+The post script refuses the reference if a stage is more than 30 % from its
+design current, and the wake-up run if any stage carries more than 1 uA. The
+time step is held to 10 ps by the print step.
+
+ladder_pulse/wake.py resamples RFOUT at 32 points a carrier period and takes
+the carrier amplitude of every window of 4 periods (1 ns). The settled
+amplitude is the mean over the last 100 ns of the reference, which must
+move less than 0.1 dB there. PD's falling edge is its VDD/2 crossing at the
+pin, and the record must hold that crossing alone. The wake-up time runs from
+that edge to the last time the amplitude lies more than 1 dB from the settled
+value. The amplitude must lie outside the band over the 10 ns before the
+edge, and inside it for at least 200 ns at the end of the record, or no
+figure is printed. The same 1 ns windows give the means of the VDD current
+and of the IREF pin voltage.
+
+The post script prints the figures below.
+
+=================== ======================================================
+Figure              Meaning
+=================== ======================================================
+wake_time_ns        PD falling to the last time outside 1 dB (wake_up_time)
+settled_dbm         settled RFOUT power into 50 ohm, from the reference
+asleep_dbm          RFOUT power over the 10 ns before PD falls
+reference_drift_db  spread of the reference over its last 100 ns
+settled_stretch_ns  time inside the band at the end of the record
+pd_fall_ns          VDD/2 crossing of PD at the pin
+iref_asleep_v       IREF pin over the 10 ns before PD falls
+iref_awake_v        IREF pin over the last 200 ns
+supply_asleep_ua    VDD current over the 10 ns before PD falls
+supply_awake_ma     VDD current over the last 200 ns
+supply_step_ma      difference of the two
+supply_rise_ns      PD falling to 90 % of the step
+=================== ======================================================
+
+12.3 Figures at the corners
+---------------------------
+
+Both rows are met at every corner. The sleep figures are in nA here to keep
+the columns short (the bench prints uA).
+
+============================ ====== ======== ======== ======== ========
+Figure                       Unit   tt       ss_hot   ss_cold  ff_cold
+============================ ====== ======== ======== ======== ========
+vdd_current_ua               nA     5.89     5.80     4.80     5.71
+atest_open_ua                nA     5.89     5.80     4.80     5.71
+atest_1v4_ua                 nA     2.91     3.06     2.22     2.86
+atest_1v7_ua                 nA     2.05     0.73     1.66     2.11
+least_window_ua              nA     1.85     0.45     1.61     2.04
+block_drift_ua               nA     0.05     0.14     0.14     0.11
+awake_ma                     mA     20.94    20.73    20.20    21.45
+wake_time_ns                 ns     310.6    271.0    367.2    330.9
+settled_dbm                  dBm    -5.05    -9.02    -3.35    -1.63
+asleep_dbm                   dBm    -79.4    -80.0    -79.8    -78.7
+iref_asleep_v                V      0.9672   0.9169   1.0403   1.0139
+iref_awake_v                 V      0.9672   0.9169   1.0403   1.0139
+supply_asleep_ua             uA     0.092    0.087    0.084    0.094
+supply_awake_ma              mA     21.08    20.80    20.40    21.64
+supply_rise_ns               ns     322.9    277.6    382.2    370.1
+============================ ====== ======== ======== ======== ========
+
+The IREF pin moves by less than 10 uV between sleep and wake. For about
+100 ns after PD falls nothing moves at RFOUT or on VDD, while GP and GC fall.
+The stage currents then rise together by 20.4 to 21.6 mA, and RFOUT enters
+the 1 dB band with no overshoot (at most +0.002 dB). The IREF pin dips by
+about 7 mV 2 ns after the edge and is back within 1 mV after about 300 ns.
+The supply current asleep in the wake bench is that of the operating point
+with the carrier on at RFIN.
+
+doc/plots/wake.png draws the amplitude and the VDD current of these four
+runs against the time from PD falling. It was made with ``make wake-plot
+WAKE_SPEC=build/bench/wake_corners/spec`` from a ``signoff sim`` run of the wake
+bench at the four corners into build/bench/wake_corners, since no whole
+sign-off run has been made with these benches yet. Without WAKE_SPEC the
+target reads the last whole sign-off run.
+
+12.4 Figures at the crossings
+-----------------------------
+
+Both benches were run once at each crossing of tb/design/crossings.toml.
+That file sets no ``[spice]`` options, so these runs use ngspice's default
+reltol of 1e-3 against the sign-off's 1e-4. The sleep deck at ff_hot_low with
+reltol 1e-4 gave 7.31 nA against the 7.13 nA below.
+
+=========== ====================== ========== =========== =========== ============ =============
+Crossing    Conditions             Sleep (nA) 1.4 V (nA)  1.7 V (nA)  Wake-up (ns) Settled (dBm)
+=========== ====================== ========== =========== =========== ============ =============
+ff_hot_low  ff, 1.71 V, 85 C, low  7.13       4.32        3.37        248.7        -8.13
+ff_cold_low ff, 1.89 V, -20 C, low 4.79       2.51        1.87        261.1        -3.16
+ss_hot_high ss, 1.71 V, 85 C, high 6.32       3.49        1.01        346.0        -7.32
+ss_cold_low ss, 1.89 V, -20 C, low 4.10       2.13        1.66        288.2        -4.58
+=========== ====================== ========== =========== =========== ============ =============
+
+The IREF pin moves by less than 10 uV at every crossing. The least leakage
+margin is at ff_hot_low, still some 140 times under the 1 uA row.
+
+12.5 CPU time per point
+-----------------------
+
+Measured with ``rusage all``, one thread each, with up to three runs side by
+side on 8 cores. The wake rows at tt give its two transients apart, and the
+other wake rows add them. The crossings take fewer points at their looser
+reltol.
+
+=============== ============= ================== =============== ==================
+Bench           Run           Time points        Analysis (s)    CPU per point (ms)
+=============== ============= ================== =============== ==================
+sleep           each corner   16,369 to 16,780   17.0 to 17.5    1.04
+sleep           crossings     11,037 to 11,432   9.3 to 10.3     0.84 to 0.91
+wake reference  tt            20,187             16.3            0.81
+wake wake-up    tt            129,447            100.6           0.78
+wake            each corner   149,547 to 150,839 116.6 to 119.2  0.78 to 0.79
+wake            each crossing 148,028            110.2 to 113.9  0.74 to 0.77
+=============== ============= ================== =============== ==================
+
+A whole wake run takes about 2 minutes a corner. A copy of the tt wake deck
+with both steps held to 5 ps took 225 s, and moved the wake-up time by 0.04 ns and the
+settled power by 0.04 dB (the loss of resampling 25 points a period), so
+10 ps is kept.
+
+12.6 Trapezoidal ringing on the supply current
+----------------------------------------------
+
+The first sleep deck read windows whose means jumped between -1.28 and
++1.45 uA from one time point to the next once the IP was asleep, against an
+operating point of about 1 nA. The trapezoidal rule rings on the large
+capacitance at VDD (the PMOS n-wells and the stage loads) and nothing damps
+it. A window's mean then depends on where its ends fall. The sleep deck
+integrates by Gear (``option method=gear``), which leaves a spread under
+1 nA in a quiet window.
+
+12.7 Follower holds charging asleep
+-----------------------------------
+
+With Gear, the supply current asleep still fell as 1/t, from 144 nA 0.5 us
+after PD rose to 29 nA at 3.5 us, so the eight states read in the order
+they came. Asleep, SENSE sits at VDD, and the detector and replica followers
+charge their 1 pF holds (XCD, XCR) through their own subthreshold current
+with their tails off. That current falls as C n Vt / t and would take
+milliseconds to reach the operating point's value. The blocks start 19 us
+after PD rises, where the tail is about 4 nA and moves 0.2 nA or less over a
+block (block_drift_ua). The tail sets the worst window at every corner, so
+vdd_current_ua lies above the settled leakage.
+
+12.8 Tester hold charging the copy drains
+-----------------------------------------
+
+With each block read as soon as its load was applied, the 1.7 V windows read
+-0.37 to -0.83 nA at ss_hot, so the first sleep bench printed nothing there.
+A hold at 1.7 V charges ICOPY1 and ICOPY3 from about 0 V toward 1.69 V
+through the off PMOS transmission gates (XT1P, XT3P) over tens of us, and the
+gates' drain junctions give the charge back to the n-well at VDD. Each load
+now settles for 19 us before its block, and a negative window is allowed,
+since a failed measure is told apart by its preset value instead. At ss_hot
+the 1.7 V block now reads 0.45 to 0.73 nA.
+
+12.9 A window past the end of the run
+-------------------------------------
+
+A ``meas tran ... avg`` whose window lies past the end of the run returns 0
+without an error, and one that overlaps the end is cut short. Neither keeps
+the preset value. The sleep deck checks that the run reaches its last window
+before it prints.
+
+12.10 Nodes above VDD asleep
+----------------------------
+
+When GP and GC go to VDD, the isolated nodes of the test tail stack in
+lp_bias (PX4 and PY4, between XMP4, XMPC4 and the switch XMPS) are pushed
+to 2.17 and 2.04 V at tt (VDD 1.8 V) and fall back only slowly (2.14 and
+1.91 V 3.3 us later). Their junctions to the n-well are forward biased by
+up to 0.37 V, which adds nothing visible to the supply current. This is
+recorded, not mended.

@@ -16,8 +16,10 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from ladder_pulse import rf, touchstone  # noqa: E402
-from ladder_pulse.wave import read_columns  # noqa: E402
+import numpy as np  # noqa: E402
+
+from ladder_pulse import rf, touchstone, wake  # noqa: E402
+from ladder_pulse.wave import read_columns, read_settings  # noqa: E402
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 
@@ -81,7 +83,38 @@ def pulse(spec, output):
     finish(figure, (axis,), "Gaussian pulse at 3.95 GHz, tt, extracted stages (main bench)", output / "pulse.png")
 
 
-PLOTS = {"s_parameters": s_parameters, "group_delay": group_delay, "pulse": pulse}
+def wake_up(spec, output):
+    figure, (level, supply) = plt.subplots(2, 1, figsize=(6, 6), sharex=True)
+    for corner in CORNERS:
+        folder = spec / "wake" / corner
+        settings = read_settings(folder / "wake.cfg", ["carrier", "vdd"])
+        carrier = settings["carrier"]
+        reference = read_columns(folder / "wake_reference.txt", wake.COLUMNS)
+        record = read_columns(folder / "wake.txt", wake.COLUMNS)
+        figures = wake.wake_figures(reference, record, carrier, settings["vdd"])
+
+        centres, _, phasor = wake.sliding_bins(reference["time"], reference["v(rfout)"], carrier)
+        settled, _ = wake.settled_amplitude(centres, np.abs(phasor))
+        centres, _, phasor = wake.sliding_bins(record["time"], record["v(rfout)"], carrier)
+        _, current, _ = wake.sliding_bins(record["time"], -record["vdd#branch"], carrier)
+        time = centres * 1e9 - figures["pd_fall_ns"]
+        label = f"{corner}, {figures['wake_time_ns']:.0f} ns"
+        level.plot(time, 20 * np.log10(np.maximum(np.abs(phasor), 1e-30) / settled), label=label)
+        supply.plot(time, current * 1e3, label=corner)
+    level.axhspan(-wake.BAND_DB, wake.BAND_DB, color="0.85")
+    level.axvline(1000, color="k", linewidth=0.8)
+    level.set_ylim(-30, 3)
+    level.set_ylabel("RFOUT at 4 GHz (dB re settled)")
+    level.legend(fontsize=8, loc="lower right")
+    supply.set_xlim(-20, None)
+    supply.set_xlabel("Time from PD falling (ns)")
+    supply.set_ylabel("VDD current (mA)")
+    supply.legend(fontsize=8)
+    finish(figure, (level, supply), "Wake-up at 4 GHz, -20 dBm in, extracted stages (wake bench)",
+           output / "wake.png")
+
+
+PLOTS = {"s_parameters": s_parameters, "group_delay": group_delay, "pulse": pulse, "wake": wake_up}
 
 if __name__ == "__main__":
     if len(sys.argv) < 3 or any(name not in PLOTS for name in sys.argv[3:]):

@@ -15,12 +15,13 @@ from pathlib import Path
 
 import numpy as np
 
-from ladder_pulse import MeasurementError, compression, detector, loop, pulse, rf, spectrum, touchstone
+from ladder_pulse import MeasurementError, compression, detector, loop, pulse, rf, spectrum, touchstone, wake
 from ladder_pulse.wave import read_columns, read_settings
 
 ROOT = Path(__file__).resolve().parent.parent
 STAGE_CURRENTS = {"stage1_a": 4.5e-3, "stage2_a": 3.5e-3, "stage3_a": 12e-3}
 OPERATING_TOLERANCE = 0.3
+ASLEEP_STAGE_LIMIT = 1e-6
 DETECTOR_CURVE = ROOT / "ladder_pulse" / "data" / "detector_curve.csv"
 
 
@@ -134,6 +135,16 @@ def check_operating_point(path):
                 f"operating point: {name} is {settings[name] * 1e3:.2f} mA against {design * 1e3:.1f} mA")
 
 
+def check_asleep(path):
+    """Each stage's drain current under 1 uA, or the sleeping state is void."""
+    settings = read_settings(path, list(STAGE_CURRENTS))
+    for name in STAGE_CURRENTS:
+        if abs(settings[name]) > ASLEEP_STAGE_LIMIT:
+            raise MeasurementError(
+                f"sleeping operating point: {name} is {settings[name] * 1e6:.3g} uA, over "
+                f"{ASLEEP_STAGE_LIMIT * 1e6:g} uA")
+
+
 def ripple(folder):
     check_operating_point(folder / "ripple_op.cfg")
     settings = read_settings(folder / "ripple.cfg", ["carrier", "ripple", "window_start", "window_length", "points"])
@@ -202,8 +213,20 @@ def main_bench(folder):
     emit("pulse_gain_db", figures["pulse_gain_db"])
 
 
+# ---------------------------------------------------------------- wake
+def wake_bench(folder):
+    check_operating_point(folder / "wake_reference_op.cfg")
+    check_asleep(folder / "wake_op.cfg")
+    settings = read_settings(folder / "wake.cfg", ["carrier", "vdd"])
+    reference = read_columns(folder / "wake_reference.txt", wake.COLUMNS)
+    record = read_columns(folder / "wake.txt", wake.COLUMNS)
+    figures = wake.wake_figures(reference, record, settings["carrier"], settings["vdd"])
+    for name, value in figures.items():
+        emit(name, value)
+
+
 BENCHES = {"sp": sp, "core": core, "loop": loop_bench, "p1db": p1db, "ripple": ripple,
-           "detector": detector_bench, "copy": copy_bench, "main": main_bench}
+           "detector": detector_bench, "copy": copy_bench, "main": main_bench, "wake": wake_bench}
 
 
 def run(arguments):

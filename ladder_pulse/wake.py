@@ -1,0 +1,183 @@
+# ----------------------------------------------------------------------------
+# wake.py  Wake-up time from the carrier amplitude at RFOUT
+# ----------------------------------------------------------------------------
+"""The record is resampled at t_n = t_0 + n T with T = 1 / (P f), P points to
+a period of the carrier f. Each window of N = M P points (M whole periods)
+gives the carrier's complex amplitude, stamped at the window's centre:
+
+    c_k = (2 / N) sum_{n=k}^{k+N-1} x_n exp(-j 2 pi f t_n),   a_k = |c_k|
+
+Harmonics of f and a constant fall on the window's nulls. The settled
+amplitude A is the mean of a over the end of the reference run (PD low
+throughout), which must not drift. With t_pd the time at which PD falls
+through VDD/2 at the pin, and t_last the last time at which
+|20 log10(a / A)| exceeds the band, the wake-up time is
+
+    t_wake = t_last - t_pd
+
+and the record must stay inside the band for a settled stretch after t_last.
+"""
+
+import numpy as np
+
+from ladder_pulse import MeasurementError
+from ladder_pulse.pulse import dbm
+
+COLUMNS = ["time", "v(pd)", "v(rfout)", "v(iref)", "vdd#branch"]
+BAND_DB = 1.0
+PERIODS = 4
+POINTS_PER_PERIOD = 32
+REFERENCE_STRETCH = 100e-9
+DRIFT_DB = 0.1
+SETTLED_STRETCH = 200e-9
+ASLEEP_STRETCH = 10e-9
+LOAD = 50.0
+
+
+# ---------------------------------------------------------------- sliding bins
+def sliding_bins(time, values, carrier, periods=PERIODS, points=POINTS_PER_PERIOD):
+    """Window centres, the mean and the complex carrier amplitude of each window."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.shape != values.shape or time.ndim != 1 or len(time) < 2:
+        raise MeasurementError("time and value columns differ in length or are empty")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
+        raise MeasurementError("a sample is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError("time must rise")
+    if carrier <= 0 or periods < 1 or points < 3:
+        raise MeasurementError("the carrier, the window or the sample rate is out of range")
+
+    step = 1.0 / (carrier * points)
+    width = periods * points
+    count = int(np.floor((time[-1] - time[0]) / step * (1 + 1e-12))) + 1
+    if count < width:
+        raise MeasurementError(f"the record is shorter than one window of {periods} carrier periods")
+    grid = time[0] + step * np.arange(count)
+    samples = np.interp(grid, time, values)
+
+    def window_sums(series):
+        running = np.concatenate([[0], np.cumsum(series)])
+        return running[width:] - running[:-width]
+
+    rotation = np.exp(-2j * np.pi * carrier * grid)
+    centres = grid[: count - width + 1] + 0.5 * (width - 1) * step
+    mean = window_sums(samples) / width
+    amplitude = 2.0 * window_sums(samples * rotation) / width
+    return centres, mean, amplitude
+
+
+def stretch_mean(centres, values, start, stop, name):
+    """Mean of the windows centred from `start` to `stop`; an empty stretch fails."""
+    inside = (centres >= start) & (centres <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasurementError(f"{name}: no windows from {start * 1e9:.1f} to {stop * 1e9:.1f} ns")
+    return float(np.mean(values[inside]))
+
+
+# ---------------------------------------------------------------- reference
+def settled_amplitude(centres, amplitude, stretch=REFERENCE_STRETCH, drift_db=DRIFT_DB):
+    """Mean amplitude over the last `stretch` of the reference, and its spread in dB."""
+    amplitude = np.abs(amplitude)
+    if centres[-1] - centres[0] < stretch:
+        raise MeasurementError(f"the reference is shorter than its settled stretch of {stretch * 1e9:g} ns")
+    inside = centres >= centres[-1] - stretch
+    if np.min(amplitude[inside]) <= 0:
+        raise MeasurementError("the reference has no carrier at RFOUT")
+    levels = 20.0 * np.log10(amplitude[inside])
+    spread = float(np.max(levels) - np.min(levels))
+    if spread > drift_db:
+        raise MeasurementError(
+            f"the reference amplitude moves {spread:.3f} dB over its last {stretch * 1e9:g} ns: it still drifts")
+    return float(np.mean(amplitude[inside])), spread
+
+
+# ---------------------------------------------------------------- PD edge
+def falling_edge(time, pd, vdd):
+    """Time at which PD falls through VDD/2; the record must hold that one edge alone."""
+    time = np.asarray(time, dtype=float)
+    pd = np.asarray(pd, dtype=float)
+    level = 0.5 * vdd
+    high = pd > level
+    changes = np.flatnonzero(high[1:] != high[:-1])
+    if len(changes) == 0:
+        raise MeasurementError("PD does not cross VDD/2")
+    if len(changes) > 1:
+        raise MeasurementError(f"PD crosses VDD/2 {len(changes)} times, not once")
+    index = changes[0]
+    if not high[index]:
+        raise MeasurementError("PD rises through VDD/2 instead of falling")
+    fraction = (pd[index] - level) / (pd[index] - pd[index + 1])
+    return float(time[index] + fraction * (time[index + 1] - time[index]))
+
+
+# ---------------------------------------------------------------- wake-up
+def last_outside(centres, amplitude, settled, band_db=BAND_DB):
+    """Last time at which the amplitude lies outside the band, and the index after it."""
+    levels = 20.0 * np.log10(np.maximum(np.abs(amplitude), 1e-30) / settled)
+    outside = np.flatnonzero(np.abs(levels) > band_db)
+    if len(outside) == 0:
+        raise MeasurementError("the amplitude never leaves the band: the record holds no wake-up")
+    index = outside[-1]
+    if index == len(levels) - 1:
+        raise MeasurementError(f"the amplitude ends {levels[-1]:+.2f} dB from the settled value: it never settles")
+    edge = band_db if levels[index] > 0 else -band_db
+    fraction = (levels[index] - edge) / (levels[index] - levels[index + 1])
+    return float(centres[index] + fraction * (centres[index + 1] - centres[index]))
+
+
+def wake_figures(reference, record, carrier, vdd, band_db=BAND_DB, settled_stretch=SETTLED_STRETCH):
+    """Figures of the wake bench from the reference and wake-up records.
+
+    Each record holds the COLUMNS that tb/wake.sp writes.
+    """
+    if np.max(reference["v(pd)"]) >= 0.5 * vdd:
+        raise MeasurementError("PD does not stay low in the reference run")
+    centres, _, phasor = sliding_bins(reference["time"], reference["v(rfout)"], carrier)
+    settled, drift = settled_amplitude(centres, np.abs(phasor))
+
+    edge = falling_edge(record["time"], record["v(pd)"], vdd)
+    centres, _, phasor = sliding_bins(record["time"], record["v(rfout)"], carrier)
+    amplitude = np.abs(phasor)
+    half_window = 0.5 * PERIODS / carrier
+    asleep_start, asleep_stop = edge - half_window - ASLEEP_STRETCH, edge - half_window
+    asleep = stretch_mean(centres, amplitude, asleep_start, asleep_stop, "asleep")
+    if 20.0 * np.log10(max(asleep, 1e-30) / settled) > -band_db:
+        raise MeasurementError("the amplitude before PD falls lies within the band: the IP was not asleep")
+
+    last = last_outside(centres, amplitude, settled, band_db)
+    if last < edge:
+        raise MeasurementError("the amplitude settles before PD falls")
+    stretch = centres[-1] - last
+    if stretch < settled_stretch:
+        raise MeasurementError(
+            f"the amplitude stays in the band for only {stretch * 1e9:.0f} ns at the end of the record, "
+            f"under {settled_stretch * 1e9:g} ns")
+
+    # supply current and IREF pin, asleep and over the settled stretch
+    awake_start, awake_stop = centres[-1] - settled_stretch, centres[-1]
+    _, supply, _ = sliding_bins(record["time"], -record["vdd#branch"], carrier)
+    _, iref, _ = sliding_bins(record["time"], record["v(iref)"], carrier)
+    supply_asleep = stretch_mean(centres, supply, asleep_start, asleep_stop, "supply asleep")
+    supply_awake = stretch_mean(centres, supply, awake_start, awake_stop, "supply awake")
+    step = supply_awake - supply_asleep
+    if step <= 0:
+        raise MeasurementError("the supply current does not step up at wake-up")
+    rising = np.flatnonzero((centres > edge) & (supply >= supply_asleep + 0.9 * step))
+    if len(rising) == 0:
+        raise MeasurementError("the supply current never reaches 90 % of its step")
+
+    return {
+        "wake_time_ns": (last - edge) * 1e9,
+        "settled_dbm": dbm(settled ** 2 / (2.0 * LOAD)),
+        "asleep_dbm": dbm(asleep ** 2 / (2.0 * LOAD)),
+        "reference_drift_db": drift,
+        "settled_stretch_ns": stretch * 1e9,
+        "pd_fall_ns": edge * 1e9,
+        "iref_asleep_v": stretch_mean(centres, iref, asleep_start, asleep_stop, "IREF asleep"),
+        "iref_awake_v": stretch_mean(centres, iref, awake_start, awake_stop, "IREF awake"),
+        "supply_asleep_ua": supply_asleep * 1e6,
+        "supply_awake_ma": supply_awake * 1e3,
+        "supply_step_ma": step * 1e3,
+        "supply_rise_ns": (centres[rising[0]] - edge) * 1e9,
+    }
