@@ -61,12 +61,14 @@ SHORT = {
     "copy_currents": "Current copy error at ATEST",
     "copy_currents_mismatch": "Current copy error, mismatch samples",
     "core_s21_avg": "Drawn core average S21, 3.1 to 4.8 GHz",
+    "power_down_current": "VDD current asleep, PD high",
+    "wake_up_time": "Wake-up time, PD falling to gain within 1 dB",
 }
 
 # Benches that simulate no transistors name their source directly.
 COMMAND_SOURCES = {"model": "model", "logic": "RTL", "flow": "flow"}
 
-UNIT_DECIMALS = {"dB": 2, "dBm": 2, "dBc": 1, "ps": 2, "mW": 1, "%": 2, "deg": 1, "ns": 3, "": 4}
+UNIT_DECIMALS = {"dB": 2, "dBm": 2, "dBc": 1, "ps": 2, "mW": 1, "%": 2, "deg": 1, "ns": 3, "uA": 4, "": 4}
 
 PINS = {
     "RFIN": ("input", "50 ohm, {input_dbm} dBm typical", "RF input, DC blocked, 3 kohm bleed to VSS"),
@@ -77,6 +79,7 @@ PINS = {
     "TEST_EN": ("input", "1.8 V CMOS, static", "high turns the test block on"),
     "SEL1": ("input", "1.8 V CMOS, static", "ATEST source, high bit (section 5)"),
     "SEL0": ("input", "1.8 V CMOS, static", "ATEST source, low bit (section 5)"),
+    "PD": ("input", "1.8 V CMOS", "high powers the IP down, low runs it (section 6)"),
     "ATEST": ("analog", "{hold_low} to {hold_high} V held for a copy",
               "detector or replica voltage, or a 1:100 stage current into the pin"),
 }
@@ -96,9 +99,14 @@ L-section, stage 2 peaks near the upper band edge, and stage 3 drives 50 ohm
 through a series MIM capacitor. The peaking inductors are lumped models with a
 Q of 8 at 3.95 GHz, outside the stage cells. A bias block copies the reference
 current at IREF into a 1/20 diode replica of each RF device and feeds each
-gate through a 3.3 kohm and 30 pF filter. A test block with a synthesised
+gate through a 3.3 kohm and 10.5 pF filter. A test block with a synthesised
 decoder brings the output envelope, its replica or a 1:100 copy of a stage
-current to ATEST. A 3 kohm bleed ties each RF port to VSS inside the IP."""
+current to ATEST. A 3 kohm bleed ties each RF port to VSS inside the IP.
+
+With PD high the IP is powered down. The bias block cuts its mirror legs and
+pulls every RF gate to VSS, while its reference leg keeps conducting IREF,
+and only leakage flows from VDD. When PD falls the filters charge back and
+the gain returns within the wake-up time of section 4."""
 
 
 # ---------------------------------------------------------------- small readers
@@ -757,7 +765,8 @@ def read_pins(path):
 
 def read_modes(path):
     text = read_text(path, "the decoder")
-    search(r"if\s*\(\s*TEST_EN\s*\)", text, path, "TEST_EN condition")
+    search(r"test_on\s*=\s*TEST_EN\s*&\s*~\s*PD\s*;", text, path, "test_on from TEST_EN and not PD")
+    search(r"if\s*\(\s*test_on\s*\)", text, path, "test_on condition")
     modes = re.findall(r"2'b([01]{2})\s*:\s*(\w+)\s*=\s*1'b1", text)
     if sorted(code for code, _ in modes) != ["00", "01", "10", "11"]:
         raise DatasheetError(f"{path}: the SEL cases are not exactly 00, 01, 10 and 11")
@@ -903,8 +912,8 @@ def pins_section(inputs):
     out += paragraph("The IP has the pins below. The levels are the operating conditions of section 3.")
     rows = [(pin, PINS[pin][0], PINS[pin][1].format(**values), PINS[pin][2]) for pin in inputs.pins]
     out += table(("Pin", "Direction", "Level", "Function"), rows)
-    out += paragraph("With TEST_EN low every transmission gate of the test block is off, the detector tails "
-                     "carry no current and ATEST is high impedance.")
+    out += paragraph("With TEST_EN low or PD high every transmission gate of the test block is off, the detector "
+                     "tails carry no current and ATEST is high impedance.")
     return out
 
 
@@ -989,10 +998,11 @@ def test_modes_section(inputs):
     main = inputs.main
     out = title("5. Test modes", "=")
     out += title("5.1 ATEST select", "-")
-    out += paragraph("TEST_EN and SEL choose what reaches ATEST, as decoded by rtl/lp_decode.sv.")
-    rows = [("0", "x", "x", "none, ATEST is high impedance")]
-    rows += [("1", code[0], code[1], SELECTS[output]) for code, output in inputs.modes]
-    out += table(("TEST_EN", "SEL1", "SEL0", "ATEST"), rows)
+    out += paragraph("TEST_EN and SEL choose what reaches ATEST while PD is low, as decoded by "
+                     "rtl/lp_decode.sv.")
+    rows = [("1", "x", "x", "x", "none, ATEST is high impedance"), ("0", "0", "x", "x", "none, ATEST is high impedance")]
+    rows += [("0", "1", code[0], code[1], SELECTS[output]) for code, output in inputs.modes]
+    out += table(("PD", "TEST_EN", "SEL1", "SEL0", "ATEST"), rows)
 
     text, points = inputs.curve
     made = re.sub(r"(?<!`)`([^`]+)`(?!`)", r"``\1``", text.split(";")[0].rstrip("."))
@@ -1026,13 +1036,100 @@ def test_modes_section(inputs):
     return out
 
 
+# Power-down devices of lp_bias and what each holds while PD is high.
+ASLEEP = (
+    ("IREF, NG", "unchanged", "reference leg (RN, MNC0, XSN0, MN0), still carrying IREF"),
+    ("MN1 and MN2 legs", "open", "series switches XSN1 and XSN2, gate AWAKE"),
+    ("GP, GC", "VDD", "PMOS clamps XSPP and XSPC, gate AWAKE"),
+    ("REP1 to REP3", "VSS", "NMOS clamps XSR1 to XSR3, gate SLEEP"),
+    ("BIAS1 to BIAS3, RF and copy gates", "VSS", "the REP clamps, through Rf and Rb"),
+    ("EN, SDET, SREP, SI1, SI3", "low", "lp_decode, each gated by TEST_EN and not PD"),
+    ("ATEST", "high impedance", "every transmission gate of lp_test off"),
+)
+SLEEP_FIGURES = ("vdd_current_ua", "atest_open_ua", "atest_1v4_ua", "atest_1v7_ua")
+WAKE_FIGURES = ("wake_time_ns", "settled_dbm", "asleep_dbm", "iref_asleep_v", "iref_awake_v", "supply_step_ma",
+                "supply_rise_ns")
+
+
+def log_figures(folder, bench, corner, names_wanted):
+    """`name = number` lines of a deck's own log, each of which must be there once."""
+    path = folder / "spec" / bench / corner / "run.log"
+    text = read_text(path, f"the {bench} log")
+    figures = {}
+    for name in names_wanted:
+        found = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
+        if len(found) != 1:
+            raise DatasheetError(f"{path}: {name} is printed {len(found)} times, not once")
+        try:
+            figures[name] = float(found[0])
+        except ValueError:
+            raise DatasheetError(f"{path}: {name} = {found[0]!r} is not a number") from None
+    return figures
+
+
+def power_down_section(inputs):
+    main = inputs.main
+    run = inputs.run_name(main)
+    corners = [corner["name"] for corner in main.config.corners]
+    rows = [row for row in main.rows if row.bench in ("sleep", "wake")]
+    sources = {row.bench: row.source for row in rows}
+    out = title("6. Power-down mode", "=")
+    out += paragraph("With PD high the decoder drives SLEEP high and AWAKE low, and the switches of lp_bias take "
+                     "every bias line to a rail, so that only leakage flows from VDD. The table gives the state "
+                     "of each node while asleep.")
+    out += table(("Node", "Asleep", "Held by"), ASLEEP)
+    out += paragraph("When PD falls, GC and GP fall, the replica sources charge the filter capacitors, and each "
+                     "RF gate follows its BIASx through Rb. The stage currents rise together, and the gain "
+                     "approaches its settled value from below. The time of each step at every corner is given "
+                     "in the design notes, section 11.2, from the design run design_wake. The rows of the mode "
+                     f"from the sign-off run {run} are given below.")
+    out += table(("Parameter", "Unit", "Limit", "Typical", "Worst", "At", "Status", "Source"),
+                 [characteristic_line(row) for row in rows], numeric={3, 4})
+
+    out += title("6.1 Current asleep", "-")
+    out += paragraph(f"The sleep bench reads the VDD current with PD high and IREF flowing, in every TEST_EN and "
+                     f"SEL state, with ATEST open (the bench's 10 Mohm meter alone) and held at "
+                     f"{inputs.holds[0]:.1f} and {inputs.holds[1]:.1f} V. The table gives the worst window of each "
+                     f"load in nA, from the same run ({sources.get('sleep', 'not run')} stages).")
+    table_rows = []
+    for corner in corners:
+        figures = log_figures(main.folder, "sleep", corner, SLEEP_FIGURES)
+        table_rows.append((corner, *(f"{1e3 * figures[name]:.2f}" for name in SLEEP_FIGURES)))
+    out += table(("Corner", "Worst", "ATEST open", f"ATEST {inputs.holds[0]:.1f} V",
+                  f"ATEST {inputs.holds[1]:.1f} V"), table_rows, numeric={1, 2, 3, 4})
+    out += paragraph("The followers of the test block charge their hold capacitors from VDD asleep, with a "
+                     "current that falls slowly, and this sets the worst window at every corner.")
+
+    out += title("6.2 Wake-up", "-")
+    out += paragraph(f"The wake bench applies -20 dBm at 4 GHz throughout, with TEST_EN low and 20 pF on IREF, "
+                     f"and lets PD fall at the pin through 1 kohm. The wake-up time runs from PD's VDD/2 crossing "
+                     f"to the last time the RFOUT amplitude lies outside 1 dB of its value in a run with PD low. "
+                     f"The table gives the wake bench's figures from the same run "
+                     f"({sources.get('wake', 'not run')} stages). The supply rise is the time from PD falling to "
+                     f"90 % of the step in VDD current.")
+    table_rows = []
+    for corner in corners:
+        figures = bench_settings(main.folder, "wake", corner, "post.log", WAKE_FIGURES)
+        table_rows.append((corner, f"{figures['wake_time_ns']:.0f}", f"{figures['settled_dbm']:.2f}",
+                           f"{figures['asleep_dbm']:.1f}", f"{figures['iref_asleep_v']:.4f}",
+                           f"{figures['iref_awake_v']:.4f}", f"{figures['supply_step_ma']:.1f}",
+                           f"{figures['supply_rise_ns']:.0f}"))
+    out += table(("Corner", "Wake-up (ns)", "RFOUT (dBm)", "Asleep (dBm)", "IREF asleep (V)", "IREF awake (V)",
+                  "Supply step (mA)", "Supply rise (ns)"), table_rows, numeric=set(range(1, 8)))
+    caption = (f"RFOUT amplitude against its settled value, and VDD current, after PD falls at every corner, "
+               f"wake bench of the sign-off run {run}, {sources.get('wake', 'not run')} stages "
+               f"(``make wake-plot``).")
+    out += [".. figure:: plots/wake.png", "", *("   " + line for line in paragraph(caption)[:-1]), ""]
+    return out
+
+
 def model_section(inputs):
     main, models = inputs.main, inputs.models
     corners = [corner["name"] for corner in main.config.corners]
     first = models[corners[0]]
     sources = list(dict.fromkeys(models[corner]["source"] for corner in corners))
     benches = {row.bench: row.source for row in main.rows if row.values}
-    out = title("6. Model against transistors", "=")
+    out = title("7. Model against transistors", "=")
     stages = names([stage["name"] for stage in first["stages"]])
     quoted = " and ".join(f'"{source}"' for source in sources)
     out += paragraph(f"The model cascades {stages}. Its figures are read from spec/model/CORNER/model.json, "
@@ -1044,7 +1141,7 @@ def model_section(inputs):
     agreement = [row for row in main.rows if row.figure == "model.s21_avg_error_db" and row.high is not None]
     limit = (f" The {agreement[0].name} row allows a difference of at most {agreement[0].high:g} dB."
              if agreement else "")
-    out += title("6.1 Band average", "-")
+    out += title("7.1 Band average", "-")
     out += paragraph(f"The table gives the average S21 over 3.1 to 4.8 GHz of the model and of the transistors, "
                      f"as the model bench computes them.{limit}")
     rows = [(corner, f"{models[corner]['band']['s21_avg_db']:.2f}",
@@ -1052,7 +1149,7 @@ def model_section(inputs):
              f"{models[corner]['band']['s21_avg_error_db']:.2f}") for corner in corners]
     out += table(("Corner", "Model (dB)", "Transistors (dB)", "Difference (dB)"), rows, numeric={1, 2, 3})
 
-    out += title("6.2 Stage parameters", "-")
+    out += title("7.2 Stage parameters", "-")
     out += paragraph("The table gives the model's parameters of each stage, with its gain at 4 GHz.")
     rows = []
     for corner in corners:
@@ -1067,7 +1164,7 @@ def model_section(inputs):
 
     gains, pulse_rows = figure_values(main.rows, "main.pulse_gain_db", corners)
     sidebands, sideband_rows = figure_values(main.rows, "ripple.sideband_max_dbc", corners)
-    out += title("6.3 Pulse", "-")
+    out += title("7.3 Pulse", "-")
     out += paragraph(f"The table sets the model's pulse gain and fidelity beside those of the main bench "
                      f"({names(pulse_rows)}, and the bench's fidelity figure).")
     rows = []
@@ -1079,7 +1176,7 @@ def model_section(inputs):
     out += table(("Corner", "Model gain (dB)", "Transistors (dB)", "Model fidelity", "Transistors"), rows,
                  numeric={1, 2, 3, 4})
 
-    out += title("6.4 Supply ripple", "-")
+    out += title("7.4 Supply ripple", "-")
     out += paragraph(f"The model predicts the sidebands of the supply ripple from each stage's gain change per "
                      f"volt of VDD. The table sets them beside the ripple bench ({names(sideband_rows)}).")
     count = len(first["stages"])
@@ -1095,7 +1192,7 @@ def model_section(inputs):
                      "bias step (IREF up 5 %), and takes the ripple that reaches each gate and drain at 20 MHz "
                      "from an AC run of the whole IP.")
 
-    out += title("6.5 Compression", "-")
+    out += title("7.5 Compression", "-")
     found = [row for row in main.rows if row.figure == "p1db.op1db_dbm"]
     compression = {where: value for row in found for where, value in row.values}
     out += paragraph(f"The model's OP1dB at 4 GHz comes from describing functions of each stage's drain current "
@@ -1106,7 +1203,7 @@ def model_section(inputs):
              f"{compression[corner]:.2f}" if corner in compression else "not measured") for corner in corners]
     out += table(("Corner", "Model (dBm)", "Transistors (dBm)"), rows, numeric={1, 2})
 
-    out += title("6.6 Noise", "-")
+    out += title("7.6 Noise", "-")
     out += paragraph("The table gives the noise figure and the output noise into 50 ohm, with the share of the "
                      "output noise at 4 GHz that comes from resistors.")
     rows = [(corner, f"{models[corner]['noise']['nf_db_4g']:.2f}", f"{models[corner]['noise']['nf_db_max']:.2f}",
@@ -1121,7 +1218,7 @@ def curves_section(inputs):
     main = inputs.main
     run = inputs.run_name(main)
     sources = {row.bench: row.source for row in main.rows if row.values}
-    out = title("7. Typical curves", "=")
+    out = title("8. Typical curves", "=")
     out += paragraph("The curves below are files in doc/plots. Each caption names the run and the bench that "
                      "made it.")
     captions = {
@@ -1136,7 +1233,7 @@ def curves_section(inputs):
                            "transient figures are in section 4.",
         "ripple.png": "Worse supply sideband against ripple frequency, 50 mV on VDD, stage model at the four "
                       "corners (make records, doc/records/ripple_sidebands.csv). The ripple bench's transient "
-                      "figure at 20 MHz is in section 6.",
+                      "figure at 20 MHz is in section 7.",
         "noise.png": "Noise figure against frequency, .noise of the whole IP at the four corners, run by the "
                      "model bench of make records.",
         "model.png": "S21 and group delay of the stage model against the transistors at the four corners "
@@ -1158,7 +1255,7 @@ def layout_section(inputs):
             raise DatasheetError(f"{core.folder / 'report.json'}: no {check} items") from None
         checks[check] = items
     undrawn = list(inputs.main.config.table.get("library", {}).get("cells", []))
-    out = title("8. Drawn stages and area", "=")
+    out = title("9. Drawn stages and area", "=")
     out += paragraph(f"The stage cells {names(sorted(inputs.sizes))} are drawn with the kit's Magic device "
                      f"generators (``make layout``). The inductors are lumped models"
                      + (f", and {names(undrawn)} are not drawn." if undrawn else ".")
@@ -1195,7 +1292,7 @@ def sizing_section(inputs):
             return "$PDK_ROOT" + text[len(str(Path(pdk))):]
         return text
 
-    out = title("9. Sizing record", "=")
+    out = title("10. Sizing record", "=")
     out += paragraph(f"Every resistor is a res_high_po and every capacitor a cap_mim_m3_1. Their values follow "
                      f"from the simulation models of the kit, whose parameters at the typical corner are given "
                      f"below. The files are in {kit_path(kit.resistor_file.parent)}.")
@@ -1243,7 +1340,7 @@ def sizing_section(inputs):
 
 
 def records_section(inputs):
-    out = title("10. Long records", "=")
+    out = title("11. Long records", "=")
     folder = display(inputs.output.parent / "records", inputs.root)
     if not inputs.records:
         out += paragraph(f"No long run is recorded yet ({folder} holds no CSV file).")
@@ -1257,7 +1354,8 @@ def records_section(inputs):
 def document(inputs):
     out = header_lines(inputs)
     for section in (description, pins_section, conditions_section, characteristics_section, test_modes_section,
-                    model_section, curves_section, layout_section, sizing_section, records_section):
+                    power_down_section, model_section, curves_section, layout_section, sizing_section,
+                    records_section):
         out += section(inputs)
     while out and out[-1] == "":
         out.pop()
@@ -1297,7 +1395,7 @@ def sizing_paths(root):
 
 
 PLOTS = ("s_parameters.png", "group_delay.png", "pulse.png", "compression.png", "ripple.png", "noise.png",
-         "model.png", "lp_decode_routed.png")
+         "model.png", "wake.png", "lp_decode_routed.png")
 
 
 def gather(root, run_root, output, readme, kit_folder, python):

@@ -24,6 +24,8 @@ EXPECTED = {
     "Decoder flow routing and DRC violations": ("not measured", "not measured", "", "pending", "flow"),
     "Current copy error at ATEST": ("2.44", "3.70", "ss_hot", "met", "extracted"),
     "Drawn core average S21, 3.1 to 4.8 GHz": ("15.04", "10.92", "ss_hot", "met", "extracted"),
+    "VDD current asleep, PD high": ("0.0059", "0.0059", "tt", "met", "extracted"),
+    "Wake-up time, PD falling to gain within 1 dB": ("310.605", "367.221", "ss_cold", "met", "extracted"),
 }
 
 
@@ -88,11 +90,11 @@ def test_every_row_with_its_status(example):
 
 def test_model_beside_transistors(example):
     text = generate(example)
-    band = {row[0]: row[1:] for row in table_after(text, "6.1 Band average")}
+    band = {row[0]: row[1:] for row in table_after(text, "7.1 Band average")}
     assert band["ff_cold"] == ["19.20", "18.59", "0.61"]
-    pulse = {row[0]: row[1:] for row in table_after(text, "6.3 Pulse")}
+    pulse = {row[0]: row[1:] for row in table_after(text, "7.3 Pulse")}
     assert pulse["tt"] == ["14.80", "14.97", "0.981", "0.989"]
-    ripple = {row[0]: row[-2:] for row in table_after(text, "6.4 Supply ripple")}
+    ripple = {row[0]: row[-2:] for row in table_after(text, "7.4 Supply ripple")}
     assert ripple["ff_cold"] == ["-46.4", "-38.2"]
 
 
@@ -103,9 +105,19 @@ def test_conditions_and_sizes(example):
     assert conditions["Temperature"] == ["-20", "27", "85"]
     assert conditions["Input level at 4 GHz, available"] == ["", "-20.0", ""]
     assert conditions["Supply ripple at 20 MHz, amplitude"] == ["", "", "50"]
-    cells = {row[0]: row[1:4] for row in table_after(text, "8. Drawn stages")}
+    cells = {row[0]: row[1:4] for row in table_after(text, "9. Drawn stages")}
     assert cells["lp_stage1"] == ["102.92", "36.55", "3761"]
     assert "long_main.csv" in text and "Written by the datasheet test" in text
+
+
+def test_power_down_tables(example):
+    text = generate(example)
+    asleep = {row[0]: row[1:] for row in table_after(text, "6.1 Current asleep")}
+    assert asleep["tt"] == ["5.89", "5.89", "2.91", "2.05"]
+    assert asleep["ss_hot"] == ["5.80", "5.80", "3.06", "0.73"]
+    wake = {row[0]: row[1:] for row in table_after(text, "6.2 Wake-up")}
+    assert wake["ss_cold"] == ["367", "-3.35", "-79.8", "1.0403", "1.0403", "20.4", "382"]
+    assert "plots/wake.png" in text
 
 
 def test_readme_table_between_markers(example):
@@ -149,6 +161,18 @@ def test_table_and_values_disagreeing_fails(example):
     values.write_text("".join(line for line in values.read_text().splitlines(keepends=True)
                               if not line.startswith("copy_currents,")))
     fails(example, ["copy_currents", "table.md"])
+
+
+@pytest.mark.parametrize("line", ["atest_1v4_ua = 2.91e-3\natest_1v4_ua = 2.91e-3", "atest_1v4_ua = low"])
+def test_garbled_sleep_log_fails(example, line):
+    replace_in(example / "run" / "ladder_pulse" / "spec" / "sleep" / "ss_cold" / "run.log", "atest_1v4_ua = 0.00222",
+               line)
+    fails(example, ["sleep", "ss_cold", "atest_1v4_ua"])
+
+
+def test_missing_wake_figures_fail(example):
+    (example / "run" / "ladder_pulse" / "spec" / "wake" / "ff_cold" / "post.log").unlink()
+    fails(example, ["wake", "ff_cold", "post.log"])
 
 
 def test_mixed_netlists_fail(example):

@@ -132,3 +132,17 @@ max     = 0
 corners = ["tt"]
 reason  = "the flow times its own corners"
 about   = "routing and DRC violations of the stock flow"
+
+[[spec]]
+name   = "power_down_current"
+figure = "sleep.vdd_current_ua"
+max    = 1
+unit   = "uA"
+about  = "VDD current with PD high and IREF flowing"
+
+[[spec]]
+name   = "wake_up_time"
+figure = "wake.wake_time_ns"
+max    = 1000
+unit   = "ns"
+about  = "PD falling to the RFOUT amplitude within 1 dB of its settled value"

@@ -13,4 +13,6 @@
 | model average S21 against the transistors, absolute difference | at most 1 |  | dB |  |  |  | not measured |
 | self-checking testbench of the test decoder | at most 0 | 0 |  | tt | 0 | 0 | met |
 | routing and DRC violations of the stock flow | at most 0 |  |  |  |  |  | not measured |
+| VDD current with PD high and IREF flowing | at most 1 | 0.0059 | uA | tt | 0.0048 | 0.0059 | met on the schematic |
+| PD falling to the RFOUT amplitude within 1 dB of its settled value | at most 1000 | 367.22 | ns | ss_cold | 270.99 | 367.22 | met on the schematic |
 | worst error of the stage-1 and stage-3 copies at ATEST | at most 5 | 3.702 | % | ss_hot | 2.4386 | 3.702 | met on the schematic |
