@@ -10,10 +10,11 @@ Each note gives a failure met while designing, its cause and its fix.
 Sections 1 to 5 are from the first cut, whose figures come from schematic
 runs (``signoff sim`` on the named bench and corner). Sections 6 to 8 are from
 the drawn stages, section 9 from the stage model, section 10 from the
-decoder's flow and section 11 from the power-down mode. There, *extracted* means the three stage cells simulated
-from their layouts (Magic's capacitance extraction, fingers folded as in
-section 6.3) with lp_bias, lp_test and the decoder as schematic, and
-*schematic* means every block from its schematic.
+decoder and its flow, and sections 11 and 12 from the power-down mode and
+its benches. There, *extracted* means the three stage cells simulated from
+their layouts (Magic's capacitance extraction, fingers folded as in section
+6.3) with lp_bias, lp_test and the decoder as schematic, and *schematic*
+means every block from its schematic.
 
 1. Stages
 =========
@@ -684,6 +685,31 @@ reached the flow's make. run.sh clears MAKEFLAGS, MFLAGS and MAKELEVEL before
 it calls the flow. A core area of 10 10 70 70 snapped to 59.8 by 57.1 um
 (IFP-0028), under the 60 um wanted; 8 8 72 72 gives 63.5 by 62.6 um.
 
+10.5 Power-down outputs
+-----------------------
+
+PD enters lp_decode, which drives SLEEP (a buffer) and AWAKE (an inverter)
+to the switches of lp_bias and gates EN and the four selects with TEST_EN
+and not PD. The first synthesis mapped EN = TEST_EN and not PD to
+sky130_fd_sc_hd__lpflow_isobufsrc_1, an isolation cell meant for flows with
+several power domains, which the stock flow's platform also keeps out for
+its kapwr cousins. rtl/synth.tcl now gives abc ``-dont_use
+sky130_fd_sc_hd__lpflow_*``, and EN is a nor2b_1. The flow run of ``make
+flow`` with the new netlist gave no routing or DRC violation and a worst
+slack of 1.498 ns at the slow corner and 0.853 ns at the fast one.
+
+10.6 Unknown test of a function result
+--------------------------------------
+
+The first testbench with PD counted every one of its 19 checks as an unknown
+output, although ``$display`` showed every output at 0 or 1. It passed the
+outputs as the result of a function without arguments to ``$isunknown``,
+which Icarus Verilog 13 reported as unknown. The outputs are now one
+continuous vector, which ``$isunknown`` reads correctly. The bench checks all
+16 states of TEST_EN, SEL and PD, every output low but SLEEP while PD is
+high, and the reset cases with undriven TEST_EN and SEL (0 failures, 0
+unknown outputs).
+
 11. Power-down and wake-up
 ==========================
 
@@ -983,8 +1009,7 @@ ladder_pulse/wake.py) holds wake_up_time. Every figure below is from
 ``signoff sim signoff/ladder_pulse.toml BENCH --corner CORNER``, or at a
 crossing from ``signoff sim tb/design/crossings.toml BENCH --corner
 CROSSING``, with the three stages extracted and lp_bias, lp_test and the
-decoder as schematic. The bias filters are at 10.5 pF, so the wake-up figures
-will move a little when Cf is final.
+decoder as schematic. The bias filters are at their final 10.5 pF.
 
 12.1 Sleep bench
 ----------------

@@ -252,3 +252,95 @@ those of DR12 and DR13 from the run of 2026-12-23.
        row copy_currents_mismatch (20 %) over 8 samples at tt.
      - Worst systematic error 3.70 % (ss_hot); mismatch sigma about 7 %,
        worst sample 16.0 %; 6.2 % at one crossing (design note 8.2).
+
+4. Findings of the power-down review
+====================================
+
+The landed design and the plan of the power-down mode were reviewed by one
+reviewer who had no part in them, by reading and hand numbers, with two
+cases simulated on scratch copies. The table gives each finding with its
+result. Results are from ``signoff sim`` runs of the named bench at each
+corner, extracted stages (design notes, sections 11 and 12).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 22 20 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - DR17
+     - With 30 pF filters the wake-up chain at ss_cold (GC, GP, then each
+       BIASx within 12 mV) takes 1.0 to 1.1 us against 1000 ns.
+     - serious
+     - The chain was closed on paper at ss_cold with 20 % to spare before
+       it was built: Cf cut to 10.5 pF and the cascode-gate leg raised
+       from 10 to 40 uA (design notes 11.1 and 11.3).
+     - Design run design_wake at every corner; row wake_up_time at every
+       corner.
+     - 461 ns on paper at ss_cold; design_wake 452 ns for the last BIASx
+       and 488 ns for the stage currents at ss_cold (952 ns with 30 pF).
+       wake_up_time 311, 271, 367 and 331 ns at tt, ss_hot, ss_cold and
+       ff_cold.
+   * - DR18
+     - A clamped NG moves the IREF pin from about 0.95 V to 0.3 V, and the
+       bench's IREF alone recharges the pad and cable at wake-up.
+     - serious
+     - The reference leg keeps conducting IREF asleep; the MN1 and MN2
+       legs are cut by series switches between cascode and mirror
+       device, with a matching always-on switch in the reference leg.
+     - Row wake_up_time with 20 pF on IREF; the wake bench prints the IREF
+       pin asleep and awake.
+     - The IREF pin reads the same asleep and awake within 10 uV at every
+       corner (0.967 V at tt), with a 7.5 mV dip at most while the legs
+       close.
+   * - DR19
+     - The ATEST selects followed TEST_EN alone, so asleep with TEST_EN
+       high a detector follower with its gate at VDD could drive ATEST.
+     - serious
+     - EN and every select are gated by TEST_EN and not PD in lp_decode.
+     - logic_bench over all 16 states of TEST_EN, SEL and PD; row
+       power_down_current over every TEST_EN and SEL state with ATEST
+       open and held at 1.4 and 1.7 V.
+     - logic_bench 0 failures and 0 unknown outputs; power_down_current
+       5.9 nA or less at every corner and 7.1 nA at the crossing
+       ff_hot_low. The planted fault decoder_select_ignores_pd fails
+       logic_bench.
+   * - DR20
+     - A fault that leaves out the GP or the GC clamp alone moves the
+       sleeping current by a few nA, because the other device of each PMOS
+       stack still holds it off, so it would not be caught.
+     - serious
+     - The power-down fault puts the gate of the cascode-gate leg switch
+       on SLEEP instead of AWAKE, so asleep MN2 draws its 40 uA from VDD
+       through the GC clamp.
+     - Fault bias_gc_leg_switch_phase against row power_down_current.
+     - Caught at every corner of the sign-off run.
+   * - DR21
+     - The 30 pF filters set both the wake-up time and most of lp_bias's
+       MIM area, more than the ripple row needs.
+     - moderate
+     - Cf of 10.5 pF, with the trade of sidebands against Cf recorded at
+       ss_cold and ff_cold (design notes 11.3) and DR2's ripple figures
+       taken again (design notes 11.4).
+     - Ripple bench at every corner; design run of sidebands against Cf;
+       design_supply.
+     - Worst sideband -37.95 dBc (ff_cold) against -38.25 dBc with 30 pF;
+       the filters' MIM falls from 90 to 31.5 pF. Gate ripple at 20 MHz is
+       1.8 to 3.3 mV, and the per-path budget of 0.04 gate/VDD is missed by
+       gates 2 and 3 at ss_cold and ff_cold (0.066 for gate 3), as gate 3
+       already missed it with 30 pF; the row holds with 8 dB to spare.
+   * - DR22
+     - The current copies miss the project's 5 % row outside the locked
+       corners: 6.23 % at the crossing ss_cold_low.
+     - moderate
+     - Open. The plan is to bias each copy's cascode from a replica of its
+       load's drop, so that the copy's drain tracks its stage's drain
+       across the resistor corners, with lp_bias and lp_test drawn.
+     - The copy bench at the locked corners and at every crossing of
+       tb/design/crossings.toml, each within 5 %.
+     - Not yet run with a fix. Listed on the pending list as
+       copy_crossings; 3.70 % or less at the locked corners.

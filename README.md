@@ -7,16 +7,38 @@ delay, so that the transmitted pulse keeps its shape. Each peaking inductance is
 chosen for flat group delay rather than peak gain. Mirrors set every bias
 current from a bench reference, and a test block with a small decoder brings an
 envelope detector, its replica or a 1:100 copy of a stage current to one analog
-test pin.
+test pin. The transmitter sleeps between bursts, so a pin PD powers the IP
+down to leakage and brings the gain back within a defined wake-up time.
 
 ```
  RFIN -L1-+-C1-+- M1 -+- R2 -L2- VDD     -Cc2- M2 -+- R3 -L3- VDD   -Cc3- M3 -+- R4 -L4- VDD
           |    |      |                                                    +-C2- RFOUT (50 ohm)
         Csh    +-Cfb--R1 (shunt feedback)                                  +-> detector gate (lp_test)
- IREF -> lp_bias -> BIAS1, BIAS2, BIAS3 (3.3 kohm, 30 pF) -Rb1/Rb2/Rb3-> gates;  IBT -> lp_test tails
- TEST_EN, SEL[1:0] -> lp_decode (sky130_fd_sc_hd) -> EN, one-hot selects -> lp_test mux -> ATEST
+ IREF -> lp_bias -> BIAS1, BIAS2, BIAS3 (3.3 kohm, 10.5 pF) -Rb1/Rb2/Rb3-> gates;  IBT -> lp_test tails
+ TEST_EN, SEL[1:0], PD -> lp_decode (sky130_fd_sc_hd) -> EN, one-hot selects -> lp_test mux -> ATEST
+                          PD -> lp_decode -> SLEEP, AWAKE -> lp_bias power-down switches
  Rbl (3 kohm) from the stage-1 input and from RFOUT to VSS; 1:100 copies of M1 and M3, cascoded from LD
 ```
+
+## Pins
+
+The IP has the pins below; the datasheet (doc/datasheet.rst, section 2) gives
+their levels.
+
+| Pin | Direction | Function |
+|---|---|---|
+| RFIN | input | 50 ohm RF input, DC blocked, 3 kohm bleed to VSS |
+| RFOUT | output | 50 ohm RF output through the series MIM C2 |
+| VDD, VSS | supply | 1.71 to 1.89 V, ground and substrate |
+| IREF | input | 50 uA reference current into the pin |
+| TEST_EN | input | high turns the test block on |
+| SEL1, SEL0 | input | ATEST source: 00 detector, 01 replica, 10 stage-1 copy, 11 stage-3 copy |
+| PD | input | high powers the IP down, low runs it |
+| ATEST | analog | detector or replica voltage, or a 1:100 stage current into the pin, held at 1.4 to 1.7 V |
+
+While PD is high the bias block holds every RF gate at VSS, EN and every
+select are low, ATEST is high impedance, and the IREF pin keeps its voltage,
+because the reference leg still carries IREF.
 
 ## Results
 
@@ -61,16 +83,18 @@ ff_cold, at the corner named.
 | Drawn core average S21, 3.1 to 4.8 GHz | min 8 dB | 15.04 dB | 10.92 dB (ss_hot) | met, extracted |
 <!-- end of results -->
 
-The verdict of that run is SIGNOFF PASS. The pending list, signoff/pending,
-holds only what is not built yet: the power-down mode that the specification
-announces. Decoder slacks are in ns.
+The verdict of that run is SIGNOFF PASS. Decoder slacks and the wake-up time
+are in ns. The pending list, signoff/pending, holds one item of the project's
+own: the current copies read 6.23 % low at the crossing ss_cold_low (ss,
+1.89 V, -20 C, low resistors) against the 5 % of copy_currents, which the
+locked corners meet (design review DR22).
 
 The drawn core has its own sign-off, `signoff run
 signoff/ladder_pulse_core.toml`: DRC and LVS of the three cells, and the
 average S21 of the drawn stages with their inductors and the schematic bias
 block (core bench, Magic's netlist finger by finger) against 8 dB. The
 planted layout fault fails its LVS. Cell sizes and areas are in the
-datasheet, section 8.
+datasheet, section 9.
 
 ## Quick start
 
@@ -89,7 +113,8 @@ bash .ci/run
 
 Other targets: `make layout` (GDS into build/layout), `make drc`, `make lvs`
 and `make extract` (the sign-off command on the drawn stages),
-`make layout-plots`, `make detector-curve`, `make plots`, `make flow` (the
+`make layout-plots`, `make detector-curve`, `make plots`, `make wake-plot`
+(the wake-up curves of the last sign-off run), `make flow` (the
 decoder through the stock OpenROAD flow into build/flow, with the PNG of the
 routed block), `make records` (the model's long records at the four corners
 into doc/records, with their plots) and `make datasheet` (doc/datasheet.rst
@@ -119,8 +144,8 @@ off. SIGNOFF OPEN means that everything that failed is on the pending list.
 | ip/ | one subcircuit a file: lp_stage1, lp_stage2, lp_stage3, lp_bias, lp_test, lp_ind, lp_core, lp_top |
 | layout/ | the Magic script that draws the three stage cells, the finger-folding script and the layout plot script |
 | rtl/ | lp_decode.sv, its Yosys script and the SPICE netlist writer |
-| tb/ | benches (sp, loop, p1db, ripple, power, detector, copy, main, core, detector_curve), the model's block decks in tb/model/, design runs in tb/design/, the decoder testbench |
-| ladder_pulse/ | measurement code (Touchstone, group delay, mu, sidebands, compression, pulse gain, detector reading, loop gain, noise, flow reports), the stage model and its bench, the long records, the datasheet generator, the detector curve and plots |
+| tb/ | benches (sp, loop, p1db, ripple, power, sleep, wake, detector, copy, main, core, detector_curve), the model's block decks in tb/model/, design runs in tb/design/, the decoder testbench |
+| ladder_pulse/ | measurement code (Touchstone, group delay, mu, sidebands, compression, pulse gain, detector reading, loop gain, noise, flow reports, wake-up time), the stage model and its bench, the long records, the datasheet generator, the detector curve and plots |
 | flow/ | the decoder's stock-flow script, its settings, SDC and per-corner slack script |
 | signoff/ | the two configurations (whole IP, drawn core), the copies of the locked limits, the pending list |
 | tests/ | pytest tests, cases written by the project in tests/cases/, planted faults in tests/faults/ |
