@@ -14,10 +14,10 @@ def uniform(time, values, start, length, points):
     values = np.asarray(values, dtype=float)
     if time.shape != values.shape or time.ndim != 1 or len(time) < 2:
         raise MeasurementError("time and value columns differ in length or are empty")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
+        raise MeasurementError("a sample is not finite")
     if np.any(np.diff(time) <= 0):
         raise MeasurementError("time must rise")
-    if not np.all(np.isfinite(values)):
-        raise MeasurementError("a sample is not finite")
     if start < time[0] or start + length > time[-1] * (1 + 1e-9):
         raise MeasurementError(
             f"window {start:g} to {start + length:g} s lies outside the run ({time[0]:g} to {time[-1]:g} s)")

@@ -20,7 +20,7 @@ and the record must stay inside the band for a settled stretch after t_last.
 
 import numpy as np
 
-from ladder_pulse import MeasurementError
+from ladder_pulse import MeasurementError, spectrum
 from ladder_pulse.pulse import dbm
 
 COLUMNS = ["time", "v(pd)", "v(rfout)", "v(iref)", "vdd#branch"]
@@ -37,24 +37,19 @@ LOAD = 50.0
 # ---------------------------------------------------------------- sliding bins
 def sliding_bins(time, values, carrier, periods=PERIODS, points=POINTS_PER_PERIOD):
     """Window centres, the mean and the complex carrier amplitude of each window."""
-    time = np.asarray(time, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if time.shape != values.shape or time.ndim != 1 or len(time) < 2:
-        raise MeasurementError("time and value columns differ in length or are empty")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
-        raise MeasurementError("a sample is not finite")
-    if np.any(np.diff(time) <= 0):
-        raise MeasurementError("time must rise")
     if carrier <= 0 or periods < 1 or points < 3:
         raise MeasurementError("the carrier, the window or the sample rate is out of range")
+    time = np.asarray(time, dtype=float)
+    if time.ndim != 1 or len(time) < 2 or not np.all(np.isfinite(time[[0, -1]])):
+        raise MeasurementError("the time column is empty or its ends are not finite")
 
     step = 1.0 / (carrier * points)
     width = periods * points
-    count = int(np.floor((time[-1] - time[0]) / step * (1 + 1e-12))) + 1
+    count = int(np.floor((time[-1] - time[0]) / step * (1 + 1e-12)))
     if count < width:
         raise MeasurementError(f"the record is shorter than one window of {periods} carrier periods")
+    samples = spectrum.uniform(time, values, time[0], count * step, count)
     grid = time[0] + step * np.arange(count)
-    samples = np.interp(grid, time, values)
 
     def window_sums(series):
         running = np.concatenate([[0], np.cumsum(series)])
