@@ -1171,6 +1171,11 @@ with both steps held to 5 ps took 225 s, and moved the wake-up time by 0.04 ns a
 settled power by 0.04 dB (the loss of resampling 25 points a period), so
 10 ps is kept.
 
+With both benches and the two new faults, ``bash .ci/run`` on a clean clone
+took 6 min 24 s on 8 cores (2026-12-23): the sign-off of the whole IP spent
+240 s on its rows and 87 s on its six faults, and the core's sign-off took
+under 10 s. The power-down fault reruns only the sleep bench.
+
 12.6 Trapezoidal ringing on the supply current
 ----------------------------------------------
 

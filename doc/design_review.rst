@@ -260,7 +260,8 @@ The landed design and the plan of the power-down mode were reviewed by one
 reviewer who had no part in them, by reading and hand numbers, with two
 cases simulated on scratch copies. The table gives each finding with its
 result. Results are from ``signoff sim`` runs of the named bench at each
-corner, extracted stages (design notes, sections 11 and 12).
+corner and from the sign-off run of 2026-12-23, with the stages extracted
+(design notes, sections 11 and 12).
 
 .. list-table::
    :header-rows: 1
@@ -318,7 +319,8 @@ corner, extracted stages (design notes, sections 11 and 12).
        on SLEEP instead of AWAKE, so asleep MN2 draws its 40 uA from VDD
        through the GC clamp.
      - Fault bias_gc_leg_switch_phase against row power_down_current.
-     - Caught at every corner of the sign-off run.
+     - Caught at every corner of the sign-off run of 2026-12-23: 44.2 to
+       45.0 uA against 1 uA.
    * - DR21
      - The 30 pF filters set both the wake-up time and most of lp_bias's
        MIM area, more than the ripple row needs.

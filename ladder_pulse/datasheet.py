@@ -68,7 +68,7 @@ SHORT = {
 # Benches that simulate no transistors name their source directly.
 COMMAND_SOURCES = {"model": "model", "logic": "RTL", "flow": "flow"}
 
-UNIT_DECIMALS = {"dB": 2, "dBm": 2, "dBc": 1, "ps": 2, "mW": 1, "%": 2, "deg": 1, "ns": 3, "uA": 4, "": 4}
+UNIT_DECIMALS = {"dB": 2, "dBm": 2, "dBc": 1, "ps": 2, "mW": 1, "%": 2, "deg": 1, "ns": 1, "uA": 4, "": 4}
 
 PINS = {
     "RFIN": ("input", "50 ohm, {input_dbm} dBm typical", "RF input, DC blocked, 3 kohm bleed to VSS"),

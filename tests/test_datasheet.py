@@ -25,7 +25,7 @@ EXPECTED = {
     "Current copy error at ATEST": ("2.44", "3.70", "ss_hot", "met", "extracted"),
     "Drawn core average S21, 3.1 to 4.8 GHz": ("15.04", "10.92", "ss_hot", "met", "extracted"),
     "VDD current asleep, PD high": ("0.0059", "0.0059", "tt", "met", "extracted"),
-    "Wake-up time, PD falling to gain within 1 dB": ("310.605", "367.221", "ss_cold", "met", "extracted"),
+    "Wake-up time, PD falling to gain within 1 dB": ("310.6", "367.2", "ss_cold", "met", "extracted"),
 }
 
 

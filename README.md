@@ -56,31 +56,33 @@ ff_cold, at the corner named.
 <!-- results: written by make datasheet from the last sign-off run -->
 | Row | Limit | tt | Worst (corner) | Status |
 |---|---|---|---|---|
-| Average S21, 3.1 to 4.8 GHz, TEST_EN high | min 8 dB | 15.01 dB | 10.89 dB (ss_hot) | met, extracted |
-| Average S21, 3.1 to 4.8 GHz, TEST_EN low | min 8 dB | 15.02 dB | 10.90 dB (ss_hot) | met, extracted |
+| Average S21, 3.1 to 4.8 GHz, TEST_EN high | min 8 dB | 15.00 dB | 10.87 dB (ss_hot) | met, extracted |
+| Average S21, 3.1 to 4.8 GHz, TEST_EN low | min 8 dB | 15.01 dB | 10.89 dB (ss_hot) | met, extracted |
 | Worst S11, 3.1 to 4.8 GHz | max -7 dB | -11.06 dB | -9.87 dB (ff_cold) | met, extracted |
-| Group-delay variation, half peak to peak | max 60 ps | 4.33 ps | 5.51 ps (ff_cold) | met, extracted |
+| Group-delay variation, half peak to peak | max 60 ps | 4.32 ps | 5.49 ps (ff_cold) | met, extracted |
 | Least mu factor, 10 MHz to 30 GHz | min 1 | 1.0346 | 1.0308 (ff_cold) | met, extracted |
 | Stage-1 feedback loop phase margin | min 45 deg | no crossing | no crossing (tt) | met, extracted |
-| Flatness of S21, peak to peak | max 1 dB | 0.85 dB | 1.37 dB (ss_cold) | missed (stretch), extracted |
-| Worst S22, 3.1 to 4.8 GHz | max -10 dB | -10.37 dB | -10.15 dB (ss_cold) | met (stretch), extracted |
-| Output 1 dB compression point at 4 GHz | min -6 dBm | 2.20 dBm | 1.14 dBm (ss_hot) | met, extracted |
-| Supply sidebands, 50 mV ripple at 20 MHz | max -30 dBc | -40.3 dBc | -38.2 dBc (ff_cold) | met, extracted |
+| Flatness of S21, peak to peak | max 1 dB | 0.84 dB | 1.36 dB (ss_cold) | missed (stretch), extracted |
+| Worst S22, 3.1 to 4.8 GHz | max -10 dB | -10.38 dB | -10.15 dB (ss_cold) | met (stretch), extracted |
+| Output 1 dB compression point at 4 GHz | min -6 dBm | 2.18 dBm | 1.09 dBm (ss_hot) | met, extracted |
+| Supply sidebands, 50 mV ripple at 20 MHz | max -30 dBc | -39.4 dBc | -38.0 dBc (ff_cold) | met, extracted |
 | VDD power, test block on | max 45 mW | 37.7 mW | 37.7 mW (tt) | met, extracted |
 | Detector gain error at -20 dBm | max 3 dB | 0.15 dB | 0.88 dB (ss_hot) | met, extracted |
-| Detector gain error, mismatch samples | max 3 dB | 0.15 dB (mean) | 0.31 dB (tt sample 4) | met, extracted |
+| Detector gain error, mismatch samples | max 3 dB | 0.23 dB (mean) | 0.34 dB (tt sample 6) | met, extracted |
 | Pulse gain, Gaussian pulse, tt row | min 8 dB | 14.97 dB | 14.97 dB (tt) | met, extracted |
-| Pulse gain, Gaussian pulse, every corner | min 8 dB | 14.97 dB | 10.92 dB (ss_hot) | met, extracted |
+| Pulse gain, Gaussian pulse, every corner | min 8 dB | 14.97 dB | 10.91 dB (ss_hot) | met, extracted |
 | Model against transistors, average S21 | max 1 dB | 0.05 dB | 0.06 dB (ff_cold) | met, model |
 | Decoder testbench failures | max 0 | 0 | 0 (tt) | met, RTL |
 | Decoder outputs unknown, TEST_EN low | max 0 | 0 | 0 (tt) | met, RTL |
 | Decoder flow routing and DRC violations | max 0 | 0 | 0 (tt) | met, flow |
-| Decoder slack, slow corner | min 0 | 1.4053 | 1.4053 (tt) | met, flow |
-| Decoder slack, fast corner | min 0 | 0.8202 | 0.8202 (tt) | met, flow |
+| Decoder slack, slow corner | min 0 | 1.4982 | 1.4982 (tt) | met, flow |
+| Decoder slack, fast corner | min 0 | 0.8529 | 0.8529 (tt) | met, flow |
+| VDD current asleep, PD high | max 1 uA | 0.0059 uA | 0.0059 uA (tt) | met, extracted |
+| Wake-up time, PD falling to gain within 1 dB | max 1000 ns | 310.6 ns | 367.2 ns (ss_cold) | met, extracted |
 | Current copy error at ATEST | max 5 % | 2.44 % | 3.70 % (ss_hot) | met, extracted |
-| Current copy error, mismatch samples | max 20 % | 9.31 % (mean) | 15.96 % (tt sample 2) | met, extracted |
-| Average S21 over 3.1 to 4.8 GHz of the stage model, parameters from block simulations | min 8 dB | 15.06 dB | 10.92 dB (ss_hot) | met, model |
-| Drawn core average S21, 3.1 to 4.8 GHz | min 8 dB | 15.04 dB | 10.92 dB (ss_hot) | met, extracted |
+| Current copy error, mismatch samples | max 20 % | 9.41 % (mean) | 14.58 % (tt sample 2) | met, extracted |
+| Average S21 over 3.1 to 4.8 GHz of the stage model, parameters from block simulations | min 8 dB | 15.05 dB | 10.91 dB (ss_hot) | met, model |
+| Drawn core average S21, 3.1 to 4.8 GHz | min 8 dB | 15.03 dB | 10.90 dB (ss_hot) | met, extracted |
 <!-- end of results -->
 
 The verdict of that run is SIGNOFF PASS. Decoder slacks and the wake-up time
