@@ -88,19 +88,15 @@ def wake_up(spec, output):
     for corner in CORNERS:
         folder = spec / "wake" / corner
         settings = read_settings(folder / "wake.cfg", ["carrier", "vdd"])
-        carrier = settings["carrier"]
         reference = read_columns(folder / "wake_reference.txt", wake.COLUMNS)
         record = read_columns(folder / "wake.txt", wake.COLUMNS)
-        figures = wake.wake_figures(reference, record, carrier, settings["vdd"])
+        trace = wake.traces(reference, record, settings["carrier"], settings["vdd"])
+        figures = wake.figures(trace)
 
-        centres, _, phasor = wake.sliding_bins(reference["time"], reference["v(rfout)"], carrier)
-        settled, _ = wake.settled_amplitude(centres, np.abs(phasor))
-        centres, _, phasor = wake.sliding_bins(record["time"], record["v(rfout)"], carrier)
-        _, current, _ = wake.sliding_bins(record["time"], -record["vdd#branch"], carrier)
-        time = centres * 1e9 - figures["pd_fall_ns"]
+        time = (trace.centres - trace.edge) * 1e9
         label = f"{corner}, {figures['wake_time_ns']:.0f} ns"
-        level.plot(time, 20 * np.log10(np.maximum(np.abs(phasor), 1e-30) / settled), label=label)
-        supply.plot(time, current * 1e3, label=corner)
+        level.plot(time, 20 * np.log10(np.maximum(trace.amplitude, 1e-30) / trace.settled), label=label)
+        supply.plot(time, trace.supply * 1e3, label=corner)
     level.axhspan(-wake.BAND_DB, wake.BAND_DB, color="0.85")
     level.axvline(1000, color="k", linewidth=0.8)
     level.set_ylim(-30, 3)

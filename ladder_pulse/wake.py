@@ -18,6 +18,8 @@ through VDD/2 at the pin, and t_last the last time at which
 and the record must stay inside the band for a settled stretch after t_last.
 """
 
+from dataclasses import dataclass
+
 import numpy as np
 
 from ladder_pulse import MeasurementError, spectrum
@@ -121,11 +123,21 @@ def last_outside(centres, amplitude, settled, band_db=BAND_DB):
     return float(centres[index] + fraction * (centres[index + 1] - centres[index]))
 
 
-def wake_figures(reference, record, carrier, vdd, band_db=BAND_DB, settled_stretch=SETTLED_STRETCH):
-    """Figures of the wake bench from the reference and wake-up records.
+@dataclass
+class Traces:
+    """The reference's settled amplitude and the wake-up record on carrier windows."""
+    carrier: float
+    settled: float
+    drift: float
+    edge: float
+    centres: np.ndarray
+    amplitude: np.ndarray
+    supply: np.ndarray
+    iref: np.ndarray
 
-    Each record holds the COLUMNS that tb/wake.sp writes.
-    """
+
+def traces(reference, record, carrier, vdd):
+    """Traces of the reference and wake-up records, each with the COLUMNS that tb/wake.sp writes."""
     if np.max(reference["v(pd)"]) >= 0.5 * vdd:
         raise MeasurementError("PD does not stay low in the reference run")
     centres, _, phasor = sliding_bins(reference["time"], reference["v(rfout)"], carrier)
@@ -133,8 +145,21 @@ def wake_figures(reference, record, carrier, vdd, band_db=BAND_DB, settled_stret
 
     edge = falling_edge(record["time"], record["v(pd)"], vdd)
     centres, _, phasor = sliding_bins(record["time"], record["v(rfout)"], carrier)
-    amplitude = np.abs(phasor)
-    half_window = 0.5 * PERIODS / carrier
+    _, supply, _ = sliding_bins(record["time"], -record["vdd#branch"], carrier)
+    _, iref, _ = sliding_bins(record["time"], record["v(iref)"], carrier)
+    return Traces(carrier, settled, drift, edge, centres, np.abs(phasor), supply, iref)
+
+
+def wake_figures(reference, record, carrier, vdd, band_db=BAND_DB, settled_stretch=SETTLED_STRETCH):
+    """Figures of the wake bench from the reference and wake-up records."""
+    return figures(traces(reference, record, carrier, vdd), band_db, settled_stretch)
+
+
+def figures(trace, band_db=BAND_DB, settled_stretch=SETTLED_STRETCH):
+    """Wake-up time, levels asleep and awake, and the supply step, from the traces."""
+    settled, edge, centres, amplitude = trace.settled, trace.edge, trace.centres, trace.amplitude
+    supply, iref = trace.supply, trace.iref
+    half_window = 0.5 * PERIODS / trace.carrier
     asleep_start, asleep_stop = edge - half_window - ASLEEP_STRETCH, edge - half_window
     asleep = stretch_mean(centres, amplitude, asleep_start, asleep_stop, "asleep")
     if 20.0 * np.log10(max(asleep, 1e-30) / settled) > -band_db:
@@ -151,8 +176,6 @@ def wake_figures(reference, record, carrier, vdd, band_db=BAND_DB, settled_stret
 
     # supply current and IREF pin, asleep and over the settled stretch
     awake_start, awake_stop = centres[-1] - settled_stretch, centres[-1]
-    _, supply, _ = sliding_bins(record["time"], -record["vdd#branch"], carrier)
-    _, iref, _ = sliding_bins(record["time"], record["v(iref)"], carrier)
     supply_asleep = stretch_mean(centres, supply, asleep_start, asleep_stop, "supply asleep")
     supply_awake = stretch_mean(centres, supply, awake_start, awake_stop, "supply awake")
     step = supply_awake - supply_asleep
@@ -166,7 +189,7 @@ def wake_figures(reference, record, carrier, vdd, band_db=BAND_DB, settled_stret
         "wake_time_ns": (last - edge) * 1e9,
         "settled_dbm": dbm(settled ** 2 / (2.0 * LOAD)),
         "asleep_dbm": dbm(asleep ** 2 / (2.0 * LOAD)),
-        "reference_drift_db": drift,
+        "reference_drift_db": trace.drift,
         "settled_stretch_ns": stretch * 1e9,
         "pd_fall_ns": edge * 1e9,
         "iref_asleep_v": stretch_mean(centres, iref, asleep_start, asleep_stop, "IREF asleep"),
