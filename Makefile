@@ -9,6 +9,7 @@ PYTHON     ?= $(VENV)/bin/python
 SIGNOFF    := PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 STAGES     := lp_stage1 lp_stage2 lp_stage3
+DRAWN      := $(STAGES)
 SC_HD      := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LIBERTY    := $(SC_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 KIT_SPICE  := $(SC_HD)/spice/sky130_fd_sc_hd.spice
@@ -39,38 +40,44 @@ build/rtl/lp_decode.spice: build/rtl/lp_decode.json rtl/write_spice.py
 
 # ---------------------------------------------------------------- layout
 # The GDS goes to build/layout and is never committed.
-layout: $(STAGES:%=build/layout/%.gds)
+layout: $(DRAWN:%=build/layout/%.gds)
 
-build/layout/%.gds: layout/lp_stages.tcl layout/%.tcl
+build/layout/%.gds: layout/lp_cells.tcl layout/%.tcl
 	@mkdir -p $(@D)
-	LAYOUT_OUT=$(@D) LAYOUT_CELLS=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/lp_stages.tcl > build/layout/$*.log 2>&1
+	LAYOUT_OUT=$(@D) LAYOUT_CELLS=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/lp_cells.tcl > build/layout/$*.log 2>&1
 	@test -s $@ || { echo "layout: $@ not written, see build/layout/$*.log" >&2; exit 1; }
 
-# Magic's extraction, from the sign-off command, with each RF device's
-# fingers folded into one instance for the long transient benches.
+# Magic's extraction, from the sign-off command, with each device's fingers
+# folded into one instance for the long transient benches. The stages are
+# extracted through the core's configuration, every other cell through its
+# own.
 .PHONY: merged
-merged: $(STAGES:%=build/merged/%.spice)
+merged: $(DRAWN:%=build/merged/%.spice)
+
+extract_config = $(if $(filter $(STAGES),$1),signoff/ladder_pulse_core.toml,signoff/$1.toml)
 
 build/extracted/%.spice: build/layout/%.gds ip/%.spice
-	$(SIGNOFF) extract signoff/ladder_pulse_core.toml $* -j 1 --out build/extract/$* --to build/extracted
+	$(SIGNOFF) extract $(call extract_config,$*) $* -j 1 --out build/extract/$* --to build/extracted
 
 build/merged/%.spice: build/extracted/%.spice layout/merge_fingers.py
 	@mkdir -p $(@D)
 	python3 layout/merge_fingers.py $< $@
 
-# Checks of the drawn stages, by the project's sign-off command.
+# Checks of the drawn cells, by the project's sign-off command, one
+# configuration of kind analog for each drawn block.
+ANALOG     := ladder_pulse_core
 .PHONY: drc lvs extract layout-plots
 drc: layout
-	$(SIGNOFF) run signoff/ladder_pulse_core.toml --only drc --out build/drc
+	@for config in $(ANALOG); do $(SIGNOFF) run signoff/$$config.toml --only drc --out build/drc/$$config || exit 1; done
 
 lvs: layout
-	$(SIGNOFF) run signoff/ladder_pulse_core.toml --only lvs --out build/lvs
+	@for config in $(ANALOG); do $(SIGNOFF) run signoff/$$config.toml --only lvs --out build/lvs/$$config || exit 1; done
 
-extract: $(STAGES:%=build/extracted/%.spice)
+extract: $(DRAWN:%=build/extracted/%.spice)
 
-# PNG views of the stage cells for the datasheet; committed with plot.py.
+# PNG views of the drawn cells for the datasheet; committed with plot.py.
 layout-plots: layout
-	$(PYTHON_EXE) layout/plot.py $(STAGES:%=build/layout/%.gds) doc/plots
+	$(PYTHON_EXE) layout/plot.py $(DRAWN:%=build/layout/%.gds) doc/plots
 
 # ---------------------------------------------------------------- main job
 # Whole IP at tt from a supply ramp with a Gaussian pulse, on the drawn stages.

@@ -1,9 +1,9 @@
 # ----------------------------------------------------------------------------
-# lp_stages.tcl  Magic script drawing the ladder-pulse stage cells
+# lp_cells.tcl  Magic script drawing the ladder-pulse analog cells
 # ----------------------------------------------------------------------------
 # Run by make layout:
 #   LAYOUT_OUT=build/layout LAYOUT_CELLS="lp_stage1 lp_stage2 lp_stage3" \
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/lp_stages.tcl
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/lp_cells.tcl
 
 drc off
 set layout_dir [file dirname [file normalize [info script]]]
