@@ -105,7 +105,7 @@ def test_conditions_and_sizes(example):
     assert conditions["Temperature"] == ["-20", "27", "85"]
     assert conditions["Input level at 4 GHz, available"] == ["", "-20.0", ""]
     assert conditions["Supply ripple at 20 MHz, amplitude"] == ["", "", "50"]
-    cells = {row[0]: row[1:4] for row in table_after(text, "9. Drawn stages")}
+    cells = {row[0]: row[1:4] for row in table_after(text, "9. Drawn cells")}
     assert cells["lp_stage1"] == ["102.92", "36.55", "3761"]
     assert "long_main.csv" in text and "Written by the datasheet test" in text
 
