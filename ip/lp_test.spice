@@ -20,17 +20,21 @@ XI3N  SI3B  SI3  VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 
 * IBT flows into the diode XMB, which sets both tail gates 1:1. The tails are
 * switched at the gate only, because at ss_cold the follower source sits near
 * 0.2 V and a series switch would push the tail into triode.
-* diode, W/L 20 for a low Vdsat in moderate inversion
-XMB   IBT   IBT   VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+* diode, W/L 20 for a low Vdsat in moderate inversion, four 5 um fingers
+XMB   IBT   IBT   VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 m=4 mult=4
++ ad=0.725 as=0.725 pd=5.29 ps=5.29
 * tail gates to VSS while EN is low, against IBT if it still flows
 XMOFF IBT   ENB   VSS VSS sky130_fd_pr__nfet_01v8 w=1  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---------------------------------------------------------------- detector
 * The gate of XMD hangs on the stage-3 drain, so the device is kept small
 * (about 20 fF of gate load at tt). W/L 270 at 10 uA holds gm/Id near 23 /V.
-XMD   VDD   SENSE DET VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+* Eight 5 um fingers, interleaved with XMR's about a common centre.
+XMD   VDD   SENSE DET VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 m=8 mult=8
++ ad=0.725 as=1.1 pd=5.29 ps=10.44
 * 10 uA tail, same device as the diode
-XMTD  DET   IBT   VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XMTD  DET   IBT   VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 m=4 mult=4
++ ad=0.725 as=0.725 pd=5.29 ps=5.29
 * 1 pF hold
 XCD   DET   VSS   sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
@@ -39,8 +43,10 @@ XCD   DET   VSS   sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XRF   SENSE SLP   VSS sky130_fd_pr__res_high_po w=0.35 l=19
 XCF   SLP   VSS   sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * matched to XMD, XMTD and XCD
-XMR   VDD   SLP   REP VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-XMTR  REP   IBT   VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XMR   VDD   SLP   REP VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 m=8 mult=8
++ ad=0.725 as=1.1 pd=5.29 ps=10.44
+XMTR  REP   IBT   VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 m=4 mult=4
++ ad=0.725 as=0.725 pd=5.29 ps=5.29
 XCR   REP   VSS   sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * ---------------------------------------------------------------- ATEST mux
@@ -54,19 +60,12 @@ XTRP  REP    SREPB ATEST VDD sky130_fd_pr__pfet_01v8 w=2  l=0.15 ad=0.58 as=0.58
 * almost off at 1.71 V supply, so the PMOS alone carries the copy current.
 * 45 uA
 XT1N  ICOPY1 SI1   ATEST VSS sky130_fd_pr__nfet_01v8 w=5  l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XT1P  ICOPY1 SI1B  ATEST VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XT1P  ICOPY1 SI1B  ATEST VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 m=4 mult=4
++ ad=0.725 as=0.725 pd=5.29 ps=5.29
 * 120 uA
-XT3N  ICOPY3 SI3   ATEST VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-XT3P  ICOPY3 SI3B  ATEST VDD sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
-
-* ---------------------------------------------------------------- wire loads
-* Estimated wire loads, removed once the cell is drawn.
-CWS   SENSE  VSS 10f
-CWD   DET    VSS 10f
-CWR   REP    VSS 10f
-CWB   IBT    VSS 10f
-CWA   ATEST  VSS 30f
-CW1   ICOPY1 VSS 10f
-CW3   ICOPY3 VSS 10f
+XT3N  ICOPY3 SI3   ATEST VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 m=2 mult=2
++ ad=0.725 as=1.1 pd=5.29 ps=10.44
+XT3P  ICOPY3 SI3B  ATEST VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 m=12 mult=12
++ ad=0.725 as=0.725 pd=5.29 ps=5.29
 
 .ends lp_test
