@@ -127,6 +127,15 @@ detector-curve: decoder
 	$(SIGNOFF) sim signoff/ladder_pulse.toml detector_curve --corner tt --out build/curve
 	$(PYTHON) -m ladder_pulse.curve $(CURVE_RUN) ladder_pulse/data/detector_curve.csv
 
+# ---------------------------------------------------------------- test curve
+# The test block's own curve, made at tt on its extraction and committed;
+# rerun after any change to lp_test or its drawing.
+TEST_CURVE_RUN := build/test_curve/spec/test_curve/tt
+.PHONY: test-curve
+test-curve: venv build/merged/lp_test.spice
+	$(SIGNOFF) sim signoff/lp_test.toml test_curve --corner tt --out build/test_curve
+	$(PYTHON) -m ladder_pulse.curve --test $(TEST_CURVE_RUN) ladder_pulse/data/test_curve.csv
+
 # ---------------------------------------------------------------- datasheet plots
 # From the last whole sign-off run; the PNG files are committed.
 .PHONY: plots

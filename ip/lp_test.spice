@@ -31,7 +31,7 @@ XMOFF IBT   ENB   VSS VSS sky130_fd_pr__nfet_01v8 w=1  l=0.15 ad=0.29 as=0.29 pd
 * (about 20 fF of gate load at tt). W/L 270 at 10 uA holds gm/Id near 23 /V.
 * Eight 5 um fingers, interleaved with XMR's about a common centre.
 XMD   VDD   SENSE DET VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 m=8 mult=8
-+ ad=0.725 as=1.1 pd=5.29 ps=10.44
++ ad=0.825 as=1.55 pd=5.33 ps=10.62
 * 10 uA tail, same device as the diode
 XMTD  DET   IBT   VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 m=4 mult=4
 + ad=0.725 as=0.725 pd=5.29 ps=5.29
@@ -44,7 +44,7 @@ XRF   SENSE SLP   VSS sky130_fd_pr__res_high_po w=0.35 l=19
 XCF   SLP   VSS   sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * matched to XMD, XMTD and XCD
 XMR   VDD   SLP   REP VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 m=8 mult=8
-+ ad=0.725 as=1.1 pd=5.29 ps=10.44
++ ad=0.825 as=1.55 pd=5.33 ps=10.62
 XMTR  REP   IBT   VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 m=4 mult=4
 + ad=0.725 as=0.725 pd=5.29 ps=5.29
 XCR   REP   VSS   sky130_fd_pr__cap_mim_m3_1 w=22 l=22
@@ -61,11 +61,11 @@ XTRP  REP    SREPB ATEST VDD sky130_fd_pr__pfet_01v8 w=2  l=0.15 ad=0.58 as=0.58
 * 45 uA
 XT1N  ICOPY1 SI1   ATEST VSS sky130_fd_pr__nfet_01v8 w=5  l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XT1P  ICOPY1 SI1B  ATEST VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 m=4 mult=4
-+ ad=0.725 as=0.725 pd=5.29 ps=5.29
++ ad=0.825 as=0.825 pd=5.33 ps=5.33
 * 120 uA
 XT3N  ICOPY3 SI3   ATEST VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 m=2 mult=2
-+ ad=0.725 as=1.1 pd=5.29 ps=10.44
++ ad=1.55 as=0.825 pd=10.62 ps=5.33
 XT3P  ICOPY3 SI3B  ATEST VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 m=12 mult=12
-+ ad=0.725 as=0.725 pd=5.29 ps=5.29
++ ad=0.825 as=0.825 pd=5.33 ps=5.33
 
 .ends lp_test

@@ -8,17 +8,19 @@ import numpy as np
 from ladder_pulse import MeasurementError
 
 CURVE_COLUMNS = ("difference_mv", "output_dbm")
+TEST_CURVE_COLUMNS = ("difference_mv", "sense_dbv")
 
 
-def read_curve(path):
-    """The conversion curve: detector-minus-replica voltage to output power."""
+def read_curve(path, columns=CURVE_COLUMNS):
+    """A conversion curve: detector-minus-replica voltage to output power, or
+    to the SENSE amplitude for the test block's own curve."""
     try:
         with open(path, newline="") as handle:
             rows = [row for row in csv.reader(line for line in handle if not line.startswith("#"))]
     except OSError as error:
         raise MeasurementError(f"cannot read {path}: {error}") from None
-    if not rows or tuple(rows[0]) != CURVE_COLUMNS:
-        raise MeasurementError(f"{path}: header must be {','.join(CURVE_COLUMNS)}")
+    if not rows or tuple(rows[0]) != tuple(columns):
+        raise MeasurementError(f"{path}: header must be {','.join(columns)}")
     try:
         table = np.array([[float(value) for value in row] for row in rows[1:]])
     except ValueError as error:
@@ -33,7 +35,8 @@ def read_curve(path):
 
 
 def output_dbm(curve, difference_v):
-    """Output power read through the curve; a reading outside it fails."""
+    """Output power (or SENSE level) read through the curve; a reading
+    outside it fails."""
     difference_mv = difference_v * 1e3
     if not np.isfinite(difference_mv):
         raise MeasurementError("the difference voltage is not finite")
@@ -47,3 +50,12 @@ def gain_error_db(curve, difference_v, input_dbm, s21_db):
     """Absolute difference between the detector's gain reading and S21."""
     reading = output_dbm(curve, difference_v) - input_dbm
     return abs(reading - s21_db), reading
+
+
+def sense_error_db(curve, difference_v, amplitude_v):
+    """SENSE amplitude read through the test block's curve against the
+    applied amplitude, in dB (positive when the reading is high)."""
+    if not np.isfinite(amplitude_v) or amplitude_v <= 0:
+        raise MeasurementError(f"the applied amplitude {amplitude_v} V is not positive")
+    reading_dbv = output_dbm(curve, difference_v)
+    return reading_dbv - 20.0 * np.log10(amplitude_v), 10.0 ** (reading_dbv / 20.0)

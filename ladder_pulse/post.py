@@ -23,6 +23,9 @@ STAGE_CURRENTS = {"stage1_a": 4.5e-3, "stage2_a": 3.5e-3, "stage3_a": 12e-3}
 OPERATING_TOLERANCE = 0.3
 ASLEEP_STAGE_LIMIT = 1e-6
 DETECTOR_CURVE = ROOT / "ladder_pulse" / "data" / "detector_curve.csv"
+TEST_CURVE = ROOT / "ladder_pulse" / "data" / "test_curve.csv"
+HOLD_RANGE = (0.05, 1.5)
+HOLD_OFFSET_LIMIT = 0.01
 
 
 def emit(name, value):
@@ -177,6 +180,48 @@ def detector_bench(folder):
     emit("gain_error_db", error)
 
 
+# ---------------------------------------------------------------- test block
+def check_holds(detector, replica):
+    """Detector and replica sources inside the follower range and matched
+    at the operating point, or the case is void."""
+    for name, value in (("detector", detector), ("replica", replica)):
+        if not HOLD_RANGE[0] < value < HOLD_RANGE[1]:
+            raise MeasurementError(f"operating point: the {name} source is at {value:.3f} V")
+    if abs(detector - replica) > HOLD_OFFSET_LIMIT:
+        raise MeasurementError(
+            f"operating point: detector and replica differ by {1e3 * (detector - replica):.1f} mV")
+
+
+def reading_errors(settings):
+    """Error of each case's SENSE reading through the test curve, in dB."""
+    curve = detector.read_curve(TEST_CURVE, detector.TEST_CURVE_COLUMNS)
+    cases = int(settings["cases"])
+    if cases < 1:
+        raise MeasurementError("the bench ran no case")
+    errors = []
+    for case in range(cases):
+        names = [f"{name}_{case}" for name in ("dc", "amplitude", "op_detector", "op_replica", "detector", "replica")]
+        missing = [name for name in names if name not in settings]
+        if missing:
+            raise MeasurementError(f"test.cfg has no {', '.join(missing)}")
+        level, amplitude, op_detector, op_replica, reading_detector, reading_replica = (settings[name] for name in names)
+        check_holds(op_detector, op_replica)
+        if not (0 < reading_detector < 1.8 and 0 < reading_replica < 1.8):
+            raise MeasurementError(f"case {case}: an ATEST measure did not run")
+        error, _ = detector.sense_error_db(curve, reading_detector - reading_replica, amplitude)
+        errors.append((level, amplitude, reading_detector - reading_replica, error))
+    return errors
+
+
+def test_bench(folder):
+    settings = read_settings(folder / "test.cfg", ["carrier", "cases"])
+    errors = reading_errors(settings)
+    for case, (level, amplitude, difference, error) in enumerate(errors):
+        emit(f"case{case}_difference_mv", difference * 1e3)
+        emit(f"case{case}_error_db", error)
+    emit("reading_error_db", rf.worst([abs(error[3]) for error in errors], max))
+
+
 # ---------------------------------------------------------------- copy
 def copy_errors(settings):
     """Error of each current copy at ATEST against 1/100 of its stage's drain current."""
@@ -226,7 +271,7 @@ def wake_bench(folder):
 
 
 BENCHES = {"sp": sp, "core": core, "loop": loop_bench, "p1db": p1db, "ripple": ripple,
-           "detector": detector_bench, "copy": copy_bench, "main": main_bench, "wake": wake_bench}
+           "detector": detector_bench, "test": test_bench, "copy": copy_bench, "main": main_bench, "wake": wake_bench}
 
 
 def run(arguments):
