@@ -1229,3 +1229,107 @@ to 2.17 and 2.04 V at tt (VDD 1.8 V) and fall back only slowly (2.14 and
 1.91 V 3.3 us later). Their junctions to the n-well are forward biased by
 up to 0.37 V, which adds nothing visible to the supply current. This is
 recorded, not mended.
+
+13. Drawn test block
+====================
+
+lp_test is drawn by layout/lp_test.tcl through the same Magic driver as the
+stages and is extracted through its own configuration, signoff/lp_test.toml.
+Its extraction, with each device's fingers folded (``make merged``), is now
+simulated in every bench of signoff/ladder_pulse.toml. The estimated wire
+loads CWS to CW3 are gone from ip/lp_test.spice, and every device drawn as
+fingers is written as single fingers with m and mult.
+
+13.1 Layout
+-----------
+
+The cell is 192.7 by 38.9 um (7,496 um2). The detector, tails and holds take
+the left 80 um, the mux and its select inverters the next 40 um, and the
+right 72 by 39 um is left clear between the ICOPY1 and ICOPY3 pins and their
+transmission gates. ICOPY3 crosses it on metal2 and ICOPY1 on metal3, both
+straight, so that a group can be put in series there.
+
+The drawing meets the rules below.
+
+============================= =================================================
+Item                          As drawn
+============================= =================================================
+XMD and XMR                   eight two-finger islands, one XMD and one XMR
+                              finger about a shared VDD strip, in the order AB
+                              BA AB BA BA AB BA AB (centroids at finger 7.5),
+                              a dummy finger at each end, one ring of their own
+XMTD, XMTR, XMB               one row of twelve 5 um fingers at L 1 um, drain
+                              strips DET REP IBT IBT REP DET, XMB at the centre
+XCF, XCR, XCD                 three 22 um units abutted in one orientation, so
+                              the bottom plates join on metal3 as VSS
+SENSE                         one metal1 bar from the pin over the XRF head to
+                              XMD's gate contacts, 8 um from pin to first gate
+SLP                           from the far head of XRF on metal4 to XCF and to
+                              XMR's gate bar, with no other net beside it
+DET, REP                      DET on metal3 over the middle of the pair and the
+                              tail row, REP on metal3 above the pair, 5.4 um
+                              apart where both run to the mux
+Mux                           the four gates in one row under the ATEST bus,
+                              ICOPY1 and ICOPY3 on 0.6 um and 0.64 um straps
+============================= =================================================
+
+At L 0.15 um the kit's generator alternates the gate contact of a
+multi-finger device between top and bottom, so a row of shared diffusion
+cannot keep XMD's contacts on one side and XMR's on the other. Each island
+therefore holds one finger of each device, which the alternation puts on
+opposite sides, and the islands are separated by 0.35 um of field. The pair's
+ring is drawn as the generator draws one (local interconnect, tap contacts
+0.3 um short of each end), because the islands are placed without rings.
+
+13.2 DRC and LVS
+----------------
+
+``signoff run signoff/lp_test.toml --only drc,lvs`` passes: no error in the
+KLayout deck or in Magic's full rules, and an LVS match. The planted layout
+fault (tests/faults/layout_test_rep_hold_via3_missing.patch, the via3 that
+takes REP to the top plate of XCR left out) is built by ``make layout
+merged``.
+
+13.3 Conversion curve
+---------------------
+
+The block's own curve, ladder_pulse/data/test_curve.csv, is written by
+``make test-curve`` from tb/test_curve.sp at tt on the extracted block with
+SENSE at 1.0 V DC. It runs from 4.3 mV at 31.6 mV peak to 334 mV at 501 mV
+peak in 2 dB steps, and holds 35.7, 103.4 and 179.1 mV (interpolated) at
+0.1, 0.2 and 0.3 V.
+
+13.4 Reading error
+------------------
+
+The test bench (tb/test.sp, post script ``python3 -m ladder_pulse.post
+test``) drives SENSE through 27 ohm, holds EN high through 1 kohm, reads
+ATEST into 10 Mohm and 2 pF with SDET high until 60 ns and SREP high after
+it, and takes 10 uA into IBT from an ideal source, as the deck explains.
+Every case starts from an operating point with the carrier off, which the
+post script checks (both follower sources inside 0.05 to 1.5 V and within
+10 mV of each other).
+
+The table below gives the error of the SENSE amplitude read through the
+curve against the amplitude applied, from ``signoff sim
+signoff/lp_test.toml test --corner tt,ss_hot,ss_cold,ff_cold`` on the
+extracted block. A positive error reads high.
+
+========== ========= ======== ======== ======== ========
+SENSE DC   Amplitude tt (dB)  ss_hot   ss_cold  ff_cold
+========== ========= ======== ======== ======== ========
+0.8 V      0.1 V     -0.14    -1.12    0.22     0.58
+0.8 V      0.2 V     -0.11    -0.93    0.11     0.43
+0.8 V      0.3 V     -0.13    -0.80    0.03     0.43
+1.0 V      0.1 V     0.00     -1.01    0.35     0.82
+1.0 V      0.2 V     0.00     -0.83    0.22     0.66
+1.0 V      0.3 V     -0.05    -0.75    0.14     0.62
+1.2 V      0.1 V     0.05     -1.01    0.40     0.88
+1.2 V      0.2 V     0.02     -0.93    0.23     0.70
+1.2 V      0.3 V     -0.08    -1.02    0.03     0.63
+Worst                0.14     1.12     0.40     0.88
+========== ========= ======== ======== ======== ========
+
+test_reading_error holds at every corner, with 1.88 dB to spare at ss_hot,
+where the followers' gm/Id is lowest (section 3.6). The readings at ss_hot
+are low at every DC, because the curve is fixed at tt.
