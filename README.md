@@ -115,7 +115,8 @@ bash .ci/run
 
 Other targets: `make layout` (GDS into build/layout), `make drc`, `make lvs`
 and `make extract` (the sign-off command on the drawn stages),
-`make layout-plots`, `make detector-curve`, `make plots`, `make wake-plot`
+`make layout-plots`, `make detector-curve`, `make test-curve` (the test
+block's own curve at tt), `make plots`, `make wake-plot`
 (the wake-up curves of the last sign-off run), `make flow` (the
 decoder through the stock OpenROAD flow into build/flow, with the PNG of the
 routed block), `make records` (the model's long records at the four corners
@@ -144,12 +145,12 @@ off. SIGNOFF OPEN means that everything that failed is on the pending list.
 | Folder | Contents |
 |---|---|
 | ip/ | one subcircuit a file: lp_stage1, lp_stage2, lp_stage3, lp_bias, lp_test, lp_ind, lp_core, lp_top |
-| layout/ | the Magic script that draws the three stage cells, the finger-folding script and the layout plot script |
+| layout/ | the Magic driver and one script a drawn cell (the three stages, lp_test), the finger-folding script and the layout plot script |
 | rtl/ | lp_decode.sv, its Yosys script and the SPICE netlist writer |
 | tb/ | benches (sp, loop, p1db, ripple, power, sleep, wake, detector, copy, main, core, detector_curve), the model's block decks in tb/model/, design runs in tb/design/, the decoder testbench |
 | ladder_pulse/ | measurement code (Touchstone, group delay, mu, sidebands, compression, pulse gain, detector reading, loop gain, noise, flow reports, wake-up time), the stage model and its bench, the long records, the datasheet generator, the detector curve and plots |
 | flow/ | the decoder's stock-flow script, its settings, SDC and per-corner slack script |
-| signoff/ | the two configurations (whole IP, drawn core), the copies of the locked limits, the pending list |
+| signoff/ | the configurations (whole IP, drawn core, test block), the copies of the locked limits, the pending list |
 | tests/ | pytest tests, cases written by the project in tests/cases/, planted faults in tests/faults/ |
 | doc/ | datasheet (generated), design review, design notes, plots, the model's long records in doc/records/ |
 
