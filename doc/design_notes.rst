@@ -1333,3 +1333,45 @@ Worst                0.14     1.12     0.40     0.88
 test_reading_error holds at every corner, with 1.88 dB to spare at ss_hot,
 where the followers' gm/Id is lowest (section 3.6). The readings at ss_hot
 are low at every DC, because the curve is fixed at tt.
+
+13.5 Detector row with the drawn test block
+-------------------------------------------
+
+The specification's detector row (gain read at ATEST against S21 at 4 GHz,
+-20 dBm in) was rerun in signoff/ladder_pulse.toml with lp_test extracted,
+``signoff sim signoff/ladder_pulse.toml detector --corner
+tt,ss_hot,ss_cold,ff_cold``. The last whole sign-off, with lp_test as
+schematic and its wire loads, is given beside it.
+
+========================= ============ ============ ============ ============
+Run                       tt (dB)      ss_hot       ss_cold      ff_cold
+========================= ============ ============ ============ ============
+lp_test extracted         0.153        0.889        0.229        0.307
+last sign-off             0.15         0.88 (worst) n/a          n/a
+========================= ============ ============ ============ ============
+
+Over the eight fixed-seed samples at tt the extracted block reads 0.070 to
+0.465 dB (mean 0.246 dB, worst sample 5), against 0.23 dB mean and 0.34 dB
+worst in the last sign-off. The samples at ss_hot that the same run makes
+read 0.774 to 1.234 dB over samples 1 to 4, the only ones that finished.
+
+13.6 Failures met
+-----------------
+
+The first LVS found ICOPY3 short of one NMOS and one PMOS terminal. Its route
+to the pin began at the PMOS ring's edge, 0.7 um right of the end of the
+gate's signal bus. The route now overlaps the bus by 1.5 um.
+
+Magic's rules found the spare gate pads of the one-finger devices and the
+pair's dummies under the metal1 minimum area (0.067 um2 against 0.083 um2),
+and the ring taps without 0.06 um of metal1 past their contacts in either
+direction. The pads are widened to 0.71 um and the tap metal runs 0.06 um
+past each end.
+
+The layout fault first built with ``make layout merged``, which stopped at
+``signoff extract``, since extraction refuses a layout that fails its match.
+The fault now builds the GDS alone, and lvs catches it.
+
+With signoff's own extraction, finger by finger, the test bench took 130 s
+at tt. With the folded netlist (the ``extracted`` key) the four corners
+together took 90 s.
