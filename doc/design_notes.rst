@@ -1352,8 +1352,8 @@ last sign-off             0.15         0.88 (worst) n/a          n/a
 
 Over the eight fixed-seed samples at tt the extracted block reads 0.070 to
 0.465 dB (mean 0.246 dB, worst sample 5), against 0.23 dB mean and 0.34 dB
-worst in the last sign-off. The samples at ss_hot that the same run makes
-read 0.774 to 1.234 dB over samples 1 to 4, the only ones that finished.
+worst in the last sign-off. The eight samples at ss_hot that the same run
+makes read 0.426 to 1.435 dB (mean 0.986 dB, worst sample 5).
 
 13.6 Failures met
 -----------------
