@@ -1353,7 +1353,11 @@ last sign-off             0.15         0.88 (worst) n/a          n/a
 Over the eight fixed-seed samples at tt the extracted block reads 0.070 to
 0.465 dB (mean 0.246 dB, worst sample 5), against 0.23 dB mean and 0.34 dB
 worst in the last sign-off. The eight samples at ss_hot that the same run
-makes read 0.426 to 1.435 dB (mean 0.986 dB, worst sample 5).
+makes read 0.426 to 1.435 dB (mean 0.986 dB, worst sample 5), and samples 1
+to 6 at ss_cold read 0.032 to 0.463 dB. The run was stopped there, so the
+last two samples at ss_cold and those at ff_cold were not read. The detector
+row on schematic blocks (``--schematic``) and the sp, power, sleep and main
+benches with lp_test extracted were not run.
 
 13.6 Failures met
 -----------------
