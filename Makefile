@@ -9,7 +9,7 @@ PYTHON     ?= $(VENV)/bin/python
 SIGNOFF    := PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 STAGES     := lp_stage1 lp_stage2 lp_stage3
-DRAWN      := $(STAGES)
+DRAWN      := $(STAGES) lp_test
 SC_HD      := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LIBERTY    := $(SC_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 KIT_SPICE  := $(SC_HD)/spice/sky130_fd_sc_hd.spice
@@ -65,7 +65,7 @@ build/merged/%.spice: build/extracted/%.spice layout/merge_fingers.py
 
 # Checks of the drawn cells, by the project's sign-off command, one
 # configuration of kind analog for each drawn block.
-ANALOG     := ladder_pulse_core
+ANALOG     := ladder_pulse_core lp_test
 .PHONY: drc lvs extract layout-plots
 drc: layout
 	@for config in $(ANALOG); do $(SIGNOFF) run signoff/$$config.toml --only drc --out build/drc/$$config || exit 1; done
@@ -126,6 +126,15 @@ CURVE_RUN := build/curve/spec/detector_curve/tt
 detector-curve: decoder
 	$(SIGNOFF) sim signoff/ladder_pulse.toml detector_curve --corner tt --out build/curve
 	$(PYTHON) -m ladder_pulse.curve $(CURVE_RUN) ladder_pulse/data/detector_curve.csv
+
+# ---------------------------------------------------------------- test curve
+# The test block's own curve, made at tt on its extraction and committed;
+# rerun after any change to lp_test or its drawing.
+TEST_CURVE_RUN := build/test_curve/spec/test_curve/tt
+.PHONY: test-curve
+test-curve: venv build/merged/lp_test.spice
+	$(SIGNOFF) sim signoff/lp_test.toml test_curve --corner tt --out build/test_curve
+	$(PYTHON) -m ladder_pulse.curve --test $(TEST_CURVE_RUN) ladder_pulse/data/test_curve.csv
 
 # ---------------------------------------------------------------- datasheet plots
 # From the last whole sign-off run; the PNG files are committed.
