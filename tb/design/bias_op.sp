@@ -62,23 +62,23 @@ print ratio1 ratio2 ratio3 gp_v gc_v iref_v ibt_v ibt_on_ua idd_on_ua
 * saturation margins, VSD - Vdsat and VDS - Vdsat
 let sat_mp0 = abs(@m.xbias.xmp0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbias.xmp0.msky130_fd_pr__pfet_01v8[vdsat])
 let sat_mpc0 = abs(@m.xbias.xmpc0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbias.xmpc0.msky130_fd_pr__pfet_01v8[vdsat])
-let sat_mp1 = abs(@m.xbias.xmp1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbias.xmp1.msky130_fd_pr__pfet_01v8[vdsat])
-let sat_mpc1 = abs(@m.xbias.xmpc1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbias.xmpc1.msky130_fd_pr__pfet_01v8[vdsat])
-let sat_mp2 = abs(@m.xbias.xmp2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbias.xmp2.msky130_fd_pr__pfet_01v8[vdsat])
-let sat_mpc2 = abs(@m.xbias.xmpc2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbias.xmpc2.msky130_fd_pr__pfet_01v8[vdsat])
-let sat_mp3 = abs(@m.xbias.xmp3.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbias.xmp3.msky130_fd_pr__pfet_01v8[vdsat])
-let sat_mpc3 = abs(@m.xbias.xmpc3.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbias.xmpc3.msky130_fd_pr__pfet_01v8[vdsat])
+let sat_mp1 = abs(@m.xbias.xmp1a.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbias.xmp1a.msky130_fd_pr__pfet_01v8[vdsat])
+let sat_mpc1 = abs(@m.xbias.xmpc1a.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbias.xmpc1a.msky130_fd_pr__pfet_01v8[vdsat])
+let sat_mp2 = abs(@m.xbias.xmp2a.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbias.xmp2a.msky130_fd_pr__pfet_01v8[vdsat])
+let sat_mpc2 = abs(@m.xbias.xmpc2a.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbias.xmpc2a.msky130_fd_pr__pfet_01v8[vdsat])
+let sat_mp3 = abs(@m.xbias.xmp3a.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbias.xmp3a.msky130_fd_pr__pfet_01v8[vdsat])
+let sat_mpc3 = abs(@m.xbias.xmpc3a.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbias.xmpc3a.msky130_fd_pr__pfet_01v8[vdsat])
 let sat_mp4 = abs(@m.xbias.xmp4.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbias.xmp4.msky130_fd_pr__pfet_01v8[vdsat])
 let sat_mpc4 = abs(@m.xbias.xmpc4.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbias.xmpc4.msky130_fd_pr__pfet_01v8[vdsat])
 let sat_mpb = abs(@m.xbias.xmpb.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbias.xmpb.msky130_fd_pr__pfet_01v8[vdsat])
 let vdsat_mp0 = abs(@m.xbias.xmp0.msky130_fd_pr__pfet_01v8[vdsat])
 let vdsat_mpc0 = abs(@m.xbias.xmpc0.msky130_fd_pr__pfet_01v8[vdsat])
-let vdsat_mp1 = abs(@m.xbias.xmp1.msky130_fd_pr__pfet_01v8[vdsat])
-let vdsat_mpc1 = abs(@m.xbias.xmpc1.msky130_fd_pr__pfet_01v8[vdsat])
-let vdsat_mp2 = abs(@m.xbias.xmp2.msky130_fd_pr__pfet_01v8[vdsat])
-let vdsat_mpc2 = abs(@m.xbias.xmpc2.msky130_fd_pr__pfet_01v8[vdsat])
-let vdsat_mp3 = abs(@m.xbias.xmp3.msky130_fd_pr__pfet_01v8[vdsat])
-let vdsat_mpc3 = abs(@m.xbias.xmpc3.msky130_fd_pr__pfet_01v8[vdsat])
+let vdsat_mp1 = abs(@m.xbias.xmp1a.msky130_fd_pr__pfet_01v8[vdsat])
+let vdsat_mpc1 = abs(@m.xbias.xmpc1a.msky130_fd_pr__pfet_01v8[vdsat])
+let vdsat_mp2 = abs(@m.xbias.xmp2a.msky130_fd_pr__pfet_01v8[vdsat])
+let vdsat_mpc2 = abs(@m.xbias.xmpc2a.msky130_fd_pr__pfet_01v8[vdsat])
+let vdsat_mp3 = abs(@m.xbias.xmp3a.msky130_fd_pr__pfet_01v8[vdsat])
+let vdsat_mpc3 = abs(@m.xbias.xmpc3a.msky130_fd_pr__pfet_01v8[vdsat])
 let vdsat_mp4 = abs(@m.xbias.xmp4.msky130_fd_pr__pfet_01v8[vdsat])
 let vdsat_mpc4 = abs(@m.xbias.xmpc4.msky130_fd_pr__pfet_01v8[vdsat])
 let sat_mn0 = @m.xbias.xmn0.msky130_fd_pr__nfet_01v8[vds] - @m.xbias.xmn0.msky130_fd_pr__nfet_01v8[vdsat]
