@@ -9,7 +9,7 @@ PYTHON     ?= $(VENV)/bin/python
 SIGNOFF    := PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 STAGES     := lp_stage1 lp_stage2 lp_stage3
-DRAWN      := $(STAGES)
+DRAWN      := $(STAGES) lp_bias
 SC_HD      := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LIBERTY    := $(SC_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 KIT_SPICE  := $(SC_HD)/spice/sky130_fd_sc_hd.spice
@@ -65,7 +65,7 @@ build/merged/%.spice: build/extracted/%.spice layout/merge_fingers.py
 
 # Checks of the drawn cells, by the project's sign-off command, one
 # configuration of kind analog for each drawn block.
-ANALOG     := ladder_pulse_core
+ANALOG     := ladder_pulse_core lp_bias
 .PHONY: drc lvs extract layout-plots
 drc: layout
 	@for config in $(ANALOG); do $(SIGNOFF) run signoff/$$config.toml --only drc --out build/drc/$$config || exit 1; done
