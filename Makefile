@@ -54,7 +54,9 @@ build/layout/%.gds: layout/lp_cells.tcl layout/%.tcl
 .PHONY: merged
 merged: $(DRAWN:%=build/merged/%.spice)
 
-extract_config = $(if $(filter $(STAGES),$1),signoff/ladder_pulse_core.toml,signoff/$1.toml)
+# A cell whose configuration names its folded netlist is extracted with that
+# entry set empty, since the folded netlist is made from this extraction.
+extract_config = $(if $(filter $(STAGES),$1),signoff/ladder_pulse_core.toml,signoff/$1.toml -D folded=)
 
 build/extracted/%.spice: build/layout/%.gds ip/%.spice
 	$(SIGNOFF) extract $(call extract_config,$*) $* -j 1 --out build/extract/$* --to build/extracted

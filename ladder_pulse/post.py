@@ -15,7 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ladder_pulse import MeasurementError, compression, detector, loop, pulse, rf, spectrum, touchstone, wake
+from ladder_pulse import MeasurementError, bias_wake, compression, detector, loop, pulse, rf, spectrum, touchstone, wake
 from ladder_pulse.wave import read_columns, read_settings
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -225,8 +225,22 @@ def wake_bench(folder):
         emit(name, value)
 
 
+# ---------------------------------------------------------------- bias
+def bias_bench(folder):
+    settings = read_settings(folder / "bias.cfg", ["vdd"])
+    supply = read_settings(folder / "bias_supply.cfg", [
+        f"{end}_stage{stage}_a" for end in ("low", "high") for stage in (1, 2, 3)])
+    reference = read_columns(folder / "bias_reference.txt", bias_wake.COLUMNS)
+    record = read_columns(folder / "bias_wake.txt", bias_wake.COLUMNS)
+    figures = bias_wake.wake_figures(reference, record, settings["vdd"])
+    figures.update(bias_wake.supply_change(supply))
+    for name, value in figures.items():
+        emit(name, value)
+
+
 BENCHES = {"sp": sp, "core": core, "loop": loop_bench, "p1db": p1db, "ripple": ripple,
-           "detector": detector_bench, "copy": copy_bench, "main": main_bench, "wake": wake_bench}
+           "detector": detector_bench, "copy": copy_bench, "main": main_bench, "wake": wake_bench,
+           "bias": bias_bench}
 
 
 def run(arguments):
