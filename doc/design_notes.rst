@@ -1229,3 +1229,109 @@ to 2.17 and 2.04 V at tt (VDD 1.8 V) and fall back only slowly (2.14 and
 1.91 V 3.3 us later). Their junctions to the n-well are forward biased by
 up to 0.37 V, which adds nothing visible to the supply current. This is
 recorded, not mended.
+
+13. Drawn bias block
+====================
+
+13.1 Finger counts and currents
+-------------------------------
+
+Every PMOS of lp_bias is now a count of 5 um fingers, 2.5 uA a top finger
+at L 1 and 5 uA a cascode finger at L 0.5, and each replica source is split
+into two halves either side of MP0. The NMOS mirrors are 5 um fingers at
+L 2. MN2 went from 48 um to 10 fingers (50 um), so the GC leg carries
+41.7 uA. The counts are given in the table below.
+
+======== ====================== ====================== ===================
+Device   Top fingers (A + B)    Cascode fingers        Current at tt
+======== ====================== ====================== ===================
+MP0      20                     10                     50 uA
+MP1      42 + 41                21 + 21                207.5 uA
+MP2      34 + 33                17 + 17                167.4 uA
+MP3      119 + 119              60 + 60                594.8 uA
+MP4      4                      2                      10 uA
+MPB      2                      none                   41.7 uA
+MN0, MN1 12 each                MNC0, MNC1 12 each     50 uA
+MN2      10                     none                   41.7 uA
+======== ====================== ====================== ===================
+
+The RF drain currents come from design_bias (tb/design/bias_op.sp, schematic
+lp_bias, ``--schematic``). The table gives them before and after the retune,
+in mA. The targets at tt are 4.49, 3.48 and 11.9 mA.
+
+======== ===================== =====================
+Corner   Before (width ratio)  After (finger count)
+======== ===================== =====================
+tt       4.494 3.497 11.997    4.491 3.486 11.908
+ss_hot   4.400 3.453 11.914    4.384 3.430 11.824
+ss_cold  4.399 3.453 11.919    4.388 3.438 11.795
+ff_cold  4.705 3.697 12.226    4.726 3.707 12.172
+======== ===================== =====================
+
+At tt the three currents lie 0.02, 0.18 and 0.07 % above their targets.
+Every saturation margin of design_bias stays positive at the four corners
+after the change. The least are MN0 and MN1 at ss_hot (61 mV) and the top
+PMOS devices at ss_cold (81 to 85 mV), as before, and every |Vdsat| of the
+PMOS sources is 0.144 V or less. The supply sweep of 1.6 to 1.95 V moves
+each RF current by 0.08 % or less.
+
+13.2 Layout
+-----------
+
+The cell is 568.4 by 155.4 um (88,304 um2). From the top, it holds the VDD
+bus, the PMOS top row (MP3A, MP2A, MP1A, MP0, MP1B, MP2B, MP3B, MP4, MPB,
+then the clamps XSPP and XSPC, XMPS and XMPI), the cascode row below it with
+each cascode centred under its source, a channel of metal3 tracks, the
+NMOS row and the three filters. Drops from the PMOS side reach the tracks on
+metal2 and rises from the NMOS side on metal4, so a drop and a rise never
+meet. The pfet rings overlap and merge, and one n-well covers the array.
+The NMOS row is MNC0, the mirror row (a dummy, MN2, MN0 and MN1 interleaved
+in drain pairs in the order A B A B B A A B B A B A, MN2, a dummy) and
+MNC1. Rf3, Rf2 and Rf1 are one row of 1.41 um segments with a dummy at each
+end, and RN has its own row with dummies. Each Cf is a row of seven 30 by 25
+um units (5,250 um2, 15,750 um2 for the three), with every bottom plate on
+one metal3 plate tied to VSS and the top plates joined on metal5. Each
+filter line enters its row on metal4 from the left. The leg switches and
+the replica clamps sit in the NMOS row beside their legs and replicas, each
+gate on its own track.
+
+13.3 Sign-off of the block alone
+--------------------------------
+
+signoff/lp_bias.toml runs DRC (KLayout and Magic, zero errors), LVS (match)
+and extraction, and the bias bench on the extraction with the fingers
+folded. The bench tb/bias.sp drives SLEEP and AWAKE through 1 kohm, holds
+the three drains at 1.19, 1.25 and 1.04 V and loads IBT with the test
+block's diode. The settled currents come from a reference run awake
+throughout. The figures below are from ``signoff sim signoff/lp_bias.toml
+bias``, extracted layout.
+
+========= ============ ============ ============ ===================
+Corner    Stage 1 (ns) Stage 2 (ns) Stage 3 (ns) Supply change (%)
+========= ============ ============ ============ ===================
+tt        363.1        385.8        325.5        0.017
+ss_hot    313.9        340.7        279.7        0.032
+ss_cold   425.8        446.9        382.3        0.026
+ff_cold   418.3        431.7        377.9        0.032
+========= ============ ============ ============ ===================
+
+bias_wake_time is 446.9 ns at ss_cold against 1000 ns. Stage 2 is the last
+to settle at every corner. The planted layout fault (the via1 of the GP
+drop left out) fails lvs. Its build stops at the GDS, because the extraction
+behind make merged runs the match and refuses the slipped layout.
+
+13.4 Extraction of a cell that names its folded netlist
+-------------------------------------------------------
+
+``signoff extract`` refused to extract lp_bias while its configuration named
+build/merged/lp_bias.spice, which is made from that extraction. The
+configuration takes the path from the entry ``folded`` of [vars], and make
+extracts with ``-D folded=``.
+
+13.5 Metal2 spacing at the PX buses
+-----------------------------------
+
+The first drawing put each PX bus 0.1 um from the ends of the source strips
+above it and of the drain strips below it (1,227 Magic errors). The bus now
+keeps 0.2 um from both. The unused gate pad of each single-finger device was
+under the metal1 minimum area, so both pads are widened to 0.6 um.
