@@ -8,10 +8,10 @@
 * can open the loop there; lp_top ties it to D1.
 * L2 to L4 were raised with the drawn stages' capacitance, which keeps the
 * group delay flat and restores the gain that the layout took.
-.subckt lp_core RFIN RFOUT VDD VSS BIAS1 BIAS2 BIAS3 ICOPY1 ICOPY3 D1 FB1 D3
+.subckt lp_core RFIN RFOUT VDD VSS BIAS1 BIAS2 BIAS3 ICOPY1 ICOPY3 DREF1 D1 FB1 D3
 + l1=2.5n l2=2.2n l3=5.0n l4=2.2n
 XL1  RFIN in1      lp_ind l={l1}
-XS1  in1 D1 FB1 ld1 BIAS1 ICOPY1 VSS      lp_stage1
+XS1  in1 D1 FB1 ld1 BIAS1 ICOPY1 DREF1 VSS lp_stage1
 XL2  VDD ld1       lp_ind l={l2}
 XS2  D1 d2 ld2 BIAS2 VSS                  lp_stage2
 XL3  VDD ld2       lp_ind l={l3}

@@ -2,7 +2,7 @@
 * lp_stage1.spice  First gain stage with input match and feedback
 * ----------------------------------------------------------------------------
 
-.subckt lp_stage1 IN D FB LD BIAS ICOPY VSS
+.subckt lp_stage1 IN D FB LD BIAS ICOPY DREF VSS
 
 * input coupling and match
 * CSH (133 fF) and L1 form the L-section from the feedback-set gate resistance
@@ -41,12 +41,15 @@ XR2B  D     LD    VSS sky130_fd_pr__res_high_po w=5.73 l=7.88
 XR2C  D     LD    VSS sky130_fd_pr__res_high_po w=5.73 l=7.88
 XR2D  D     LD    VSS sky130_fd_pr__res_high_po w=5.73 l=7.88
 
-* current copy, one finger of M1, and its cascode
-* The cascode's gate sits on LD, so its source holds the copy's drain near D
-* whatever the tester holds at ATEST.
-XM1C  CP    BIAS  VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.18 nf=1
+* current copy, one finger of M1
+* The copy's drain is ICOPY itself. The copy loop in lp_test pins it to DREF,
+* so that the copy works at its stage's own drain voltage.
+XM1C  ICOPY BIAS  VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.18 nf=1
 + ad=0.348 as=0.348 pd=2.98 ps=2.98
-XM1K  ICOPY LD    CP  VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8
-+ ad=5.8 as=7.25 pd=42.32 ps=52.9
+
+* drain reference, 20 kohm
+* Placed beside D, so that the route to the copy loop carries no RF and D
+* sees the resistor alone. The filter capacitor sits in lp_test.
+XRS   D     DREF  VSS sky130_fd_pr__res_high_po w=0.35 l=19
 
 .ends lp_stage1

@@ -35,10 +35,10 @@ XC2B  D     OUT   sky130_fd_pr__cap_mim_m3_1 w=22.25 l=22.25
 * Keeps RFOUT from floating when the board AC-couples it.
 XRBL  OUT   VSS   VSS sky130_fd_pr__res_high_po w=1.41 l=11.6
 
-* current copy, one finger of M3, and its cascode on LD
-XM3C  CP    BIAS  VSS VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.18 nf=1
+* current copy, one finger of M3
+* The copy's drain is ICOPY itself, pinned to the stage drain by the copy
+* loop in lp_test.
+XM3C  ICOPY BIAS  VSS VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.18 nf=1
 + ad=0.464 as=0.464 pd=3.78 ps=3.78
-XM3K  ICOPY LD    CP  VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2
-+ ad=1.45 as=2.9 pd=10.58 ps=21.16
 
 .ends lp_stage3

@@ -2,7 +2,7 @@
 * lp_test.spice  Envelope detector, replica and test mux
 * ----------------------------------------------------------------------------
 
-.subckt lp_test SENSE ICOPY1 ICOPY3 IBT SDET SREP SI1 SI3 EN ATEST VDD VSS
+.subckt lp_test SENSE ICOPY1 ICOPY3 DREF1 VCOPY1 VCOPY3 IBT SDET SREP SI1 SI3 EN ATEST VDD VSS
 
 * ---------------------------------------------------------------- select complements
 XIEP  ENB   EN   VDD VDD sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
@@ -50,14 +50,67 @@ XTDP  DET    SDETB ATEST VDD sky130_fd_pr__pfet_01v8 w=2  l=0.15 ad=0.58 as=0.58
 XTRN  REP    SREP  ATEST VSS sky130_fd_pr__nfet_01v8 w=1  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XTRP  REP    SREPB ATEST VDD sky130_fd_pr__pfet_01v8 w=2  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Current reads with ATEST forced to 0.6 to 1.2 V. Near 1.2 V the NMOS is
-* almost off at 1.71 V supply, so the PMOS alone carries the copy current.
+* Current reads with the tester holding ATEST at 1.55 to 1.7 V. The NMOS is
+* almost off there, so the PMOS carries the copy current. Each gate passes
+* it to its copy loop's pass device.
 * 45 uA
-XT1N  ICOPY1 SI1   ATEST VSS sky130_fd_pr__nfet_01v8 w=5  l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XT1P  ICOPY1 SI1B  ATEST VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XT1N  PASS1  SI1   ATEST VSS sky130_fd_pr__nfet_01v8 w=5  l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XT1P  PASS1  SI1B  ATEST VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 * 120 uA
-XT3N  ICOPY3 SI3   ATEST VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-XT3P  ICOPY3 SI3B  ATEST VDD sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
+XT3N  PASS3  SI3   ATEST VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XT3P  PASS3  SI3B  ATEST VDD sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
+
+* ---------------------------------------------------------------- copy loops
+* Each loop holds its copy's drain (ICOPY1, ICOPY3, sensed at VCOPY1 and
+* VCOPY3) at a filtered copy of its stage's drain, so that the copy and
+* the stage see one VDS. A PMOS pass device between the gate and the copy
+* drops the difference, and a 5-transistor OTA drives its gate. Each loop
+* runs only while its copy is selected: the tail is switched by SI1 or SI3,
+* and a pull-up holds the pass gate at VDD otherwise.
+* OTA tails are one finger of XMB, 2.5 uA.
+
+* stage-1 drain reference, 20 kohm in lp_stage1 and 0.5 pF here
+XCF1  DREF1  VSS    sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+
+* stage-1 loop OTA
+* The input common mode reaches 1.36 V (ss, 1.89 V, -20 C, low
+* resistors), so the pair is nfet_01v8, whose larger VGS keeps the output
+* low enough for the pass gate. The load is lvt to keep the pair's drains
+* above their sources there.
+XA1P  OTA1   VCOPY1 TAIL1 VSS sky130_fd_pr__nfet_01v8     w=5 l=2    ad=1.45 as=1.45 pd=10.58 ps=10.58
+XA1N  GATE1  DREF1  TAIL1 VSS sky130_fd_pr__nfet_01v8     w=5 l=2    ad=1.45 as=1.45 pd=10.58 ps=10.58
+XA1L  OTA1   OTA1   VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=2    ad=1.45 as=1.45 pd=10.58 ps=10.58
+XA1M  GATE1  OTA1   VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=2    ad=1.45 as=1.45 pd=10.58 ps=10.58
+XA1T  TAIL1  IBT    SW1   VSS sky130_fd_pr__nfet_01v8     w=5 l=1    ad=1.45 as=1.45 pd=10.58 ps=10.58
+XA1S  SW1    SI1    VSS   VSS sky130_fd_pr__nfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
+XA1U  GATE1  SI1    VDD   VDD sky130_fd_pr__pfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
+
+* stage-1 pass device and compensation
+XP1   ICOPY1 GATE1  PASS1 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 m=16 mult=16
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCC1  GATE1  ICOPY1 sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+
+* stage-3 drain reference, tapped from SENSE
+XRS3  SENSE  REF3   VSS sky130_fd_pr__res_high_po w=0.35 l=19
+XCF3  REF3   VSS    sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+
+* stage-3 loop OTA
+* The stage-3 drain falls to 0.83 V (ss, 1.71 V, 85 C, high resistors),
+* so this pair is lvt, which leaves the tail its headroom.
+XA3P  OTA3   VCOPY3 TAIL3 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1 nf=1 m=2 mult=2
++ ad=1.45 as=1.45 pd=10.58 ps=10.58
+XA3N  GATE3  REF3   TAIL3 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1 nf=1 m=2 mult=2
++ ad=1.45 as=1.45 pd=10.58 ps=10.58
+XA3L  OTA3   OTA3   VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=2    ad=1.45 as=1.45 pd=10.58 ps=10.58
+XA3M  GATE3  OTA3   VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=2    ad=1.45 as=1.45 pd=10.58 ps=10.58
+XA3T  TAIL3  IBT    SW3   VSS sky130_fd_pr__nfet_01v8     w=5 l=1    ad=1.45 as=1.45 pd=10.58 ps=10.58
+XA3S  SW3    SI3    VSS   VSS sky130_fd_pr__nfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
+XA3U  GATE3  SI3    VDD   VDD sky130_fd_pr__pfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
+
+* stage-3 pass device and compensation
+XP3   ICOPY3 GATE3  PASS3 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 m=32 mult=32
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCC3  GATE3  ICOPY3 sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * ---------------------------------------------------------------- wire loads
 * Estimated wire loads, removed once the cell is drawn.

@@ -80,23 +80,42 @@ def core(folder):
 
 
 # ---------------------------------------------------------------- loop
+def injection_margins(folder, label):
+    """Phase margin, gain margin and peak loop gain from one pair of injection records."""
+    voltage = read_columns(folder / f"{label.format('v')}.txt",
+                           ["frequency", "re_v_return", "im_v_return", "re_v_forward", "im_v_forward"])
+    current = read_columns(folder / f"{label.format('i')}.txt",
+                           ["frequency", "re_i_return", "im_i_return", "re_i_forward", "im_i_forward"])
+    if len(voltage["frequency"]) != len(current["frequency"]) or \
+            not np.allclose(voltage["frequency"], current["frequency"], rtol=1e-9):
+        raise MeasurementError(f"{label.format('*')}: the two injections were not run on one grid")
+    gain = loop.loop_gain(voltage["re_v_return"] + 1j * voltage["im_v_return"],
+                          voltage["re_v_forward"] + 1j * voltage["im_v_forward"],
+                          current["re_i_return"] + 1j * current["im_i_return"],
+                          current["re_i_forward"] + 1j * current["im_i_forward"])
+    return loop.margins(voltage["frequency"], gain)
+
+
 def loop_bench(folder):
-    margins = []
-    for state in ("on", "off"):
-        voltage = read_columns(folder / f"loop_v_{state}.txt",
-                               ["frequency", "re_v_return", "im_v_return", "re_v_forward", "im_v_forward"])
-        current = read_columns(folder / f"loop_i_{state}.txt",
-                               ["frequency", "re_i_return", "im_i_return", "re_i_forward", "im_i_forward"])
-        if not np.allclose(voltage["frequency"], current["frequency"], rtol=1e-9):
-            raise MeasurementError("the two injections were not run on one grid")
-        gain = loop.loop_gain(voltage["re_v_return"] + 1j * voltage["im_v_return"],
-                              voltage["re_v_forward"] + 1j * voltage["im_v_forward"],
-                              current["re_i_return"] + 1j * current["im_i_return"],
-                              current["re_i_forward"] + 1j * current["im_i_forward"])
-        margins.append(loop.margins(voltage["frequency"], gain))
+    margins = [injection_margins(folder, f"loop_{{}}_{state}") for state in ("on", "off")]
     emit("phase_margin_deg", rf.worst([m[0] for m in margins], min))
     emit("gain_margin_db", rf.worst([min(m[1], 999.0) for m in margins], min))
     emit("loop_gain_peak_db", rf.worst([m[2] for m in margins], max))
+
+
+# ---------------------------------------------------------------- copy loop
+COPY_LOOP_HOLDS = ("155", "170")
+
+
+def copy_loop_bench(folder):
+    every = []
+    for copy in ("1", "3"):
+        margins = [injection_margins(folder, f"copy_loop_{{}}_{copy}_{hold}") for hold in COPY_LOOP_HOLDS]
+        emit(f"copy{copy}_phase_margin_deg", rf.worst([m[0] for m in margins], min))
+        emit(f"copy{copy}_loop_gain_db", rf.worst([m[2] for m in margins], min))
+        every += margins
+    emit("phase_margin_deg", rf.worst([m[0] for m in every], min))
+    emit("gain_margin_db", rf.worst([min(m[1], 999.0) for m in every], min))
 
 
 # ---------------------------------------------------------------- p1db
@@ -226,7 +245,8 @@ def wake_bench(folder):
 
 
 BENCHES = {"sp": sp, "core": core, "loop": loop_bench, "p1db": p1db, "ripple": ripple,
-           "detector": detector_bench, "copy": copy_bench, "main": main_bench, "wake": wake_bench}
+           "detector": detector_bench, "copy": copy_bench, "copy_loop": copy_loop_bench, "main": main_bench,
+           "wake": wake_bench}
 
 
 def run(arguments):

@@ -12,7 +12,7 @@ VSEL0   sel0     0  dc 0
 VPD     pd       0  dc 0
 
 * ---------------------------------------------------------------- tester on ATEST
-VHOLD   atest    0  dc 1.4
+VHOLD   atest    0  dc 1.55
 
 RSOURCE rfin     0  50
 RLOAD   rfout    0  50
@@ -22,7 +22,7 @@ XDUT rfin rfout vdd 0 iref test_en sel1 sel0 pd atest lp_top
 .control
 set num_threads=1
 
-* hold range, 1.4 to 1.7 V
+* hold range, 1.55 to 1.7 V
 * Each figure goes to the settings file before the next op opens a new plot.
 op
 let copy = -i(VHOLD)
@@ -41,7 +41,7 @@ let copy = -i(VHOLD)
 let drain = i(l.xdut.xcore.xl4.l1) / 100
 echo "copy3_high = $&copy" >> copy.cfg
 echo "copy3_expected = $&drain" >> copy.cfg
-alter VHOLD dc = 1.4
+alter VHOLD dc = 1.55
 op
 let copy = -i(VHOLD)
 echo "copy3_low = $&copy" >> copy.cfg

@@ -13,7 +13,7 @@ VAWAKE  awake    0  {vdd}
 VCOPY   icopy    0  dc 1.5
 
 XBIAS   iref bias1 bias2 bias3 ibt en sleep awake vdd 0         lp_bias
-XCORE   rfin rfout vdd 0 bias1 bias2 bias3 icopy icopy d1 d1 d3 lp_core
+XCORE   rfin rfout vdd 0 bias1 bias2 bias3 icopy icopy dref d1 d1 d3 lp_core
 
 * detector gate of the test block
 CSENSE  d3       0  20f

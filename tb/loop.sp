@@ -19,9 +19,9 @@ RLOAD   rfout    0  50
 * ---------------------------------------------------------------- IP, loop opened
 * lp_top's own wiring, with the stage-1 feedback network's drain end (fb1)
 * taken off D1 through the injection probe.
-XCORE   rfin rfout vdd 0 bias1 bias2 bias3 icopy1 icopy3 d1 fb1 d3     lp_core
+XCORE   rfin rfout vdd 0 bias1 bias2 bias3 icopy1 icopy3 dref1 d1 fb1 d3 lp_core
 XBIAS   iref bias1 bias2 bias3 ibt en sleep awake vdd 0              lp_bias
-XTEST   d3 icopy1 icopy3 ibt sdet srep si1 si3 en atest vdd 0        lp_test
+XTEST   d3 icopy1 icopy3 dref1 icopy1 icopy3 ibt sdet srep si1 si3 en atest vdd 0 lp_test
 XDECODE test_en sel1 sel0 pd en sdet srep si1 si3 sleep awake vdd 0 lp_decode
 
 VPROBE  d1 fb1  dc 0 ac 1

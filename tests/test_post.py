@@ -157,3 +157,70 @@ def test_copy_bench_needs_every_reading(tmp_path):
     (tmp_path / "copy.cfg").write_text("copy1_low = 4.4e-05\ncopy1_expected = 4.5e-05\n")
     with pytest.raises(MeasurementError):
         post.copy_bench(tmp_path)
+
+
+# ---------------------------------------------------------------- copy loop
+LOOP_FREQUENCY = np.logspace(1, 10, 361)
+
+
+def write_injections(folder, label, poles):
+    """Both injection records of a loop T = 1000 / ((1 + s/p1)(1 + s/p2)), broken at a gate."""
+    s = 1j * LOOP_FREQUENCY
+    gain = 1000.0 / ((1 + s / poles[0]) * (1 + s / poles[1]))
+    # A gate on the forward side takes no current, so Ti is infinite in the
+    # ideal case; a small forward admittance keeps the records finite.
+    z_forward = 1e9 + 0j * s
+    z_return = 1e3 + 0j * s
+    v_forward = 1.0 / (1.0 - (-gain * z_forward - z_return) / z_forward)
+    v_return = v_forward - 1.0
+    v = 1.0 / (1.0 / z_forward + (1.0 + gain) / z_return)
+    i_return = (-gain * v - v) / z_return
+    i_forward = v / z_forward
+    for kind, ret, fwd in (("v", v_return, v_forward), ("i", i_return, i_forward)):
+        rows = [f" frequency re_{kind}_return im_{kind}_return re_{kind}_forward im_{kind}_forward"]
+        rows += [f" {f:.10e} {a.real:.10e} {a.imag:.10e} {b.real:.10e} {b.imag:.10e}"
+                 for f, a, b in zip(LOOP_FREQUENCY, ret, fwd)]
+        (folder / f"copy_loop_{kind}_{label}.txt").write_text("\n".join(rows) + "\n")
+    # crossing from (1 + x/p1^2)(1 + x/p2^2) = 1e6 with x the crossing squared
+    a = 1.0 / (poles[0] ** 2 * poles[1] ** 2)
+    b = 1.0 / poles[0] ** 2 + 1.0 / poles[1] ** 2
+    crossing = np.sqrt((-b + np.sqrt(b * b + 4 * a * (1e6 - 1))) / (2 * a))
+    return 180.0 - np.degrees(np.arctan(crossing / poles[0]) + np.arctan(crossing / poles[1]))
+
+
+def copy_loop_folder(folder, second_pole_1, second_pole_3):
+    margins = {}
+    for copy, second in (("1", second_pole_1), ("3", second_pole_3)):
+        for hold in post.COPY_LOOP_HOLDS:
+            margins[copy, hold] = write_injections(folder, f"{copy}_{hold}", (1e3, second))
+    return margins
+
+
+@pytest.mark.parametrize("second_1, second_3", [(2e6, 2e7), (2e7, 2e6)])
+def test_copy_loop_takes_the_least_margin_in_both_orders(tmp_path, capsys, second_1, second_3):
+    margins = copy_loop_folder(tmp_path, second_1, second_3)
+    post.copy_loop_bench(tmp_path)
+    values = figures(capsys)
+    least = min(margins.values())
+    # a second pole at twice the 1 MHz gain-bandwidth leaves about 66 degrees
+    assert least == pytest.approx(65.6, abs=0.2)
+    assert values["phase_margin_deg"] == pytest.approx(least, abs=0.5)
+    assert values["copy1_phase_margin_deg"] == pytest.approx(margins["1", "155"], abs=0.5)
+    assert values["copy3_phase_margin_deg"] == pytest.approx(margins["3", "155"], abs=0.5)
+    assert values["copy1_loop_gain_db"] == pytest.approx(60.0, abs=0.1)
+
+
+def test_copy_loop_needs_every_record(tmp_path):
+    copy_loop_folder(tmp_path, 2e7, 2e7)
+    (tmp_path / "copy_loop_i_3_170.txt").unlink()
+    with pytest.raises(MeasurementError):
+        post.copy_loop_bench(tmp_path)
+
+
+def test_copy_loop_refuses_records_on_two_grids(tmp_path):
+    copy_loop_folder(tmp_path, 2e7, 2e7)
+    path = tmp_path / "copy_loop_v_1_170.txt"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:-1]) + "\n")
+    with pytest.raises(MeasurementError):
+        post.copy_loop_bench(tmp_path)
