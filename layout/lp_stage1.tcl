@@ -48,8 +48,6 @@ proc draw_lp_stage1 {} {
     set finger_w   1.2
     set finger_l   0.18
     set pitch      0.48
-    set cascode_w  5
-    set cascode_nf 8
     set load_l     7.88
     set load_pitch 6.21
     set r1_l       2.25
@@ -59,6 +57,7 @@ proc draw_lp_stage1 {} {
     set c1_l       16.51
     set cfb_side   13.99
     set csh_side   8
+    set rs_l       19
 
     # straps for 4.5 mA, at least 1 um of width for each mA
     set strap      4.65
@@ -143,48 +142,18 @@ proc draw_lp_stage1 {} {
     rect m1 [expr {$dummy - 0.145}] [expr {$y_row - 1.3}] [expr {$dummy + 0.145}] [expr {$y_row - 0.76}]
     rect m2 [expr {$dummy - 0.37}] [expr {$vss_top - 0.1}] [expr {$dummy + 0.37}] [expr {$y_row + 0.52}]
 
-    # ------------------------------------------------------------ cascode
-    lassign [device xm1k sky130_fd_pr__nfet_01v8_lvt [expr {$row_x2 + 0.44}] \
-        [expr {$row_y2 - $cascode_w - 2.1}] w $cascode_w l 0.15 nf $cascode_nf guard 1 viagb 100] \
-        k_x1 k_y1 k_x2 k_y2
-    set k_ring_l [expr {$k_x1 + 0.18}]
-    set k_strip0 [expr {$k_x1 + 0.835}]
-    set k_gate0  [expr {$k_strip0 + $pitch / 2.0}]
-    set k_y      [expr {($k_y1 + $k_y2) / 2.0}]
-    set k_top    [expr {$k_y + $cascode_w / 2.0}]
-    set k_bottom [expr {$k_y - $cascode_w / 2.0}]
+    # ------------------------------------------------------------ copy drain
+    # The corner beyond the row carries the copy drain out as ICOPY and the
+    # load ring's VSS tie.
+    set k_x1  [expr {$row_x2 + 0.55}]
+    set k_x2  [expr {$k_x1 + 5.4}]
+    set k_x   [expr {($k_x1 + $k_x2) / 2.0}]
+    set k_tie [expr {$row_y2 - 6.725}]
 
-    # gate bars on LD
-    set k_join_r [expr {$k_strip0 - 0.275}]
-    rect m1 $k_ring_l [expr {$k_top + 0.16}] \
-        [expr {$k_gate0 + ($cascode_nf - 1) * $pitch + 0.145}] [expr {$k_top + 0.56}]
-    rect m1 $k_ring_l [expr {$k_bottom - 0.42}] \
-        [expr {$k_gate0 + ($cascode_nf - 2) * $pitch + 0.145}] [expr {$k_bottom - 0.16}]
-    rect m1 $k_ring_l [expr {$k_bottom - 0.42}] $k_join_r [expr {$k_top + 0.56}]
-
-    # sources on CP, drains on ICOPY
-    set cp_low   [expr {$k_y - 1.68}]
-    set copy_low [expr {$k_y + 0.64}]
-    for {set strip 0} {$strip <= $cascode_nf} {incr strip} {
-        set low [expr {$strip % 2 ? $copy_low : $cp_low}]
-        lp_stage1_column [expr {$k_strip0 + $strip * $pitch}] $low [expr {$low + 1.04}]
-    }
-    rect m2 $k_ring_l $cp_low [expr {$k_strip0 + $cascode_nf * $pitch + 0.13}] [expr {$cp_low + 1.04}]
-    rect m2 [expr {$k_strip0 + $pitch - 0.13}] $copy_low $k_x2 [expr {$copy_low + 1.04}]
-
-    # copy drain to the cascode source
     set copy_x [expr {$strip0 + $row_nf * $pitch}]
     lp_stage1_column $copy_x [expr {$y_row - 0.52}] [expr {$y_row + 0.52}]
-    rect m2 [expr {$copy_x - 0.13}] [expr {$y_row - 0.3}] [expr {$k_ring_l + 0.4}] [expr {$y_row + 0.3}]
-    rect m2 $k_ring_l $cp_low [expr {$k_ring_l + 0.4}] [expr {$y_row + 0.3}]
-
-    # cascode ring to the VSS strap
-    set k_x [expr {($k_x1 + $k_x2) / 2.0}]
-    set k_tie [expr {$k_y1 + 0.265}]
+    rect m2 [expr {$copy_x - 0.13}] [expr {$y_row - 0.3}] $k_x2 [expr {$y_row + 0.3}]
     rect m2 [expr {$strip0 + ($rf_fingers + 1) * $pitch}] 0.3 $k_x2 [expr {$k_tie + 0.4}]
-    foreach x [list [expr {$k_x - 1.2}] [expr {$k_x + 1.2}]] {
-        lp_stage1_box via1 $x $k_tie 0.64 0.32
-    }
 
     # ------------------------------------------------------------ BIAS
     # RB1's ring and the IN side to VSS along the bottom edge
@@ -211,7 +180,7 @@ proc draw_lp_stage1 {} {
 
     # ------------------------------------------------------------ load
     # Four segments from D to LD between two dummies, whose ends sit on the
-    # ring. The row ends over the cascode, where its ring reaches VSS on
+    # ring. The row ends over the copy corner, where its ring reaches VSS on
     # metal3 clear of the D strap.
     lassign [device xr2 sky130_fd_pr__res_high_po_5p73 [expr {$k_x2 - 6 * $load_pitch - 1.38}] \
         [expr {$row_y2 + 0.3}] l $load_l nx 6 viagl 100 viagr 100] r2_x1 r2_y1 r2_x2 r2_y2
@@ -238,13 +207,43 @@ proc draw_lp_stage1 {} {
     rect m3 [expr {$drop_x - 0.32}] [expr {$k_tie - 0.32}] [expr {$drop_x + 0.32}] [expr {$pad_low - 0.44}]
     lp_stage1_box via2 $drop_x $k_tie 0.64 0.64
 
-    # LD strap and the cascode gate
+    # LD strap
     set ld_low  [expr {$pad_high - 1.02}]
     set ld_high [expr {$ld_low + $strap}]
     set ld_x    [expr {$k_x - 0.3}]
     rect m2 [expr {$segment0 + $load_pitch - 2.9}] $ld_low [expr {$ld_x + 0.32}] $ld_high
-    rect m2 [expr {$ld_x - 0.32}] [expr {$k_top + 0.2}] [expr {$ld_x + 0.32}] $ld_high
-    lp_stage1_box via1 $ld_x [expr {$k_top + 0.36}] 0.64 0.32
+
+    # ------------------------------------------------------------ drain reference
+    # RS lies on its side above the LD strap. Its right head reaches the D
+    # strap on metal3 over the fourth load segment, and its ring joins the
+    # load's right ring.
+    set rs_x [expr {$segment0 + 4 * $load_pitch + 1.65}]
+    set rs_y [expr {$ld_high + 1.4}]
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 xrs l $rs_l viagl 100
+    select cell xrs
+    clockwise 90
+    select clear
+    lassign [bounds xrs] rs_x1 rs_y1 rs_x2 rs_y2
+    set rs_length [expr {$rs_x2 - $rs_x1}]
+    select cell xrs
+    move to [format %.3f [expr {$rs_x - $rs_length + 1.91}]]um [format %.3f $rs_y]um
+    select clear
+    lassign [bounds xrs] rs_x1 rs_y1 rs_x2 rs_y2
+    set rs_head_y [expr {$rs_y1 + 1.005}]
+    set rs_d_x    [expr {$rs_x2 - 1.91}]
+    set rs_ref_x  [expr {$rs_x1 + 1.91}]
+
+    lp_stage1_stack $rs_d_x $rs_head_y 3
+    set rs_drop [expr {$d_high - 0.9}]
+    rect m3 [expr {$rs_d_x - 0.32}] [expr {$rs_drop - 0.32}] [expr {$rs_d_x + 0.32}] [expr {$rs_head_y + 0.32}]
+    lp_stage1_box via2 $rs_d_x $rs_drop 0.64 0.64
+    lp_stage1_box via1 $rs_ref_x $rs_head_y 0.64 0.64
+
+    set rs_ring [expr {$rs_y1 + 1.745}]
+    set ring_x  [expr {$r2_x2 - 0.265}]
+    rect m1 [expr {$rs_x2 - 0.5}] [expr {$rs_ring - 0.115}] [expr {$ring_x + 0.115}] [expr {$rs_ring + 0.115}]
+    rect m1 [expr {$ring_x - 0.115}] [expr {$pad_high - 0.5}] [expr {$ring_x + 0.115}] [expr {$rs_ring + 0.115}]
 
     # ------------------------------------------------------------ feedback
     # R1 from Cfb's bottom plate to FB
@@ -275,6 +274,8 @@ proc draw_lp_stage1 {} {
     pin LD    4 m2 [expr {$ld_x - 3.0}] [expr {$ld_low + 1.0}] [expr {$ld_x - 1.0}] [expr {$ld_high - 1.0}]
     pin BIAS  5 m1 [expr {$rb1_x - 0.5}] [expr {$rb1_y - $rb1_l / 2.0 - 1.8}] \
         [expr {$rb1_x + 0.5}] [expr {$rb1_y - $rb1_l / 2.0 - 0.3}]
-    pin ICOPY 6 m2 [expr {$k_x2 - 0.6}] $copy_low $k_x2 [expr {$copy_low + 1.04}]
-    pin VSS   7 m2 [expr {$strip0 + 1.0}] 0.5 [expr {$strip0 + 3.0}] 2.5
+    pin ICOPY 6 m2 [expr {$k_x2 - 0.6}] [expr {$y_row - 0.3}] $k_x2 [expr {$y_row + 0.3}]
+    pin DREF  7 m2 [expr {$rs_ref_x - 1.6}] [expr {$rs_head_y - 0.32}] [expr {$rs_ref_x - 0.32}] \
+        [expr {$rs_head_y + 0.32}]
+    pin VSS   8 m2 [expr {$strip0 + 1.0}] 0.5 [expr {$strip0 + 3.0}] 2.5
 }

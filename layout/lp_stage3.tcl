@@ -80,11 +80,9 @@ proc draw_lp_stage3 {} {
     set yb [expr {$yd + $half + 0.3 - $rb3_half}]
     lp_stage3_place RB3 {$xb - 1.535} {$yb - $rb3_half - $well}
 
-    # copy cascode under the load row's right dummy
+    # ICOPY leaves under the load row's right dummy
     set xk [expr {$xc + ($segments / 2.0 - 0.5) * $segment_p + 1.0}]
     set yk [expr {$strap_bottom + 7.8}]
-    device XM3K sky130_fd_pr__nfet_01v8_lvt 0 0 w 5 l 0.15 nf 2 guard 1
-    lp_stage3_place XM3K {$xk - 1.315} {$yk - 3.55}
 
     # bleed beside C2
     set rbl [device RBL sky130_fd_pr__res_high_po_1p41 0 0 l $rbl_l]
@@ -180,26 +178,14 @@ proc draw_lp_stage3 {} {
     lp_stage3_rect m1 $bias_x $bias_y {$bias_x + 0.3} {$yd + $pad_out}
     lp_stage3_rect m1 $bias_x $bias_y $xb {$bias_y + 1.0}
 
-    # CP leaves the copy strip sideways on metal1, to keep 0.28 um from the
-    # wide source strap, then runs on metal2 to the cascode's outer strips.
+    # The copy drain leaves its strip sideways on metal1, to keep 0.28 um
+    # from the wide source strap, then runs on metal2 as ICOPY.
     set cp_x [expr {$copy_strip + 0.29}]
+    set link_k [expr {$xk + 1.08}]
     lp_stage3_rect m1 {$copy_strip - 0.115} {$yd - 0.32} {$cp_x + 0.38} {$yd + 0.32}
     lp_stage3_via via1 $cp_x {$yd - 0.16} {$cp_x + 0.32} {$yd + 0.16}
     lp_stage3_rect m2 $cp_x {$yk - 0.32} {$cp_x + 0.32} {$yd + 0.16}
     lp_stage3_rect m2 $cp_x {$yk - 0.32} {$xk + 0.61} {$yk + 0.32}
-    foreach x [list {$xk - 0.48} {$xk + 0.48}] {
-        lp_stage3_via via1 "$x - 0.13" {$yk - 0.32} "$x + 0.13" {$yk + 0.32}
-    }
-
-    # cascode gate contacts joined round the right side
-    set link_k [expr {$xk + 1.08}]
-    lp_stage3_rect m1 {$xk + 0.095} {$yk + 2.66} {$link_k + 0.32} {$yk + 2.89}
-    lp_stage3_rect m1 {$xk - 0.385} {$yk - 2.89} {$link_k + 0.32} {$yk - 2.66}
-    lp_stage3_rect m1 $link_k {$yk - 2.89} {$link_k + 0.32} {$yk + 2.89}
-
-    # ICOPY from the middle strip
-    lp_stage3_via via1 {$xk - 0.13} {$yk - 2.3} {$xk + 0.13} {$yk - 1.66}
-    lp_stage3_rect m2 {$xk - 0.13} {$yk - 5.0} {$xk + 0.13} {$yk - 1.66}
 
     # ------------------------------------------------------------ load
     set ld_head [expr {$yr + $r4_half - 2.755}]
@@ -211,14 +197,6 @@ proc draw_lp_stage3 {} {
         lp_stage3_via via1 {$x - 2.72} {$ld_head + 0.1} {$x + 2.72} {$ld_head + 1.945}
     }
 
-    # down over the right dummy to the cascode gate
-    set ld_low [expr {$yk + 2.1}]
-    set ld_high [expr {$ld_head + 0.8}]
-    lp_stage3_via via1 $link_k $ld_low {$link_k + 0.64} {$ld_low + 0.64}
-    lp_stage3_via via2 $link_k $ld_low {$link_k + 0.64} {$ld_low + 0.64}
-    lp_stage3_via via2 $link_k $ld_high {$link_k + 0.64} {$ld_high + 0.64}
-    lp_stage3_rect m3 {$link_k - 0.1} {$ld_low - 0.1} $ld_right {$ld_high + 0.74}
-
     # ------------------------------------------------------------ taps
     # dummy segments shorted to the shared tap line
     foreach s [list 1 $segments] {
@@ -227,10 +205,10 @@ proc draw_lp_stage3 {} {
         lp_stage3_via mcon {$x - 0.9} {$yd + $tap_in} {$x + 0.9} {$yd + $tap_out}
     }
 
-    # strap extension to the cascode, RB3 and bleed rings
+    # strap extension to the RB3 and bleed rings
     set vss_top [expr {$strap_bottom + 1.0}]
     lp_stage3_rect m1 $ring_left $strap_bottom {$xl + 0.655} $vss_top
-    foreach {x ring} [list $xk [expr {$yk - 3.37}] $xb [expr {$yb - $rb3_half}]] {
+    foreach {x ring} [list $xb [expr {$yb - $rb3_half}]] {
         lp_stage3_rect m1 {$x - 0.4} $strap_bottom {$x + 0.4} {$ring + 0.2}
         lp_stage3_via mcon {$x - 0.35} $ring {$x + 0.35} {$ring + 0.17}
     }
@@ -251,6 +229,6 @@ proc draw_lp_stage3 {} {
     lp_stage3_pin LD    3 m2 {$xc - 1} $ld_head {$xc + 1} {$ld_head + $load_w}
     lp_stage3_pin OUT   4 m3 {[lindex $c2 2] + 0.1} {$out_y - 0.1} {[lindex $c2 2] + 1.1} {$out_y + 0.74}
     lp_stage3_pin BIAS  5 m1 $bias_x {$yd - 1} {$bias_x + 0.3} {$yd + 1}
-    lp_stage3_pin ICOPY 6 m2 {$xk - 0.3} {$yk - 5.0} {$xk + 0.3} {$yk - 4.4}
+    lp_stage3_pin ICOPY 6 m2 {$xk - 0.3} {$yk - 0.32} {$xk + 0.3} {$yk + 0.32}
     lp_stage3_pin VSS   7 m2 {$xc - 2} {$strap_bottom + 2} {$xc + 2} {$strap_bottom + 6}
 }
