@@ -907,7 +907,7 @@ def pins_section(inputs):
     c = inputs.conditions
     values = {"input_dbm": f"{c['input_dbm']:.0f}", "iref": f"{c['iref_ua']:.0f}",
               "vdd_min": f"{c['vdd'][0]:.2f}", "vdd_max": f"{c['vdd'][2]:.2f}",
-              "hold_low": f"{inputs.holds[0]:.1f}", "hold_high": f"{inputs.holds[1]:.1f}"}
+              "hold_low": f"{inputs.holds[0]:g}", "hold_high": f"{inputs.holds[1]:g}"}
     out = title("2. Pins", "=")
     out += paragraph("The IP has the pins below. The levels are the operating conditions of section 3.")
     rows = [(pin, PINS[pin][0], PINS[pin][1].format(**values), PINS[pin][2]) for pin in inputs.pins]
@@ -1015,8 +1015,8 @@ def test_modes_section(inputs):
 
     copies = [row for row in main.rows if row.bench == "copy"]
     out += title("5.3 Current copies", "-")
-    out += paragraph(f"Each 1:100 copy is read at ATEST with the pin held at {inputs.holds[0]:.1f} and "
-                     f"{inputs.holds[1]:.1f} V, against 1/100 of its stage's drain current. The copy bench rows of "
+    out += paragraph(f"Each 1:100 copy is read at ATEST with the pin held at {inputs.holds[0]:g} and "
+                     f"{inputs.holds[1]:g} V, against 1/100 of its stage's drain current. The copy bench rows of "
                      f"the sign-off run {inputs.run_name(main)} are given below.")
     out += table(("Parameter", "Unit", "Limit", "Typical", "Worst", "At", "Status", "Source"),
                  [characteristic_line(row) for row in copies], numeric={3, 4})
@@ -1030,7 +1030,7 @@ def test_modes_section(inputs):
         for corner in corners:
             settings = bench_settings(main.folder, "copy", corner, "copy.cfg", keys)
             rows.append((corner, *(f"{1e6 * settings[key]:.1f}" for key in keys)))
-        low, high = (f"{level:.1f} V" for level in inputs.holds)
+        low, high = (f"{level:g} V" for level in inputs.holds)
         out += table(("Corner", f"Stage 1, {low}", f"Stage 1, {high}", "Stage 1 drain / 100",
                       f"Stage 3, {low}", f"Stage 3, {high}", "Stage 3 drain / 100"), rows, numeric=set(range(1, 7)))
     return out
@@ -1046,7 +1046,7 @@ ASLEEP = (
     ("EN, SDET, SREP, SI1, SI3", "low", "lp_decode, each gated by TEST_EN and not PD"),
     ("ATEST", "high impedance", "every transmission gate of lp_test off"),
 )
-SLEEP_FIGURES = ("vdd_current_ua", "atest_open_ua", "atest_1v4_ua", "atest_1v7_ua")
+SLEEP_FIGURES = ("vdd_current_ua", "atest_open_ua", "atest_low_ua", "atest_high_ua")
 WAKE_FIGURES = ("wake_time_ns", "settled_dbm", "asleep_dbm", "iref_asleep_v", "iref_awake_v", "supply_step_ma",
                 "supply_rise_ns")
 
@@ -1089,14 +1089,14 @@ def power_down_section(inputs):
     out += title("6.1 Current asleep", "-")
     out += paragraph(f"The sleep bench reads the VDD current with PD high and IREF flowing, in every TEST_EN and "
                      f"SEL state, with ATEST open (the bench's 10 Mohm meter alone) and held at "
-                     f"{inputs.holds[0]:.1f} and {inputs.holds[1]:.1f} V. The table gives the worst window of each "
+                     f"{inputs.holds[0]:g} and {inputs.holds[1]:g} V. The table gives the worst window of each "
                      f"load in nA, from the same run ({sources.get('sleep', 'not run')} stages).")
     table_rows = []
     for corner in corners:
         figures = log_figures(main.folder, "sleep", corner, SLEEP_FIGURES)
         table_rows.append((corner, *(f"{1e3 * figures[name]:.2f}" for name in SLEEP_FIGURES)))
-    out += table(("Corner", "Worst", "ATEST open", f"ATEST {inputs.holds[0]:.1f} V",
-                  f"ATEST {inputs.holds[1]:.1f} V"), table_rows, numeric={1, 2, 3, 4})
+    out += table(("Corner", "Worst", "ATEST open", f"ATEST {inputs.holds[0]:g} V",
+                  f"ATEST {inputs.holds[1]:g} V"), table_rows, numeric={1, 2, 3, 4})
     out += paragraph("The followers of the test block charge their hold capacitors from VDD asleep, with a "
                      "current that falls slowly, and this sets the worst window at every corner.")
 

@@ -23,6 +23,7 @@ XCORE   rfin rfout vdd 0 bias1 bias2 bias3 icopy1 icopy3 dref1 d1 fb1 d3 lp_core
 XBIAS   iref bias1 bias2 bias3 ibt en sleep awake vdd 0              lp_bias
 XTEST   d3 icopy1 icopy3 dref1 icopy1 icopy3 ibt sdet srep si1 si3 en atest vdd 0 lp_test
 XDECODE test_en sel1 sel0 pd en sdet srep si1 si3 sleep awake vdd 0 lp_decode
+XROUTES bias1 bias2 bias3 ibt en sleep awake sdet srep si1 si3 icopy1 icopy3 dref1 atest 0 lp_routes
 
 VPROBE  d1 fb1  dc 0 ac 1
 IPROBE  0 fb1   dc 0 ac 0

@@ -23,11 +23,11 @@ RSEL1   sel1_src sel1 1k
 RSEL0   sel0_src sel0 1k
 
 * ---------------------------------------------------------------- tester on ATEST
-* ATEST is open to 20.9 us, held at 1.4 V to 40.9 us and at 1.7 V after.
+* ATEST is open to 20.9 us, held at 1.55 V to 40.9 us and at 1.7 V after.
 * Each load is read 19 us after it is applied, because a hold charges
 * ICOPY1 and ICOPY3 through the off PMOS gates for tens of us, and their
 * junctions to the n-well return that charge to VDD.
-VLOW    hold_low   0 dc 1.4
+VLOW    hold_low   0 dc 1.55
 VHIGH   hold_high  0 dc 1.7
 SLOW    atest hold_low  relay_low  0 relay
 SHIGH   atest hold_high relay_high 0 relay
@@ -158,8 +158,8 @@ else
   else
     echo "vdd_current_ua = $&worst"
     echo "atest_open_ua = $&open_max"
-    echo "atest_1v4_ua = $&low_max"
-    echo "atest_1v7_ua = $&high_max"
+    echo "atest_low_ua = $&low_max"
+    echo "atest_high_ua = $&high_max"
     echo "least_window_ua = $&least"
     echo "block_drift_ua = $&drift"
   end

@@ -163,11 +163,11 @@ def test_table_and_values_disagreeing_fails(example):
     fails(example, ["copy_currents", "table.md"])
 
 
-@pytest.mark.parametrize("line", ["atest_1v4_ua = 2.91e-3\natest_1v4_ua = 2.91e-3", "atest_1v4_ua = low"])
+@pytest.mark.parametrize("line", ["atest_low_ua = 2.91e-3\natest_low_ua = 2.91e-3", "atest_low_ua = low"])
 def test_garbled_sleep_log_fails(example, line):
-    replace_in(example / "run" / "ladder_pulse" / "spec" / "sleep" / "ss_cold" / "run.log", "atest_1v4_ua = 0.00222",
+    replace_in(example / "run" / "ladder_pulse" / "spec" / "sleep" / "ss_cold" / "run.log", "atest_low_ua = 0.00222",
                line)
-    fails(example, ["sleep", "ss_cold", "atest_1v4_ua"])
+    fails(example, ["sleep", "ss_cold", "atest_low_ua"])
 
 
 def test_missing_wake_figures_fail(example):

@@ -8,7 +8,8 @@ VDD   VDD  0 {vdd}
 VSS   VSS  0 0
 
 * ---------------------------------------------------------------- device
-XDUT  SENSE ICOPY1 ICOPY3 IBT SDET SREP SI1 SI3 EN ATEST VDD VSS lp_test
+XDUT  SENSE ICOPY1 ICOPY3 DREF1 ICOPY1 ICOPY3 IBT SDET SREP SI1 SI3 EN ATEST VDD VSS lp_test
+VDREF DREF1 0 dc 1.2
 
 * ---------------------------------------------------------------- stage-3 drain
 * R4 in parallel with the 50 ohm load gives about 27 ohm.
@@ -130,7 +131,7 @@ alter vsr dc = 0
 
 * ---------------------------------------------------------------- current copies
 alter rat resistance = 100
-foreach force 600 1200
+foreach force 1550 1700
   alter vat dc = $force{e-3}
 
   alter vs1 dc = 1.8
@@ -158,7 +159,7 @@ end
 * ---------------------------------------------------------------- test block off
 * IBT is left flowing, so the pull-down has to hold the tail gates against it.
 alter ven dc = 0
-foreach force 600 1200
+foreach force 1550 1700
   alter vat dc = $force{e-3}
   op
   let leak_na = -i(vat) * 1e9

@@ -17,7 +17,7 @@ down to leakage and brings the gain back within a defined wake-up time.
  IREF -> lp_bias -> BIAS1, BIAS2, BIAS3 (3.3 kohm, 10.5 pF) -Rb1/Rb2/Rb3-> gates;  IBT -> lp_test tails
  TEST_EN, SEL[1:0], PD -> lp_decode (sky130_fd_sc_hd) -> EN, one-hot selects -> lp_test mux -> ATEST
                           PD -> lp_decode -> SLEEP, AWAKE -> lp_bias power-down switches
- Rbl (3 kohm) from the stage-1 input and from RFOUT to VSS; 1:100 copies of M1 and M3, cascoded from LD
+ Rbl (3 kohm) from the stage-1 input and from RFOUT to VSS; 1:100 copies of M1 and M3, drains held at their stage drains by copy loops in lp_test
 ```
 
 ## Pins
@@ -34,7 +34,7 @@ their levels.
 | TEST_EN | input | high turns the test block on |
 | SEL1, SEL0 | input | ATEST source: 00 detector, 01 replica, 10 stage-1 copy, 11 stage-3 copy |
 | PD | input | high powers the IP down, low runs it |
-| ATEST | analog | detector or replica voltage, or a 1:100 stage current into the pin, held at 1.4 to 1.7 V |
+| ATEST | analog | detector or replica voltage, or a 1:100 stage current into the pin, held at 1.55 to 1.7 V |
 
 While PD is high the bias block holds every RF gate at VSS, EN and every
 select are low, ATEST is high impedance, and the IREF pin keeps its voltage,
