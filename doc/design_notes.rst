@@ -10,11 +10,12 @@ Each note gives a failure met while designing, its cause and its fix.
 Sections 1 to 5 are from the first cut, whose figures come from schematic
 runs (``signoff sim`` on the named bench and corner). Sections 6 to 8 are from
 the drawn stages, section 9 from the stage model, section 10 from the
-decoder and its flow, and sections 11 and 12 from the power-down mode and
-its benches. There, *extracted* means the three stage cells simulated from
-their layouts (Magic's capacitance extraction, fingers folded as in section
-6.3) with lp_bias, lp_test and the decoder as schematic, and *schematic*
-means every block from its schematic.
+decoder and its flow, sections 11 and 12 from the power-down mode and
+its benches, and section 13 from the copy loops and the floorplan. There,
+*extracted* means the three stage cells simulated from their layouts
+(Magic's capacitance extraction, fingers folded as in section 6.3) with
+lp_bias, lp_test and the decoder as schematic, and *schematic* means every
+block from its schematic.
 
 1. Stages
 =========
@@ -1229,3 +1230,320 @@ to 2.17 and 2.04 V at tt (VDD 1.8 V) and fall back only slowly (2.14 and
 1.91 V 3.3 us later). Their junctions to the n-well are forward biased by
 up to 0.37 V, which adds nothing visible to the supply current. This is
 recorded, not mended.
+
+13. Current copies and floorplan
+================================
+
+The 1:100 copies of M1 and M3 (XM1C, XM3C) are now single fingers whose
+drain is ICOPY itself. In lp_test each copy has a loop that holds its drain
+at an RC-filtered copy of its stage's drain, so that copy and stage see one
+VDS at every corner and over the whole hold range. The loop is on only
+while its copy is selected, and ATEST is held at 1.55 to 1.7 V for a
+current read (it was 1.4 to 1.7 V). The figures below come from ``signoff
+sim`` runs of the named bench. *Extracted* means the three stage cells from
+their layouts with lp_bias, lp_test and the decoder as schematic and the
+floorplan's route loads of section 13.1 in place of the estimates inside
+lp_bias and lp_test (a copy of the tree with those estimates removed, as the
+cells will be once drawn). *Schematic* means ``--schematic``.
+
+13.1 Floorplan
+--------------
+
+The blocks are placed in one row in signal order, with lp_test beside
+stage 3, so that the route from D3 to SENSE stays short, and lp_bias above
+the stages, its filter capacitors along its lower edge towards the BIAS
+pins. The origin is the lower-left corner of lp_stage1. The stage sizes are
+those of their GDS in build/layout. lp_bias and lp_test are estimates: lp_bias
+holds 21 MIM units of 30 by 25 um (31.5 pF, about 224 by 81 um with their
+spacing), the PMOS source array (about 410 fingers at L 1 and 204 at L 0.5,
+about 120 by 80 um with its well and ring) and the NMOS mirror row (58 fingers
+at L 2, about 75 by 20 um). lp_test holds the follower pair and its tails,
+three 1 pF MIMs, the mux and the copy loops of section 13.2 (four 16 um MIMs
+and 192 um of pass device). The decoder takes the 60 by 60 um die of its
+flow.
+
+The table gives each block's place and size.
+
+============ ======= ======= ============ ============= =================
+Block        x (um)  y (um)  Width (um)   Height (um)   Source
+============ ======= ======= ============ ============= =================
+lp_stage1    0       0       102.9        36.6          GDS
+lp_stage2    112.9   0       32.2         27.3          GDS
+lp_stage3    155.1   0       75.6         55.2          GDS
+lp_test      240.7   0       100          90            estimate
+lp_bias      0       70      230          170           estimate
+lp_decode    240.7   100     60           60            flow die
+============ ======= ======= ============ ============= =================
+
+The wire capacitance was taken from Magic's extraction of a 100 um test wire
+over bare substrate with the kit's sky130A technology: 0.085 fF/um for
+metal2 0.5 um wide, 0.094 fF/um at 1 um, 0.089 and 0.095 fF/um for metal3
+at 0.5 and 1 um. Every route below is counted at 0.1 fF/um, which leaves
+a little for wires running alongside. The loads sit in the subcircuit
+lp_routes of ip/lp_top.spice, which lp_top places and which the loop
+benches (tb/loop.sp, tb/copy_loop.sp) place themselves, since they wire the
+blocks without lp_top.
+
+The table gives each route between blocks.
+
+=============== ========================= =========== ================ ========= =========================
+Route           From, to                  Length (um) Layer, width     Load (fF) Where
+=============== ========================= =========== ================ ========= =========================
+BIAS1           lp_bias, lp_stage1        120         metal3, 1 um     12        lp_routes CRB1
+BIAS2           lp_bias, lp_stage2        90          metal3, 1 um     9         lp_routes CRB2
+BIAS3           lp_bias, lp_stage3        110         metal3, 1 um     11        lp_routes CRB3
+IBT             lp_bias, lp_test          90          metal2, 0.5 um   9         lp_routes CRIB
+EN              lp_decode, lp_bias, test  110         metal2, 0.5 um   11        lp_routes CREN
+SLEEP           lp_decode, lp_bias        70          metal2, 0.5 um   7         lp_routes CRSL
+AWAKE           lp_decode, lp_bias        70          metal2, 0.5 um   7         lp_routes CRAW
+SDET to SI3     lp_decode, lp_test        50 each     metal2, 0.5 um   5 each    lp_routes CRSD to CRS3
+SENSE           lp_stage3 D, lp_test      80          metal3, 1 um     8         lp_core CW3 (10 fF), kept
+ICOPY1          lp_stage1, lp_test        180         metal2, 0.5 um   18        lp_routes CRC1
+DREF1           lp_stage1, lp_test        200         metal2, 0.5 um   20        lp_routes CRD1
+ICOPY3          lp_stage3, lp_test        40          metal2, 0.5 um   4         lp_routes CRC3
+ATEST           lp_test, IP pin           60          metal3, 1 um     6         lp_routes CRAT
+VCOPY1, VCOPY3  join ICOPY at lp_test     0           none             0         none
+=============== ========================= =========== ================ ========= =========================
+
+ICOPY1 and DREF1 run side by side along the lower edge of the row. Both
+carry DC only while a copy is read. DREF1 carries no RF, because its
+resistor sits beside D1 inside lp_stage1.
+
+13.2 Copy loop on paper
+-----------------------
+
+The old copies had an nfet_01v8_lvt cascode with its gate on LD, which puts
+the copy's drain one VGS under LD while the stage drain sits I R under it.
+At ss, 1.89 V, -20 C with low resistors, D1 is 1.360 V and the copy's drain
+was 1.101 V, and the copy read 6.23 % low (section 8.2). A cascode cannot
+close that gap, because its gate would sit above VDD. The copy's drain is
+instead the drain of a PMOS pass device whose source is fed from ATEST
+through the copy's transmission gate. An OTA compares the copy's drain
+with its stage's filtered drain and drives the pass gate. The drain of
+stage 1 is filtered by a 20 kohm res_high_po beside D1 (XRS in lp_stage1)
+and 0.5 pF in lp_test (XCF1). Stage 3 is tapped at SENSE through the same
+RC inside lp_test (XRS3, XCF3).
+
+The budget was closed at that crossing, with ATEST at the bottom of the
+hold range, from DC sweeps of single kit devices at the ss_cold_low corner.
+The table gives each item against what it needs.
+
+=============================== =============================== ===================================
+Item                            Need                            Budget at ss, 1.89 V, -20 C, low
+=============================== =============================== ===================================
+Pass source, stage 1            ATEST less the gate drop        1.55 V less 12 mV, 1.538 V
+Pass VSD, stage 1 and 3         weak inversion, over 0.09 V     0.18 V and 0.35 V
+Pass gate, 45 uA, 64 um lvt     OTA output can reach it         0.89 V
+Pass gate, 120 uA, 128 um lvt   OTA output can reach it         0.84 V
+OTA pair source, nfet_01v8      at 1.36 V in, 1.25 uA a side    0.57 V, so the output reaches 0.67 V
+OTA load node, lvt PMOS L 2     above the pair source           about 1.16 V, 0.57 V above it
+OTA3 tail, lvt pair             at 0.83 V in (ss, 85 C, high)   0.35 V
+=============================== =============================== ===================================
+
+An nfet_01v8_lvt pair would put the stage-1 OTA's source near 0.72 V, only
+50 mV under the pass gate it must reach, and a pfet_01v8 mirror load would
+sit at 0.71 V, under that source, so stage 1 takes a regular NMOS pair with
+an lvt PMOS load. Stage 3 takes an lvt pair, because its drain falls to
+0.83 V. At 1.71 V on the same crossing, D1 is 1.20 V and the OTA1 load
+node 0.98 V. The pass gates are at their highest at ff, 1.71 V, 85 C with
+low resistors and ATEST at 1.7 V, where the lvt pass device needs only
+0.15 V of VSG and its gate sits at 1.54 V, 0.17 V under VDD. There the loop
+gain falls to 38 dB and the copy error rises to 0.43 %, which is still
+well within the 5 %.
+
+The node voltages of the built loop were then read from an operating point
+of the copy deck at that corner (schematic). The OTA output of stage 1 sits
+at 0.887 V with its tail at 0.592 V, and stage 3's at 0.890 V with its tail
+at 0.596 V.
+
+13.3 Loop sizes and stability
+-----------------------------
+
+The table gives the devices that lp_test adds. Each is written as single
+fingers with m and mult where it has several.
+
+======= ======================== ============================ ==========================================
+Device  Type                     Size                         Role
+======= ======================== ============================ ==========================================
+XCF1    cap_mim_m3_1             16 by 16 um                  DREF1 filter, with XRS of lp_stage1
+XA1P    nfet_01v8                w 5, l 2                     OTA1 input on VCOPY1
+XA1N    nfet_01v8                w 5, l 2                     OTA1 input on DREF1
+XA1L    pfet_01v8_lvt            w 5, l 2                     OTA1 load, diode
+XA1M    pfet_01v8_lvt            w 5, l 2                     OTA1 load, output GATE1
+XA1T    nfet_01v8                w 5, l 1                     OTA1 tail from IBT, 2.5 uA
+XA1S    nfet_01v8                w 1, l 0.15                  tail switch, SI1
+XA1U    pfet_01v8                w 1, l 0.15                  GATE1 pull-up, SI1
+XP1     pfet_01v8_lvt            w 4, l 0.35, m 16, mult 16   pass device, PASS1 to ICOPY1
+XCC1    cap_mim_m3_1             16 by 16 um                  compensation, GATE1 to ICOPY1
+XRS3    res_high_po              w 0.35, l 19 (20 kohm)       stage-3 reference from SENSE
+XCF3    cap_mim_m3_1             16 by 16 um                  REF3 filter
+XA3P    nfet_01v8_lvt            w 5, l 1, m 2, mult 2        OTA3 input on VCOPY3
+XA3N    nfet_01v8_lvt            w 5, l 1, m 2, mult 2        OTA3 input on REF3
+XA3L    pfet_01v8_lvt            w 5, l 2                     OTA3 load, diode
+XA3M    pfet_01v8_lvt            w 5, l 2                     OTA3 load, output GATE3
+XA3T    nfet_01v8                w 5, l 1                     OTA3 tail from IBT, 2.5 uA
+XA3S    nfet_01v8                w 1, l 0.15                  tail switch, SI3
+XA3U    pfet_01v8                w 1, l 0.15                  GATE3 pull-up, SI3
+XP3     pfet_01v8_lvt            w 4, l 0.35, m 32, mult 32   pass device, PASS3 to ICOPY3
+XCC3    cap_mim_m3_1             16 by 16 um                  compensation, GATE3 to ICOPY3
+======= ======================== ============================ ==========================================
+
+The transmission gates XT1N, XT1P, XT3N and XT3P now join ATEST to PASS1
+and PASS3 instead of ICOPY1 and ICOPY3. lp_test gains the ports DREF1,
+VCOPY1 and VCOPY3 after ICOPY3, and lp_stage1 the port DREF before VSS.
+lp_core passes DREF1 after ICOPY3. lp_top joins VCOPY1 and VCOPY3 to the copy
+nets, so the loop bench can open each loop at its sense input.
+
+The pass device and the copy form the second stage of a two-stage loop,
+and XCC1 and XCC3 split its poles. The loop crosses unity near 6.3 MHz
+(stage 1) and 7.1 MHz (stage 3), with the second pole well above. The loop
+gain was measured by Tian's double injection at the sense input (tb/copy_loop.sp,
+row copy_loop_phase_margin), for both copies at both ends of the hold
+range. The table gives the worst of the two holds at each locked corner
+(extracted).
+
+========= ============= ============= ============== ============== ===============
+Corner    PM copy 1     PM copy 3     DC gain copy 1 DC gain copy 3 Gain margin
+========= ============= ============= ============== ============== ===============
+tt        77.8 deg      78.5 deg      58.3 dB        55.4 dB        28.1 dB
+ss_hot    77.3 deg      77.8 deg      57.3 dB        55.6 dB        27.8 dB
+ss_cold   79.2 deg      80.3 deg      60.2 dB        56.8 dB        27.3 dB
+ff_cold   78.4 deg      79.3 deg      58.2 dB        54.4 dB        28.6 dB
+========= ============= ============= ============== ============== ===============
+
+At the crossings of tb/design/crossings.toml (schematic) the least phase
+margin is 76.3 deg (ff_cold_low and ff_cold_low_1v71), and the least DC
+loop gain 37.6 dB (ff_hot_low, ATEST at 1.7 V).
+
+13.4 Copy errors
+----------------
+
+The copy bench (tb/copy.sp) reads each copy with ATEST held at 1.55 and
+1.7 V against 1/100 of its stage's drain current. The table gives the worst
+of the four readings at each locked corner (extracted) and at each crossing
+of tb/design/crossings.toml, which now also holds the cold, low-resistor
+crossings at 1.71 V and the sign-off's reltol of 1e-4.
+
+================== ======================== ============== ==============
+Corner             Conditions               Before (%)     Now (%)
+================== ======================== ============== ==============
+tt                 tt, 1.80 V, 27 C         2.44           0.039
+ss_hot             ss, 1.71 V, 85 C, low    3.70           0.054
+ss_cold            ss, 1.71 V, -20 C, high  3.19           0.058
+ff_cold            ff, 1.89 V, -20 C, high  2.99           0.122
+ff_hot_low         ff, 1.71 V, 85 C, low    1.81           0.429
+ff_cold_low        ff, 1.89 V, -20 C, low   4.61           0.129
+ss_hot_high        ss, 1.71 V, 85 C, high   0.62           0.064
+ss_cold_low        ss, 1.89 V, -20 C, low   6.23           0.090
+ss_cold_low_1v71   ss, 1.71 V, -20 C, low   not run        0.051
+ff_cold_low_1v71   ff, 1.71 V, -20 C, low   not run        0.143
+================== ======================== ============== ==============
+
+The extraction is capacitance only, so these DC figures are the same on
+the schematic to the printed digits. The remaining error is the OTA's
+systematic offset (2 to 5 mV at 1.55 V, where its output sits 0.27 V
+under its load node) and, at ff_hot_low with ATEST at 1.7 V, the loss of
+OTA gain with its output near VDD. The OTA pair and load were first drawn
+at L 0.5, which left an offset of 15 mV and a copy error of 0.36 % at
+ss_cold_low, so they were lengthened to L 2 (stage-3 pair L 1).
+
+13.5 Copy mismatch
+------------------
+
+With the systematic error gone, the spread over mismatch samples is the
+single copy finger's own. Over 8 fixed-seed samples at tt the worst error
+is 17.95 % on the schematic and 25.74 % extracted, against the project's
+20 % of copy_currents_mismatch. The stage-1 copy spreads by 11.6 % (sigma)
+in both, and the stage-3 copy, whose stage runs at twice the current
+density and so at a lower gm/Id, by 4.8 %. The samples are drawn in netlist
+order, and the extracted netlist lists its devices in Magic's order, so
+each copy takes another draw there than on the schematic. The cascoded
+copies on the schematic (the previous sources, same draws) read 16.44 %
+worst, with every sample 2.5 to 3.5 % lower than now, which is the
+systematic error that the loop removed. The spread itself has not moved.
+A finger of 1.2 by 0.18 um at the stage-1 current density spreads by about
+11 %, so the worst of 8 samples lies over 20 % about half of the time, and
+the earlier 14.6 % and 16.0 % (section 8.1) were such draws. The OTA offset
+adds under 0.2 % (a few mV at 0.024 % a mV). The row is missed on the
+extracted stages. A copy that matches better than one finger changes
+either the 1:100 ratio or the copy's likeness to M1, so this is left open
+for the plan.
+
+13.6 Rows with the floorplan's loads
+------------------------------------
+
+Every row of signoff/ladder_pulse.toml that the change can move was run
+again at the four corners (extracted, with the floorplan's loads and
+without the estimates inside lp_bias and lp_test). The table gives each
+figure as *before / now*. Before is the sign-off run of section 8.1. The
+change brings three things together: the 20 kohm reference resistors on D1
+and on SENSE, the floorplan's loads, and the removal of the 10 fF that
+lp_test held on SENSE. The drawn core alone (tb/core.sp) loses 0.09 to
+0.12 dB of average S21 to the resistor on D1 (15.03, 10.90, 16.88 and
+18.62 dB before, 14.93, 10.78, 16.78 and 18.53 dB now, at tt, ss_hot,
+ss_cold and ff_cold), with DRC and LVS of the three cells clean.
+
+========================== ===== =============== =============== =============== ===============
+Row                        Unit  tt              ss_hot          ss_cold         ff_cold
+========================== ===== =============== =============== =============== ===============
+s21_avg_test_on            dB    15.01 / 14.86   10.89 / 10.70   16.85 / 16.71   18.59 / 18.47
+s21_avg_test_off           dB    15.02 / 14.87   10.90 / 10.72   16.87 / 16.73   18.60 / 18.48
+s11_max                    dB    -11.1 / -11.3   -12.2 / -12.4   -11.0 / -11.2   -9.9 / -10.0
+group_delay_variation      ps    4.33 / 4.52     3.43 / 3.61     5.24 / 5.43     5.51 / 5.65
+stability_mu                     1.0346 / 1.0346 1.0396 / 1.0396 1.0313 / 1.0313 1.0308 / 1.0308
+stage1_loop_phase_margin   deg   180 / 180       180 / 180       180 / 180       180 / 180
+supply_power               mW    37.7 / 37.75    \               \               \
+detector_gain_error        dB    0.15 / 0.15     0.88 / 0.87     0.23 / 0.22     0.31 / 0.32
+power_down_current         nA    5.89 / 5.89     5.80 / 5.92     4.80 / 4.82     5.71 / 5.71
+copy_currents              %     2.44 / 0.039    3.70 / 0.054    3.19 / 0.058    2.99 / 0.122
+flatness                   dB    0.85 / 0.92     0.76 / 0.70     1.37 / 1.45     1.32 / 1.39
+s22_max                    dB    -10.4 / -10.8   -10.2 / -10.6   -10.1 / -10.5   -10.6 / -10.7
+========================== ===== =============== =============== =============== ===============
+
+The supply power is the worst SEL state with TEST_EN high, and the OTA
+tails add about 5 uW while a copy is read. The stage-1 loop keeps no
+crossing, with 33.1 dB or more of gain margin. Over 8 samples at tt the
+worst detector error is 0.36 dB, and 1.26 dB at ss_hot (sample 8).
+
+The wake-up time moves by under 1 ns: 309.9, 270.3, 366.5 and 330.3 ns at
+tt, ss_hot, ss_cold and ff_cold (310.6, 271.0, 367.2 and 330.9 ns before),
+with the settled output 0.12 to 0.18 dB lower, as S21.
+
+13.7 Failures met
+-----------------
+
+OTA offset at L 0.5. With the OTA pair and load at L 0.5, the copy of
+stage 1 at ss_cold_low read 0.36 % low with its drain 15 mV under D1. The
+OTA output sits near 0.89 V there while its diode node sits at 1.31 V, and
+at L 0.5 the OTA's gain of about 30 turns that difference into the offset.
+Fix: L 2 for the pair and load of OTA1 and the load of OTA3, and L 1 for
+the lvt pair of OTA3. The offset is now 2.7 mV and the error 0.09 %.
+
+Probe sources that never moved. The first copy-loop deck wrote
+``alter @VPROBE$copy[acmag] = 1``, which ngspice accepts and applies to no
+source, so every record was zero. The post script refused the run (a
+forward-side record is zero). Fix: ``@VPROBE$copy{}[acmag]``. In the same
+deck ``$hold.txt`` was read as one variable name, because ngspice names may
+hold dots, and a vector made before the first ``ac`` was gone once that
+analysis opened a new plot. The file names are written ``$hold{}.txt``, and
+the supply level is kept in a control variable (``set``).
+
+Hold levels rounded in the datasheet. The datasheet generator printed the
+hold levels with one decimal, which would give 1.55 V as 1.6 V. They are now
+printed as read from the copy deck. The sleep bench's figures
+atest_1v4_ua and atest_1v7_ua are now atest_low_ua and atest_high_ua, since
+the lower hold is 1.55 V.
+
+Copy mismatch over 20 %. See section 13.5. This is recorded, not mended.
+
+Sleep current at ff_hot_low with ATEST at 1.7 V. The sleep bench at that
+crossing (extracted) gives 7.71 nA worst, with ATEST open, against 7.13 nA
+before, but its 1.7 V block reads -34.5 nA in every window. Asleep, the
+tester feeds ATEST 212 nA at 1.7 V and 156 nA at 1.55 V through the off
+transmission gates, the pass devices and the copies to VSS. The cascoded
+copies on the schematic took 173 nA at 1.7 V and 141 nA at 1.4 V there, so
+that path is not new. ICOPY1 still charges 19 us after the hold is applied,
+and XCC1 couples that slope onto GATE1, whose pull-up returns about 34 nA
+to VDD. The row is met, because the worst window is the open block, but at
+this crossing the 1.7 V block does not show its settled leakage. This is
+recorded, not mended. The locked corners read 1.5 to 2.2 nA in that block.

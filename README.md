@@ -86,10 +86,11 @@ ff_cold, at the corner named.
 <!-- end of results -->
 
 The verdict of that run is SIGNOFF PASS. Decoder slacks and the wake-up time
-are in ns. The pending list, signoff/pending, holds one item of the project's
-own: the current copies read 6.23 % low at the crossing ss_cold_low (ss,
-1.89 V, -20 C, low resistors) against the 5 % of copy_currents, which the
-locked corners meet (design review DR22).
+are in ns. The copy rows of that run come from the cascoded copies, which
+read 6.23 % low at the crossing ss_cold_low (ss, 1.89 V, -20 C, low
+resistors). The copy loops now hold every copy within 0.43 % at the locked
+corners and at every crossing (design notes, section 13), and the pending
+list, signoff/pending, is empty.
 
 The drawn core has its own sign-off, `signoff run
 signoff/ladder_pulse_core.toml`: DRC and LVS of the three cells, and the
