@@ -1422,7 +1422,9 @@ The copy bench (tb/copy.sp) reads each copy with ATEST held at 1.55 and
 1.7 V against 1/100 of its stage's drain current. The table gives the worst
 of the four readings at each locked corner (extracted) and at each crossing
 of tb/design/crossings.toml, which now also holds the cold, low-resistor
-crossings at 1.71 V and the sign-off's reltol of 1e-4.
+crossings at 1.71 V and the sign-off's reltol of 1e-4. Before is the
+cascoded copies on the previous sources (extracted, the crossings at
+ngspice's default reltol).
 
 ================== ======================== ============== ==============
 Corner             Conditions               Before (%)     Now (%)
