@@ -17,8 +17,9 @@ RSEL0   sel0_src sel0 1k
 VPD     pd       0  dc 0
 
 * ---------------------------------------------------------------- tester on ATEST
-* While a current copy is selected the tester holds ATEST at 1.5 V.
-VHOLD   hold     0  dc 1.5
+* While a current copy is selected the tester holds ATEST at 1.55 V, the
+* bottom of its range.
+VHOLD   hold     0  dc 1.55
 SHOLD   atest hold relay_on 0 relay
 VRELAY  relay_on 0  pwl(0 0 1.0u 0 1.001u 1 1.2u 1 1.201u 0)
 .model relay sw vt=0.5 vh=0.1 ron=10 roff=1e12

@@ -17,8 +17,9 @@ RSEL0   sel0_src sel0 1k
 VPD     pd       0  dc 0
 
 * ---------------------------------------------------------------- tester on ATEST
-* The tester holds ATEST at 0.9 V while a current copy is selected.
-VHOLD   hold     0  dc 0.9
+* The tester holds ATEST at the bottom of its 1.55 to 1.7 V range while a
+* current copy is selected.
+VHOLD   hold     0  dc 1.55
 SHOLD   atest hold relay_on 0 relay
 VRELAY  relay_on 0  pwl(0 0 2.4u 0 2.401u 1 2.8u 1 2.801u 0)
 .model relay sw vt=0.5 vh=0.1 ron=10 roff=1e12
