@@ -1792,7 +1792,8 @@ printed as read from the copy deck. The sleep bench's figures
 atest_1v4_ua and atest_1v7_ua are now atest_low_ua and atest_high_ua, since
 the lower hold is 1.55 V.
 
-Copy mismatch over 20 %. See section 15.5. This is recorded, not mended.
+Copy mismatch over 20 %. See sections 15.5 and 15.8. Three attempts are
+recorded there, and none holds both copy rows.
 
 Sleep current at ff_hot_low with ATEST at 1.7 V. The sleep bench at that
 crossing (extracted) gives 7.71 nA worst, with ATEST open, against 7.13 nA
@@ -1805,3 +1806,132 @@ and XCC1 couples that slope onto GATE1, whose pull-up returns about 34 nA
 to VDD. The row is met, because the worst window is the open block, but at
 this crossing the 1.7 V block does not show its settled leakage. This is
 recorded, not mended. The locked corners read 1.5 to 2.2 nA in that block.
+
+15.8 Copy mismatch attempts
+---------------------------
+
+The kit models mismatch of nfet_01v8 as a threshold shift alone, drawn once
+per instance, with a Pelgrom constant of 3.356 mV um scaled by a geometry
+factor (the matching constants and the nfet_01v8 subcircuit of the kit's
+continuous models).
+
+    sigma(Vth) = 3.356 mV um x F(w, l) / sqrt(w l mult)
+
+    F(w, l) = (0.064 / l + 0.992) (0.245 / w + 0.965) (0.056 / (w l) + 0.999)
+
+The same factor multiplies the process corner's threshold shift
+(15 mV at ss and ff), so two devices track each other over the corners only
+if they have the same finger width and length. The model has no gradient
+term and no mobility mismatch.
+
+For one finger of 1.2 by 0.18 um, F is 1.98 and sigma(Vth) is 14.3 mV.
+M1, written as 100 such fingers with mult 100, has 1.43 mV. At tt the
+copy sits at VGS 0.917 V with its drain held at 1.187 V and carries
+44.9 uA, and a 1 mV step on its gate moves the current by 0.72 %, so its
+gm/Id is 7.2 per volt. The copy error therefore has a sigma of
+7.2 x sqrt(14.3^2 + 1.43^2) mV, or 10.3 %. The runs below give 11.2 to
+11.6 % over their 8 samples, within the spread of a sigma taken from 8
+samples (about a quarter). The stage-3 copy
+(1.6 by 0.18 um at twice the current density) reads 4.2 to 4.8 %.
+
+The row fails if any of 8 samples lies outside 20 %. With sigma at 10.3 %,
+one sample lies inside with a probability of 0.948 and all eight with 0.65.
+At 11.5 % that falls to 0.50. The median worst of 8 is 1.73 sigma, 18 to
+20 %, so the 14.6 %, 16.0 %, 17.95 % and 25.74 % recorded so far are all
+ordinary draws of one design. A worst of 8 held under 20 % with a
+probability of 0.95 needs a sigma of 7.3 % or less, and 0.99 needs 6.2 %.
+With the finger, its gm/Id and the 1:100 ratio all fixed, that means
+averaging two fingers for 0.95, and three or four for 0.99.
+
+Changing the order of the netlist changes which draw each copy takes (the
+schematic and the extraction take different draws, section 15.5). That
+changes no design and was not used.
+
+Every attempt below was run with lp_stage1 as schematic, because the
+extraction is capacitance only and leaves the DC copy figures unchanged
+to the printed digits (section 15.4). lp_stage2 and lp_stage3 are
+extracted, lp_bias is extracted at the locked corners and schematic at
+the crossings (as tb/design/crossings.toml has it), and lp_test is
+schematic. Only the draws move between the schematic and the
+extraction. No attempt meets copy_currents, so none was drawn. The
+schematic of lp_stage1 runs first for comparison. The worst of its 8
+samples at tt is 19.05 % (sample 6, +18.99 %, the stage-1 copy), against
+25.35 % with the stage extracted (sample 5, -25.35 %, the same copy).
+
+Attempt 1, longer channel. XM1C becomes one device of 1.708 by 0.36 um,
+with the width set for 1:100 at tt. F falls to 1.41, sigma(Vth) to 6.0 mV
+and gm/Id to 6.4 per volt, so the stage-1 copy spreads by 4.2 % and the
+worst of 8 at tt is 9.45 % (the stage-3 copy). The copy no longer
+tracks M1. Its corner shift of threshold is 0.71 of M1's, and the kit's
+model bins for the two lengths differ in DIBL, mobility and saturation
+velocity. It reads 20.2 % high at ss_cold and 19.9 % low at ff_hot_low. A
+sweep of single devices at the stage's own bias (lengths 0.20, 0.22,
+0.25, 0.30 and 0.36 um, each width set for 1:100 at tt) found no length
+that holds 5 %. At 0.20 um, in M1's own model bin, the copy already
+reads 10.9 % low at ff_cold_low, while its sigma(Vth) falls by only 16 %.
+
+Attempt 2, stacked fingers. XM1C becomes four fingers of 1.395 by
+0.18 um, two in parallel over two in parallel, with the middle node
+shared. The length and the short-channel behaviour are M1's, and four
+draws average. Fingers of 1.2 um gave 0.836 of the 1:100 current at tt,
+so the width was set to 1.395 um. The stage-1 copy spreads by 3.9 % and
+the worst of 8 at tt is 9.38 % (the stage-3 copy), but the copy reads
+10.1 % low at ff_cold and 12.5 % low at ff_cold_low. The source of the
+upper pair sits about 80 mV above VSS, so that pair has body bias and a
+lower VGS and VDS than M1, and the stack shares velocity saturation and
+DIBL differently from one finger, so its ratio moves with process and temperature. Its fingers
+fall in M1's model bin, so the error is the stack's own.
+
+Attempt 3, split fingers. XM1C becomes two fingers of 0.53 by 0.18 um,
+one at each end of M1's row. In silicon this would cancel a linear
+gradient along the row, but the kit has no gradient, and the same area
+cut into narrow fingers raises F to 3.05. Each finger has 33 mV and the
+pair 23 mV, so the stage-1 copy spreads by 14.1 % and the worst of 8 at
+tt is 20.74 %. Narrow fingers also take a larger corner shift than M1's
+1.2 um fingers, and the copy reads 14.6 % low at ss_hot and 16.7 % high
+at ff_cold.
+
+The table gives copy_currents (worst of the four readings, in %) at the
+four locked corners and at each crossing of tb/design/crossings.toml, and
+the worst of the 8 samples at tt with the sigma of the stage-1 copy. One
+finger is the kept design, run as the attempts were, with lp_stage1 as
+schematic.
+
+===================== =========== =========== =========== ===========
+Corner                One finger  Attempt 1   Attempt 2   Attempt 3
+===================== =========== =========== =========== ===========
+tt                    0.041       0.139       0.079       0.100
+ss_hot                0.054       3.86        4.96        14.58
+ss_cold               0.058       20.17       5.19        12.35
+ff_cold               0.123       11.02       10.05       16.68
+ff_hot_low            0.428       19.88       4.79        10.61
+ff_cold_low           0.130       14.54       12.50       16.17
+ss_hot_high           0.064       5.78        6.31        14.52
+ss_cold_low           0.089       14.59       1.98        12.72
+ss_cold_low_1v71      0.052       17.55       3.69        12.51
+ff_cold_low_1v71      0.142       10.76       9.87        16.82
+tt, worst of 8        19.05       9.45        9.38        20.74
+tt, sigma of copy 1   11.2        4.2         3.9         14.1
+===================== =========== =========== =========== ===========
+
+The signs of attempts 1 and 3 are opposite, because a larger F follows the
+corner further. A mix of wide and narrow parts could be fitted to cancel
+at these corners, but it would rest on the kit's fitted scaling rather
+than on matching and was not tried.
+
+Only fingers identical to M1's, at M1's VGS and VDS, track it at every
+corner, and each carries 1/100 of the stage current. A copy that meets
+both rows must therefore average several such fingers and divide their
+sum by a ratio of well-matched devices before ATEST, for example
+long-channel mirrors fed from VDD with the summed fingers' drain still
+held at D1. That is a new circuit between lp_stage1 and lp_test with its own
+headroom at ss_cold_low and a loop of its own, so it is a change of the
+architecture and was not built. lp_stage1 keeps its single copy finger
+(ip/lp_stage1.spice and layout/lp_stage1.tcl unchanged), copy_currents
+holds within 0.43 % everywhere, and copy_currents_mismatch is missed on
+the extracted stages (25.35 % at tt, sample 5, with lp_test as
+schematic).
+
+With the kept design the core bench (tb/core.sp, extracted) reads 14.92,
+10.76, 16.76 and 18.53 dB of average S21 at tt, ss_hot, ss_cold and
+ff_cold, and LVS of the three stage cells passes.
