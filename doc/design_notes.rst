@@ -644,7 +644,8 @@ above zero. The planted fault of the model (tests/faults/
 bias_stage1_replica_multiplier.patch, the stage-1 replica entered ten times
 too wide) takes the model's band average to 1.46 dB at ss_hot and below 8 dB
 at two of the four corners, so the row model_s21_avg fails while
-model_agreement still holds.
+model_agreement still holds. Once lp_bias was drawn this fault no longer
+reached the simulator and was replaced (section 13.6).
 
 10. Decoder flow
 ================
@@ -1271,7 +1272,7 @@ ff_cold  4.705 3.697 12.226    4.726 3.707 12.172
 At tt the three currents lie 0.02, 0.18 and 0.07 % above their targets.
 Every saturation margin of design_bias stays positive at the four corners
 after the change. The least are MN0 and MN1 at ss_hot (61 mV) and the top
-PMOS devices at ss_cold (81 to 85 mV), as before, and every |Vdsat| of the
+PMOS devices at ss_cold (81 to 85 mV), as before, and every \|Vdsat\| of the
 PMOS sources is 0.144 V or less. The supply sweep of 1.6 to 1.95 V moves
 each RF current by 0.08 % or less.
 
@@ -1335,3 +1336,47 @@ The first drawing put each PX bus 0.1 um from the ends of the source strips
 above it and of the drain strips below it (1,227 Magic errors). The bus now
 keeps 0.2 um from both. The unused gate pad of each single-finger device was
 under the metal1 minimum area, so both pads are widened to 0.6 um.
+
+13.6 Planted circuit faults in the drawn block
+----------------------------------------------
+
+The benches simulate the folded extraction of lp_bias, so a patch to
+ip/lp_bias.spice alone never reaches them. Each circuit fault of
+signoff/ladder_pulse.toml therefore makes one slip in both the schematic
+and layout/lp_bias.tcl, and its build ``make build/merged/lp_bias.spice``
+draws the GDS again, extracts it (the extraction runs the match, which
+holds because both views carry the slip) and folds the fingers. A build
+that fails is no catch: the layout fault given ``make layout merged``
+stops in the extraction and is reported as an error, so that fault keeps
+``make layout`` and is caught by lvs. Each slip removes or misroutes a bias
+and lies in its own part of the block.
+
+The table below gives each fault's row at every corner, from
+``signoff run --only faults`` with lp_bias and the stages extracted and
+lp_test schematic. Without a fault the same runs read 14.99, 10.85, 16.82
+and 18.59 dB for s21_avg_test_on, 15.04, 10.89, 16.88 and 18.65 dB for
+model_s21_avg, and 6.3, 6.0, 5.1 and 5.8 nA for power_down_current.
+
+========================== ============================== ====================== ======== ======== ======== ========
+Fault                      Slip                           Row                    tt       ss_hot   ss_cold  ff_cold
+========================== ============================== ====================== ======== ======== ======== ========
+bias_gp_clamp_on_sleep     GP clamp XSPP gated by SLEEP   s21_avg_test_on (dB)   -58.79   -59.50   -58.71   -58.11
+bias_stage2_filter_on_ns1  Rf2 tapped from NS1, not REP2  model_s21_avg (dB)     -17.05   -20.20   -15.94   -14.42
+bias_gc_leg_switch_on_vdd  GC leg switch XSN2 gated by    power_down_current     44.56    44.59    44.01    45.02
+                           VDD, as XSN0                   (uA)
+========================== ============================== ====================== ======== ======== ======== ========
+
+The model's fault must leave every stage gate under the mirrors' control,
+because the model takes each stage's supply coefficients from a VDD step
+and an IREF step and stops when the two move a stage alike. A stage-1
+replica moved to REP2, which lets REP1 rise to VDD, and a stage-1 source
+moved away from REP1 both stopped the model bench at that check. A stage
+switched off at the input is not enough either: with Rf1 tapped from NS1 the
+model's average is -0.25 dB at tt and 1.77 dB at ff_cold, because R1 still
+carries the input to D1. Rf1 tapped from NG missed ff_cold by 1.4 dB
+(6.64 dB), and half of the stage-3 source moved into REP1 raised the
+current of M1 without lowering the gain (14.63 dB at tt). These trial
+figures are from ``signoff sim`` of the model bench on patched copies with
+lp_bias extracted. With Rf2 on NS1 the gate of M2 sits at 0.25 V (tt) to
+0.28 V (ff_cold), NS1 still follows IREF, and model_agreement also exceeds
+1 dB at ss_hot (1.14 dB).

@@ -219,9 +219,9 @@ those of DR12 and DR13 from the run of 2026-12-23.
      - Model fault and the model's own row.
      - Row model_s21_avg (8 dB) holds 10.92 dB or more on the extracted
        stages, with model_agreement 0.062 dB or less. The fault
-       bias_stage1_replica_multiplier takes the model's average to
-       1.46 dB at ss_hot and is caught by model_s21_avg (design notes
-       section 9.6).
+       bias_stage2_filter_on_ns1, made in the schematic and the drawing of
+       lp_bias, takes the model's average to -14.42 dB or less at every
+       corner and is caught by model_s21_avg (design notes section 13.6).
    * - DR14
      - FB was not in the stage-1 port list, so a drawn R1 tied to D inside
        the cell would fail LVS or lose the loop bench.
@@ -316,11 +316,11 @@ corner and from the sign-off run of 2026-12-23, with the stages extracted
        stack still holds it off, so it would not be caught.
      - serious
      - The power-down fault puts the gate of the cascode-gate leg switch
-       on SLEEP instead of AWAKE, so asleep MN2 draws its 40 uA from VDD
+       on VDD instead of AWAKE, so asleep MN2 draws about 44 uA from VDD
        through the GC clamp.
-     - Fault bias_gc_leg_switch_phase against row power_down_current.
-     - Caught at every corner of the sign-off run of 2026-12-23: 44.2 to
-       45.0 uA against 1 uA.
+     - Fault bias_gc_leg_switch_on_vdd against row power_down_current.
+     - Caught at every corner with lp_bias extracted: 44.0 to 45.0 uA
+       against 1 uA (design notes section 13.6).
    * - DR21
      - The 30 pF filters set both the wake-up time and most of lp_bias's
        MIM area, more than the ripple row needs.
