@@ -308,6 +308,293 @@ proc lp_test_tg {name n_w n_nf p_w p_nf x y} {
     return [list $n_link $p_link [lindex $p_box 2] $y_signal]
 }
 
+# ---------------------------------------------------------------- copy-loop devices
+# A kit MOS with both gate contacts and its ring. Magic's box is 0.055 um
+# wider than the drawn nfet, so for both types the end strip lies 0.835 um
+# inside it and the ring centre 0.265 um. The gate pads start 0.16 (nfet)
+# or 0.205 um (pfet) beyond the diffusion.
+proc lp_test_mos {name model x y w l nf} {
+    lassign [device $name $model [lp_test_snap $x] [lp_test_snap $y] w $w l $l nf $nf guard 1] x1 y1 x2 y2
+    if {[string match *pfet* $model]} {
+        lassign {0.835 0.205 0.265} edge pad ring
+    } else {
+        lassign {0.835 0.16 0.265} edge pad ring
+    }
+    return [dict create x1 $x1 y1 $y1 x2 $x2 y2 $y2 w $w l $l nf $nf \
+        strip [expr {$x1 + $edge}] pitch [expr {($x2 - $x1 - 2 * $edge) / $nf}] \
+        yc [expr {($y1 + $y2) / 2.0}] pad $pad ring $ring]
+}
+
+proc lp_test_strip_x {device k} {
+    expr {[dict get $device strip] + $k * [dict get $device pitch]}
+}
+
+proc lp_test_finger_x {device k} {
+    expr {[dict get $device strip] + ($k + 0.5) * [dict get $device pitch]}
+}
+
+# Strip k on metal2: a column of via1 cuts on the widened strip, and metal2
+# from the strip to y. Returns the strip's x and its lower end.
+proc lp_test_mos_strip {device k y} {
+    set x [lp_test_strip_x $device $k]
+    set half [expr {[dict get $device w] / 2.0}]
+    set bottom [expr {[dict get $device yc] - $half}]
+    set top [expr {[dict get $device yc] + $half}]
+    set cuts [expr {max(1, int(($half * 2 - 0.06) / 0.36))}]
+    set first [expr {$bottom + ($half * 2 - 0.36 * $cuts + 0.04) / 2.0}]
+    lp_test_rect m1 [expr {$x - 0.13}] $bottom [expr {$x + 0.13}] $top
+    for {set cut 0} {$cut < $cuts} {incr cut} {
+        set cut_y [expr {$first + 0.36 * $cut}]
+        lp_test_via via1 [expr {$x - 0.13}] $cut_y [expr {$x + 0.13}] [expr {$cut_y + 0.32}]
+    }
+    lp_test_rect m2 [expr {$x - 0.13}] [expr {min($y, $bottom)}] [expr {$x + 0.13}] [expr {max($y, $top)}]
+    return [list $x $bottom]
+}
+
+# Gate bar over the pad row (top 1, bottom -1) of every finger, from the
+# first finger to x_end. Returns the row's lower and upper edge.
+proc lp_test_gate_bar {device side x_end} {
+    set inner [expr {[dict get $device w] / 2.0 + [dict get $device pad]}]
+    set yc [dict get $device yc]
+    if {$side > 0} {
+        set y1 [expr {$yc + $inner}]
+    } else {
+        set y1 [expr {$yc - $inner - 0.23}]
+    }
+    set x1 [expr {[lp_test_finger_x $device 0] - [dict get $device l] / 2.0 + 0.02}]
+    lp_test_rect m1 $x1 $y1 $x_end [expr {$y1 + 0.23}]
+    return [list $y1 [expr {$y1 + 0.23}]]
+}
+
+# ---------------------------------------------------------------- channel
+# The copy loops are wired through metal3 tracks between the pass devices
+# and the OTAs. A drop is metal2 with a via2 onto its track, a rise is
+# metal4 with a via3, and the two never share an x.
+proc lp_test_drop {net x y} {
+    global lp_test_track lp_test_reach
+    set track [dict get $lp_test_track $net]
+    lp_test_rect m2 [expr {$x - 0.13}] [expr {min($y, $track)}] [expr {$x + 0.13}] [expr {max($y, $track)}]
+    lp_test_via via2 [expr {$x - 0.32}] [expr {$track - 0.32}] [expr {$x + 0.32}] [expr {$track + 0.32}]
+    dict lappend lp_test_reach $net $x
+}
+
+proc lp_test_rise {net x y {half 0.32}} {
+    global lp_test_track lp_test_reach
+    set track [dict get $lp_test_track $net]
+    lp_test_rect m4 [expr {$x - $half}] [expr {min($y, $track) - 0.32}] [expr {$x + $half}] [expr {max($y, $track) + 0.32}]
+    lp_test_via via3 [expr {$x - 0.32}] [expr {$track - 0.32}] [expr {$x + 0.32}] [expr {$track + 0.32}]
+    dict lappend lp_test_reach $net $x
+}
+
+proc lp_test_tracks {} {
+    global lp_test_track lp_test_reach
+    dict for {net xs} $lp_test_reach {
+        set y [dict get $lp_test_track $net]
+        lp_test_rect m3 [expr {[tcl::mathfunc::min {*}$xs] - 0.4}] [expr {$y - 0.4}] \
+            [expr {[tcl::mathfunc::max {*}$xs] + 0.4}] [expr {$y + 0.4}]
+    }
+}
+
+# Ring corner of a device to the track of net, through a metal2 jog to the
+# left of the device, clear of its strips.
+proc lp_test_ring_drop {x1 y1 ring net} {
+    set cx [expr {$x1 + $ring}]
+    set cy [expr {$y1 + $ring}]
+    lp_test_via mcon [expr {$cx - 0.085}] [expr {$cy - 0.085}] [expr {$cx + 0.085}] [expr {$cy + 0.085}]
+    lp_test_via via1 [expr {$cx - 0.16}] [expr {$cy - 0.16}] [expr {$cx + 0.16}] [expr {$cy + 0.16}]
+    lp_test_rect m2 [expr {$x1 - 0.75}] [expr {$cy - 0.16}] [expr {$cx + 0.16}] [expr {$cy + 0.16}]
+    lp_test_drop $net [expr {$x1 - 0.6}] $cy
+}
+
+# ---------------------------------------------------------------- OTA devices
+# One OTA device with its ring: strips, gate and ring each dropped to their
+# tracks. Strip nets run from the left; the gate is taken from the bottom
+# pads.
+proc lp_test_ota_mos {name model x y w l strips gate ring_net} {
+    set nf [expr {[llength $strips] - 1}]
+    set device [lp_test_mos $name $model $x $y $w $l $nf]
+    for {set k 0} {$k <= $nf} {incr k} {
+        lassign [lp_test_mos_strip $device $k [dict get $device yc]] strip bottom
+        lp_test_drop [lindex $strips $k] $strip $bottom
+    }
+    set last [lp_test_finger_x $device [expr {$nf - 1}]]
+    lassign [lp_test_gate_bar $device -1 [expr {$last + $l / 2.0 - 0.02}]] pad_y1 pad_y2
+    lp_test_gate_bar $device 1 [expr {$last + $l / 2.0 - 0.02}]
+    set gate_x [lp_test_finger_x $device 0]
+    lp_test_via via1 [expr {$gate_x - 0.16}] [expr {$pad_y2 - 0.32}] [expr {$gate_x + 0.16}] $pad_y2
+    lp_test_drop $gate $gate_x [expr {$pad_y2 - 0.16}]
+    lp_test_ring_drop [dict get $device x1] [dict get $device y1] [dict get $device ring] $ring_net
+    return $device
+}
+
+# A one-finger switch (nfet, source right) or pull-up (pfet, source left)
+# at l 0.15, its source tied to its ring, the gate brought out right of the
+# ring on metal1.
+proc lp_test_ota_switch {name gencell x y drain gate ring_net} {
+    lassign [lp_test_finger $name $gencell 1 $x $y] box diff top_pad
+    lassign $box x1 y1 x2 y2
+    if {[string match pfet* $gencell]} {
+        lp_test_rect li [expr {$x + 0.18}] [expr {$y + 1.4}] [expr {$x + 0.92}] [expr {$y + 1.8}]
+        set strip [expr {$x + 1.275}]
+        set via_y [expr {$y + 1.4}]
+    } else {
+        lp_test_rect li [expr {$x + 1.19}] [expr {$y + 1.2}] [expr {$x + 1.93}] [expr {$y + 1.4}]
+        set strip [expr {$x + 0.835}]
+        set via_y [expr {$y + 1.11}]
+    }
+    lp_test_strip_via $strip $via_y
+    lp_test_drop $drain $strip $via_y
+
+    # gate pads, the lower one out past the ring
+    lp_test_rect m1 [expr {$x + 0.7}] [expr {$y + $top_pad}] [expr {$x + 1.41}] [expr {$y + $top_pad + 0.23}]
+    lp_test_rect m1 [expr {$x + 0.7}] [expr {$y + 0.66}] [expr {$x2 + 0.45}] [expr {$y + 0.89}]
+    lp_test_via via1 [expr {$x2 + 0.13}] [expr {$y + 0.6}] [expr {$x2 + 0.45}] [expr {$y + 0.92}]
+    lp_test_drop $gate [expr {$x2 + 0.29}] [expr {$y + 0.76}]
+    lp_test_ring_drop $x1 $y1 0.265 $ring_net
+    return $box
+}
+
+# ---------------------------------------------------------------- pass device
+# Sixteen or 32 fingers of 4 um at l 0.35: even strips (the copy drain) up
+# to a metal2 bus above the ring, odd strips (PASS) down to y_pass. Both
+# gate rows are joined and taken up on metal4, and so are the drain bus and
+# the ring (VDD).
+proc lp_test_pass {name nf x y copy gate y_pass pass_via} {
+    set device [lp_test_mos $name sky130_fd_pr__pfet_01v8_lvt $x $y 4 0.35 $nf]
+    lassign [list [dict get $device x1] [dict get $device y1] [dict get $device x2] [dict get $device y2]] x1 y1 x2 y2
+    set bus_y [expr {$y2 + 0.6}]
+    for {set k 0} {$k <= $nf} {incr k} {
+        if {$k % 2 == 0} {
+            lp_test_mos_strip $device $k [expr {$bus_y + 0.2}]
+        } else {
+            lassign [lp_test_mos_strip $device $k $y_pass] strip
+            if {$pass_via} {
+                lp_test_rect m2 [expr {$strip - 0.32}] [expr {$y_pass - 0.32}] [expr {$strip + 0.32}] [expr {$y_pass + 0.32}]
+                lp_test_via via2 [expr {$strip - 0.32}] [expr {$y_pass - 0.32}] [expr {$strip + 0.32}] [expr {$y_pass + 0.32}]
+            }
+        }
+    }
+    set last [lp_test_strip_x $device $nf]
+    set gate_x [expr {$last + 0.76}]
+    set drain_x [expr {$last + 2.0}]
+    lp_test_rect m2 [expr {[lp_test_strip_x $device 0] - 0.13}] [expr {$bus_y - 0.2}] [expr {$drain_x + 0.32}] [expr {$bus_y + 0.2}]
+    lp_test_stack m2 m4 $drain_x $bus_y
+    lp_test_rise $copy $drain_x $bus_y
+
+    # gate rows, joined right of the last strip
+    lassign [lp_test_gate_bar $device -1 [expr {$gate_x + 0.2}]] low_y1
+    lassign [lp_test_gate_bar $device 1 [expr {$gate_x + 0.2}]] high_y1 high_y2
+    lp_test_rect m1 [expr {$gate_x - 0.2}] $low_y1 [expr {$gate_x + 0.2}] $high_y2
+    set gate_y [dict get $device yc]
+    lp_test_stack m1 m4 $gate_x $gate_y
+    lp_test_rise $gate $gate_x $gate_y
+
+    # ring to VDD
+    set cx [expr {$x1 + 0.265}]
+    set cy [expr {$y2 - 0.265}]
+    lp_test_via mcon [expr {$cx - 0.085}] [expr {$cy - 0.085}] [expr {$cx + 0.085}] [expr {$cy + 0.085}]
+    lp_test_via via1 [expr {$cx - 0.16}] [expr {$cy - 0.16}] [expr {$cx + 0.16}] [expr {$cy + 0.16}]
+    lp_test_rect m2 [expr {$x1 - 0.92}] [expr {$cy - 0.16}] [expr {$cx + 0.16}] [expr {$cy + 0.16}]
+    lp_test_stack m2 m4 [expr {$x1 - 0.6}] $cy
+    lp_test_rise VDD [expr {$x1 - 0.6}] $cy
+    return $device
+}
+
+# ---------------------------------------------------------------- copy loops
+# Loop 3 takes the left half of the area and loop 1 the right: pass devices
+# at the bottom, the track channel, the OTAs, and the four MIMs on top.
+proc lp_test_loops {x0} {
+    upvar #0 lp_test_points points
+    global lp_test_track lp_test_reach
+    set lp_test_reach [dict create]
+    set lp_test_track [dict create \
+        VSS    22.0  VDD    23.5  ICOPY3 20.8  VCOPY3 19.6  IBT    18.4 \
+        GATE3  17.2  GATE1  17.2  OTA3   16.0  OTA1   16.0  TAIL3  14.8 \
+        TAIL1  14.8  SW3    13.6  SW1    13.6  REF3   12.4  DREF1  12.4 \
+        SI3    11.2  SI1    11.2  ICOPY1 10.0  VCOPY1 8.8]
+    set right [expr {$x0 + 79.4}]
+    set points(loop_right) $right
+
+    # ---------------------------------------------------------- pass devices
+    set y_pass 0.5
+    set xp3 [lp_test_pass XPS3 32 [expr {$x0 + 2.0}] $y_pass ICOPY3 GATE3 [expr {$points(pass3_y) + 0.3}] 0]
+    set xp1 [lp_test_pass XPS1 16 [expr {$x0 + 42.0}] $y_pass ICOPY1 GATE1 $points(pass1_y) 1]
+    set points(pass3_end) [expr {[lp_test_strip_x $xp3 31] + 0.13}]
+    set points(pass1_end) [expr {[lp_test_strip_x $xp1 15] + 0.32}]
+
+    # ---------------------------------------------------------- OTAs
+    # Each input pair and each load pair is drawn as two equal devices side
+    # by side in one orientation.
+    set y_ota 26.2
+    foreach {loop x pair_model pair_l pair_nf} [list 3 [expr {$x0 + 3.0}] sky130_fd_pr__nfet_01v8_lvt 1 2 \
+                                                    1 [expr {$x0 + 42.0}] sky130_fd_pr__nfet_01v8 2 1] {
+        set plus  [lrepeat [expr {$pair_nf + 1}] OTA$loop]
+        set minus [lrepeat [expr {$pair_nf + 1}] GATE$loop]
+        for {set k 1} {$k <= $pair_nf} {incr k 2} {
+            lset plus $k TAIL$loop
+            lset minus $k TAIL$loop
+        }
+        set device [lp_test_ota_mos XA${loop}T sky130_fd_pr__nfet_01v8 $x $y_ota 5 1 [list TAIL$loop SW$loop] IBT VSS]
+        set x [expr {[dict get $device x2] + 1.8}]
+        set box [lp_test_ota_switch XA${loop}S nfet_01v8 $x $y_ota SW$loop SI$loop VSS]
+        set x [expr {[lindex $box 2] + 1.8}]
+        set device [lp_test_ota_mos XA${loop}P $pair_model $x $y_ota 5 $pair_l $plus VCOPY$loop VSS]
+        set x [expr {[dict get $device x2] + 1.8}]
+        set gate_net [expr {$loop == 1 ? "DREF1" : "REF3"}]
+        set device [lp_test_ota_mos XA${loop}N $pair_model $x $y_ota 5 $pair_l $minus $gate_net VSS]
+        set x [expr {[dict get $device x2] + 2.5}]
+        set device [lp_test_ota_mos XA${loop}L sky130_fd_pr__pfet_01v8_lvt $x $y_ota 5 2 [list OTA$loop VDD] OTA$loop VDD]
+        set x [expr {[dict get $device x2] + 1.8}]
+        set device [lp_test_ota_mos XA${loop}M sky130_fd_pr__pfet_01v8_lvt $x $y_ota 5 2 [list GATE$loop VDD] OTA$loop VDD]
+        set x [expr {[dict get $device x2] + 1.8}]
+        lp_test_ota_switch XA${loop}U pfet_01v8 $x $y_ota GATE$loop SI$loop VDD
+    }
+
+    # ---------------------------------------------------------- MIMs
+    # Filters with their bottom plates on VSS, compensation with the bottom
+    # plate on the copy drain. Each plate leaves on metal4: the top plate
+    # from its lower edge, the bottom plate from the generator's own strip.
+    set y_mim 34.2
+    set mim_pitch 19.86
+    foreach {name top bottom} {XCF3 REF3 VSS XCC3 GATE3 ICOPY3 XCC1 GATE1 ICOPY1 XCF1 DREF1 VSS} index {0 1 2 3} {
+        set x [expr {$x0 + $index * $mim_pitch}]
+        device $name sky130_fd_pr__cap_mim_m3_1 [lp_test_snap $x] $y_mim w 16 l 16
+        lp_test_rise $top [expr {$x + 8.0}] [expr {$y_mim + 1.0}]
+        lp_test_rise $bottom [expr {$x + 17.6}] [expr {$y_mim + 1.0}] 0.24
+        if {$name eq "XCF3"} {
+            set points(ref3_entry) [expr {$x + 1.0}]
+        }
+    }
+    set points(loop_top) [expr {$y_mim + 16.4}]
+
+    # ---------------------------------------------------------- entries
+    # IBT rises at the left edge from its run under the cell, and the two
+    # selects drop from their metal3 runs over the VDD rail.
+    lp_test_via via3 [expr {$x0 - 0.32}] [expr {$points(ibt_run_y) - 0.32}] [expr {$x0 + 0.32}] [expr {$points(ibt_run_y) + 0.32}]
+    lp_test_rise IBT $x0 $points(ibt_run_y)
+    foreach {net x} [list SI3 [expr {$x0 + 1.2}] SI1 [expr {$x0 + 40.2}]] {
+        set y $points(${net}_y)
+        lp_test_via via2 [expr {$x - 0.32}] [expr {$y - 0.32}] [expr {$x + 0.32}] [expr {$y + 0.32}]
+        lp_test_drop $net $x $y
+        set points(${net}_end) [expr {$x + 0.32}]
+    }
+
+    # pins at the right edge
+    foreach net {ICOPY3 VCOPY3 DREF1 ICOPY1 VCOPY1} {
+        dict lappend lp_test_reach $net [expr {$right - 0.4}]
+    }
+    dict unset lp_test_reach VDD
+    dict unset lp_test_reach VSS
+    lp_test_tracks
+
+    # VSS and VDD tracks, joined to the mux rails at its right edge
+    set vss_y [dict get $lp_test_track VSS]
+    set vdd_y [dict get $lp_test_track VDD]
+    lp_test_rect m3 [expr {$points(mux_right) - 0.8}] [expr {$vss_y - 0.4}] $right [expr {$vss_y + 0.4}]
+    lp_test_via via2 [expr {$points(mux_right) - 0.72}] [expr {$vss_y - 0.32}] [expr {$points(mux_right) - 0.08}] [expr {$vss_y + 0.32}]
+    lp_test_rect m3 [expr {$points(mux_right) - 0.5}] [expr {$vdd_y - 0.5}] $right [expr {$vdd_y + 0.5}]
+}
+
 # ---------------------------------------------------------------- cell
 proc draw_lp_test {} {
     upvar #0 lp_test_points points
@@ -322,7 +609,9 @@ proc draw_lp_test {} {
     lp_test_pair $x0 $y0
     set xr [expr {$points(pair_left) - 2.51}]
     device XRF sky130_fd_pr__res_high_po_0p35 $xr [expr {$y0 - 1.74}] l 19
-    set sense_left [expr {$xr - 1.6}]
+    set xs [expr {$xr - 4.0}]
+    device XRS3 sky130_fd_pr__res_high_po_0p35 $xs [expr {$y0 - 1.74}] l 19
+    set sense_left [expr {$xs - 1.6}]
 
     # SENSE from its pin over the XRF head to XMD's gate bar
     lp_test_rect m1 $sense_left [expr {$y0 - 0.2}] $points(sense_x) [expr {$y0 + 0.28}]
@@ -338,10 +627,20 @@ proc draw_lp_test {} {
     lp_test_rect m1 [expr {$slp_x - 0.32}] [expr {$slp_low - 0.32}] [expr {$points(slp_x) + 0.29}] [expr {$slp_low + 0.32}]
     lp_test_rect m1 $points(slp_x) [expr {$y0 + 5.60}] [expr {$points(slp_x) + 0.29}] [expr {$slp_low + 0.32}]
 
-    # XRF ring to VSS
-    lp_test_ring_tap [expr {$xr + 0.5}] [expr {$y0 - 1.74 + 0.18}] [expr {$xr + 1.5}]
-    lp_test_rect m1 [expr {$xr + 0.5}] $points(vss_y1) [expr {$xr + 1.5}] [expr {$y0 - 1.74 + 0.18}]
-    lp_test_via via1 [expr {$xr + 0.5}] [expr {$points(vss_y1) + 0.2}] [expr {$xr + 1.5}] [expr {$points(vss_y2) - 0.2}]
+    # XRF and XRS3 rings to VSS
+    foreach x [list $xr $xs] {
+        lp_test_ring_tap [expr {$x + 0.5}] [expr {$y0 - 1.74 + 0.18}] [expr {$x + 1.5}]
+        lp_test_rect m1 [expr {$x + 0.5}] $points(vss_y1) [expr {$x + 1.5}] [expr {$y0 - 1.74 + 0.18}]
+        lp_test_via via1 [expr {$x + 0.5}] [expr {$points(vss_y1) + 0.2}] [expr {$x + 1.5}] [expr {$points(vss_y2) - 0.2}]
+    }
+
+    # REF3: the far head of XRS3 up on metal4 over the holds to the loops,
+    # on the side away from SLP
+    set ref3_x [expr {$xs + 1.005}]
+    set points(ref3_y) [expr {$y0 + 40.0}]
+    lp_test_rect m1 [expr {$ref3_x - 0.32}] [expr {$y0 + 20.6}] [expr {$ref3_x + 0.32}] [expr {$y0 + 21.8}]
+    lp_test_stack m1 m4 $ref3_x $slp_high
+    lp_test_rect m4 [expr {$ref3_x - 0.32}] [expr {$slp_high - 0.32}] [expr {$ref3_x + 0.32}] [expr {$points(ref3_y) + 0.32}]
 
     # tails and the tail-gate pull-down
     set xt [expr {$points(pair_right) + 1.0}]
@@ -437,6 +736,15 @@ proc draw_lp_test {} {
         lappend select_pins $name $n_link
     }
 
+    # SI1 and SI3 also run to the copy loops on metal3 above the VDD rail
+    set points(SI1_y) [expr {$points(top_vdd_y) + 1.15}]
+    set points(SI3_y) [expr {$points(top_vdd_y) + 2.0}]
+    foreach {name net} {XT1 SI1 XT3 SI3} {
+        set x [expr {[dict get $select_pins $name] + 0.115}]
+        lp_test_stack m1 m3 $x $points(${net}_y)
+        set points(${net}_x) $x
+    }
+
     # ---------------------------------------------------------- tail-gate pull-down
     # XMOFF holds IBT at VSS while EN is low, driven by the EN inverter.
     set xm [expr {$points(ibt_x) + 0.2}]
@@ -456,6 +764,16 @@ proc draw_lp_test {} {
     lp_test_rect m2 [expr {$points(ibt_x) - 0.6}] $ibt_y [expr {$ibt_strip + 0.13}] [expr {$ibt_y + 0.6}]
     lp_test_rect m1 [expr {$points(ibt_x) - 0.6}] $ibt_y $points(ibt_x) [expr {$ibt_y + 0.6}]
     lp_test_via via1 [expr {$points(ibt_x) - 0.46}] [expr {$ibt_y + 0.14}] [expr {$points(ibt_x) - 0.14}] [expr {$ibt_y + 0.46}]
+
+    # IBT for the copy loops: down from XMOFF's drain on metal4 and under the
+    # rails on metal3, away from DET and REP
+    set ibt_low [expr {$ym + 0.25}]
+    set points(ibt_run_y) [expr {$points(vss_y1) - 1.5}]
+    set points(ibt_run_x) $ibt_strip
+    lp_test_rect m2 [expr {$ibt_strip - 0.13}] $ibt_low [expr {$ibt_strip + 0.13}] [expr {$ym + 1.43}]
+    lp_test_stack m2 m4 $ibt_strip $ibt_low
+    lp_test_rect m4 [expr {$ibt_strip - 0.32}] [expr {$points(ibt_run_y) - 0.32}] [expr {$ibt_strip + 0.32}] [expr {$ibt_low + 0.32}]
+    lp_test_stack m3 m4 $ibt_strip $points(ibt_run_y)
 
     # EN inverter right of XMOFF, its output onto XMOFF's top gate pad
     set xe [expr {$xm + 2.7}]
@@ -497,34 +815,51 @@ proc draw_lp_test {} {
     lp_test_rect m3 [expr {$cap_right - 0.5}] [expr {$y_cap + 1.0}] [expr {$x_vss + 0.4}] [expr {$y_cap + 3.0}]
     lp_test_via via2 [expr {$x_vss - 0.32}] [expr {$y_cap + 1.68}] [expr {$x_vss + 0.32}] [expr {$y_cap + 2.32}]
 
-    # ---------------------------------------------------------- current reads
-    # ICOPY1 and ICOPY3 run straight from their pins across a clear area to
-    # their gates. ICOPY1 passes under the stage-3 gate on metal3.
-    set clear_width 72.0
-    set copy_pin_x [expr {$mux_right + $clear_width}]
-    set points(copy_pin_x) $copy_pin_x
+    # ---------------------------------------------------------- copy loops
+    # PASS3 on metal2 and PASS1 on metal3 run from their gates to the pass
+    # devices.
     set y3 [lindex $tg(XT3) 3]
     set y1 [lindex $tg(XT1) 3]
     set x1_end [expr {[lindex $tg(XT1) 2] - 0.2}]
-    lp_test_rect m2 [expr {[lindex $tg(XT3) 2] - 1.5}] $y3 $copy_pin_x [expr {$y3 + 0.6}]
     set y1_run [expr {$y1 - 1.0}]
+    set points(pass3_y) $y3
+    set points(pass1_y) [expr {$y1_run + 0.22}]
+    set x_loops [expr {$mux_right + 1.0}]
+    lp_test_loops $x_loops
+    set right $points(loop_right)
+    lp_test_rect m2 [expr {[lindex $tg(XT3) 2] - 1.5}] $y3 $points(pass3_end) [expr {$y3 + 0.6}]
     lp_test_rect m2 [expr {$x1_end - 0.64}] [expr {$y1_run - 0.1}] $x1_end [expr {$y1 + 0.6}]
     lp_test_via via2 [expr {$x1_end - 0.64}] [expr {$y1_run - 0.1}] $x1_end [expr {$y1_run + 0.54}]
-    lp_test_rect m3 [expr {$x1_end - 0.64}] [expr {$y1_run - 0.1}] $copy_pin_x [expr {$y1_run + 0.54}]
+    lp_test_rect m3 [expr {$x1_end - 0.64}] [expr {$y1_run - 0.1}] $points(pass1_end) [expr {$y1_run + 0.54}]
+
+    # select runs, IBT run and REF3 into the top plate of XCF3
+    foreach net {SI1 SI3} {
+        lp_test_rect m3 [expr {$points(${net}_x) - 0.32}] [expr {$points(${net}_y) - 0.16}] $points(${net}_end) [expr {$points(${net}_y) + 0.16}]
+    }
+    lp_test_rect m3 [expr {$points(ibt_run_x) - 0.32}] [expr {$points(ibt_run_y) - 0.32}] [expr {$x_loops + 0.32}] [expr {$points(ibt_run_y) + 0.32}]
+    lp_test_rect m4 [expr {$ref3_x - 0.32}] [expr {$points(ref3_y) - 0.32}] $points(ref3_entry) [expr {$points(ref3_y) + 0.32}]
+
+    # VSS rail under the loops
+    lp_test_rect m2 $mux_right $points(vss_y1) $right $points(vss_y2)
 
     # ---------------------------------------------------------- ports
+    global lp_test_track
     lp_test_pin SENSE   1 m1 $sense_left [expr {$y0 - 0.2}] [expr {$sense_left + 0.6}] [expr {$y0 + 0.28}]
-    lp_test_pin ICOPY1  2 m3 [expr {$copy_pin_x - 1.0}] [expr {$y1_run - 0.1}] $copy_pin_x [expr {$y1_run + 0.54}]
-    lp_test_pin ICOPY3  3 m2 [expr {$copy_pin_x - 1.0}] $y3 $copy_pin_x [expr {$y3 + 0.6}]
-    lp_test_pin IBT     4 m1 [expr {$points(ibt_x) - 0.6}] $ibt_y $points(ibt_x) [expr {$ibt_y + 0.6}]
-    set index 5
+    set index 2
+    foreach net {ICOPY1 ICOPY3 DREF1 VCOPY1 VCOPY3} {
+        set y [dict get $lp_test_track $net]
+        lp_test_pin $net $index m3 [expr {$right - 1.0}] [expr {$y - 0.4}] $right [expr {$y + 0.4}]
+        incr index
+    }
+    lp_test_pin IBT     7 m1 [expr {$points(ibt_x) - 0.6}] $ibt_y $points(ibt_x) [expr {$ibt_y + 0.6}]
+    set index 8
     foreach {name pin} {XTD SDET XTR SREP XT1 SI1 XT3 SI3} {
         set x [dict get $select_pins $name]
         lp_test_pin $pin $index m1 $x [expr {$points(pin_y) - 0.6}] [expr {$x + 0.23}] $points(pin_y)
         incr index
     }
-    lp_test_pin EN      9 m1 {*}$en_pin
-    lp_test_pin ATEST  10 m3 [expr {$x_mux - 1.0}] [expr {$points(atest_y) - 0.32}] [expr {$x_mux}] [expr {$points(atest_y) + 0.32}]
-    lp_test_pin VDD    11 m3 [expr {$mux_right - 2.0}] [expr {$points(top_vdd_y) - 0.5}] $mux_right [expr {$points(top_vdd_y) + 0.5}]
-    lp_test_pin VSS    12 m2 $left $points(vss_y1) [expr {$left + 2.0}] $points(vss_y2)
+    lp_test_pin EN     12 m1 {*}$en_pin
+    lp_test_pin ATEST  13 m3 [expr {$x_mux - 1.0}] [expr {$points(atest_y) - 0.32}] [expr {$x_mux}] [expr {$points(atest_y) + 0.32}]
+    lp_test_pin VDD    14 m3 [expr {$mux_right - 2.0}] [expr {$points(top_vdd_y) - 0.5}] $mux_right [expr {$points(top_vdd_y) + 0.5}]
+    lp_test_pin VSS    15 m2 $left $points(vss_y1) [expr {$left + 2.0}] $points(vss_y2)
 }

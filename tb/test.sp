@@ -42,11 +42,19 @@ XC1     icopy1 g1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps
 XC3D    g3     g3 0 0 sky130_fd_pr__nfet_01v8 w=5 l=2 nf=1 m=2 mult=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XC3     icopy3 g3 0 0 sky130_fd_pr__nfet_01v8 w=5 l=2 nf=1 m=2 mult=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
+* ---------------------------------------------------------------- stage-1 drain reference
+* lp_stage1 feeds DREF1 from D1 through its 20 kohm res_high_po, and the
+* floorplan puts 20 fF of route on it. The copy loops stay off here.
+VD1     d1       0  dc 1.3
+XRD1    d1     dref1 0 sky130_fd_pr__res_high_po w=0.35 l=19
+CRD1    dref1    0  20f
+
 * ---------------------------------------------------------------- tester
 RATEST  atest    0  10meg
 CATEST  atest    0  2p
 
-XDUT sense icopy1 icopy3 ibt sdet srep si1 si3 en atest vdd 0 lp_test
+* Each loop senses its copy drain on a wire of its own, joined as in lp_top.
+XDUT sense icopy1 icopy3 dref1 icopy1 icopy3 ibt sdet srep si1 si3 en atest vdd 0 lp_test
 
 .control
 set num_threads=1
