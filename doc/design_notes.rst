@@ -1381,6 +1381,78 @@ With signoff's own extraction, finger by finger, the test bench took 130 s
 at tt. With the folded netlist (the ``extracted`` key) the four corners
 together took 90 s.
 
+13.7 Copy loops drawn
+---------------------
+
+The copy loops of section 15.2 are drawn into the area that was kept clear
+between the mux and the ICOPY pins, which grew to 79 by 58 um. The cell is
+now 205.1 by 58.4 um (11,981 um2), against 192.7 by 38.9 um before. Loop 3
+takes the left half of the area and loop 1 the right. The pass devices lie
+at the bottom beside the PASS runs from their transmission gates, a channel
+of metal3 tracks runs above them, the two OTAs lie above the channel, and
+the four MIMs sit on top. ICOPY1, ICOPY3, DREF1, VCOPY1 and VCOPY3 are pins
+on metal3 at the right edge, and VCOPY1 and VCOPY3 reach only the OTA
+inputs, so lp_top joins each sense to its copy net outside the cell. XRS3
+is placed beside XRF at the SENSE pin, and REF3 leaves its far head on
+metal4 on the side away from SLP and runs 7.5 um above the holds to the top
+plate of XCF3. IBT reaches the OTA tails on metal3 under the VSS rail, away
+from DET and REP.
+
+The table gives the drawn loops against the rules they follow.
+
+============================= =================================================
+Item                          As drawn
+============================= =================================================
+OTA input pairs               XA1P and XA1N (one finger each, L 2) and XA3P and
+                              XA3N (two fingers each, L 1) as equal devices
+                              side by side in one orientation, each in its own
+                              ring, no dummies
+OTA loads                     XA1L and XA1M, XA3L and XA3M, equal single
+                              fingers side by side in one orientation
+Pass devices                  XP1 16 and XP3 32 fingers of 4 um at L 0.35 in
+                              one row each, drains on metal2 to a 0.4 um bus,
+                              sources to PASS1 (metal3, 0.64 um) and PASS3
+                              (metal2, 0.6 um), copy nets on 0.8 um metal3
+MIMs                          XCF1, XCF3, XCC1, XCC3 at 16 by 16 um, top plate
+                              on the schematic's first terminal, bottom plate
+                              on VSS (filters) or the copy drain (compensation)
+SLP, DET, REP                 no new net alongside. REF3 couples 0.50 fF to SLP
+                              in the extraction, against 49 fF from SLP to VSS
+============================= =================================================
+
+``signoff run signoff/lp_test.toml --only drc,lvs`` passes (KLayout and
+Magic, LVS match). The test bench gives the worst reading error at each
+corner below, from ``signoff sim signoff/lp_test.toml test --corner
+tt,ss_hot,ss_cold,ff_cold`` on the extracted block. Before is section 13.4.
+
+========= ============ ============ ============ ============
+Run       tt (dB)      ss_hot       ss_cold      ff_cold
+========= ============ ============ ============ ============
+Before    0.14         1.12         0.40         0.88
+Now       0.15         1.14         0.39         0.87
+========= ============ ============ ============ ============
+
+At tt and 1.0 V of SENSE the block now reads 35.6, 103.5 and 178.8 mV at
+0.1, 0.2 and 0.3 V, against 35.7, 103.4 and 179.1 mV on the committed curve
+(0.02 dB or less), so the curve was not made again.
+
+Failures met:
+
+- The pass devices were first generated as XP1 and XP3, the names of two
+  islands of the detector pair, so Magic's ``select cell`` moved the islands
+  instead, and LVS found XMD and XMR at 30 um instead of 40 um. The pass
+  devices are now XPS1 and XPS3 in the drawing.
+- Magic's rules found li.1 at the ring ties of the OTA NMOS devices. Magic's
+  box of a generated nfet is 0.055 um wider on each side than its drawn
+  shapes, so the ring centre lies 0.265 um inside the box, as for the pfet,
+  and not 0.21 um. Both types now take 0.835 um to the end strip and
+  0.265 um to the ring.
+- REF3 first ran on metal4 2.5 um above the top plates of the holds and
+  coupled 1.06 fF to SLP. It now runs 7.5 um above them, with XRS3 4 um left
+  of XRF, which leaves 0.50 fF. REF3 carries the same low-passed SENSE as SLP.
+- The planted layout fault no longer applied without an offset, because the
+  script's lines moved. The patch was made again on the new script.
+
 14. Drawn bias block
 ====================
 
