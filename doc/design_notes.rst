@@ -1434,7 +1434,10 @@ Now       0.15         1.14         0.39         0.87
 
 At tt and 1.0 V of SENSE the block now reads 35.6, 103.5 and 178.8 mV at
 0.1, 0.2 and 0.3 V, against 35.7, 103.4 and 179.1 mV on the committed curve
-(0.02 dB or less), so the curve was not made again.
+(0.02 dB or less), so the curve was not made again. The whole
+configuration, ``signoff run signoff/lp_test.toml``, gives SIGNOFF PASS:
+DRC, LVS, extraction, test_reading_error at the four corners (worst
+1.14 dB at ss_hot) and the planted layout fault, which lvs catches.
 
 Failures met:
 
