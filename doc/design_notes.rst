@@ -1439,6 +1439,27 @@ configuration, ``signoff run signoff/lp_test.toml``, gives SIGNOFF PASS:
 DRC, LVS, extraction, test_reading_error at the four corners (worst
 1.14 dB at ss_hot) and the planted layout fault, which lvs catches.
 
+The IP's copy bench and copy-loop bench were run again in
+signoff/ladder_pulse.toml with this lp_test extracted, the other analog
+blocks extracted and the decoder as kit cells. The table gives the worst
+copy error over both copies and both holds (``signoff sim
+signoff/ladder_pulse.toml copy --corner tt,ss_hot,ss_cold,ff_cold``) against
+the figures of section 15.4, which had lp_test as schematic.
+
+========= ============ ============ ============ ============
+Run       tt (%)       ss_hot       ss_cold      ff_cold
+========= ============ ============ ============ ============
+Before    0.039        0.054        0.058        0.122
+Now       0.041        0.054        0.058        0.123
+========= ============ ============ ============ ============
+
+At tt the copy-loop bench gives 76.5 deg of phase margin for copy 1 and
+76.9 deg for copy 3 (77.8 and 78.5 deg in section 15.3), 58.3 and 55.3 dB
+of DC loop gain, and 28.2 dB of gain margin. The drawn loops lose about
+1.5 deg to the wiring of GATE1 and GATE3, which the extraction loads with
+about 10 fF each besides the compensation MIMs. The copy-loop bench was
+not run at the other corners.
+
 Failures met:
 
 - The pass devices were first generated as XP1 and XP3, the names of two
