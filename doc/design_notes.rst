@@ -1455,10 +1455,10 @@ Now       0.041        0.054        0.058        0.123
 
 At tt the copy-loop bench gives 76.5 deg of phase margin for copy 1 and
 76.9 deg for copy 3 (77.8 and 78.5 deg in section 15.3), 58.3 and 55.3 dB
-of DC loop gain, and 28.2 dB of gain margin. The drawn loops lose about
-1.5 deg to the wiring of GATE1 and GATE3, which the extraction loads with
-about 10 fF each besides the compensation MIMs. The copy-loop bench was
-not run at the other corners.
+of DC loop gain, and 28.2 dB of gain margin. Besides its compensation
+MIM, the extraction loads GATE1 with about 20 fF and GATE3 with about 28 fF
+to the rails and their neighbours. The copy-loop bench was not run at the
+other corners.
 
 Failures met:
 
