@@ -1103,13 +1103,20 @@ def power_down_section(inputs):
                      f"{inputs.holds[0]:g} and {inputs.holds[1]:g} V. The table gives the worst window of each "
                      f"load in nA, from the same run ({sources.get('sleep', 'not run')} stages).")
     table_rows = []
+    worst_na = 0.0
     for corner in corners:
         figures = log_figures(main.folder, "sleep", corner, SLEEP_FIGURES)
         table_rows.append((corner, *(f"{1e3 * figures[name]:.2f}" for name in SLEEP_FIGURES)))
+        worst_na = max(worst_na, 1e3 * figures["vdd_current_ua"])
     out += table(("Corner", "Worst", "ATEST open", f"ATEST {inputs.holds[0]:g} V",
                   f"ATEST {inputs.holds[1]:g} V"), table_rows, numeric={1, 2, 3, 4})
     out += paragraph("The followers of the test block charge their hold capacitors from VDD asleep, with a "
                      "current that falls slowly, and this sets the worst window at every corner.")
+    iref = inputs.conditions["iref_ua"]
+    out += paragraph(f"The reference leg keeps conducting asleep, so that the IREF pin and NG do not move. IREF "
+                     f"therefore still takes the host's {iref:.0f} uA while PD is high, about "
+                     f"{1e3 * iref / worst_na:,.0f} times the worst VDD current above, and a host that needs the "
+                     f"IP's whole sleeping current to be small must gate its reference.")
 
     out += title("6.2 Wake-up", "-")
     out += paragraph(f"The wake bench applies -20 dBm at 4 GHz throughout, with TEST_EN low and 20 pF on IREF, "
@@ -1131,6 +1138,10 @@ def power_down_section(inputs):
                f"wake bench of the sign-off run {run}, {sources.get('wake', 'not run')} stages "
                f"(``make wake-plot``).")
     out += [".. figure:: plots/wake.png", "", *("   " + line for line in paragraph(caption)[:-1]), ""]
+    out += paragraph("A host that gates its reference while asleep and switches it on with PD's fall makes the "
+                     "pin and NG charge first, with 20 pF on the pin. The wake-up of that case at every corner "
+                     "is given in the design notes, section 16, from the design run design_wake_iref, which no "
+                     "row reads.")
     return out
 
 
