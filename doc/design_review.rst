@@ -339,10 +339,111 @@ corner and from the sign-off run of 2026-12-23, with the stages extracted
      - The current copies miss the project's 5 % row outside the locked
        corners: 6.23 % at the crossing ss_cold_low.
      - moderate
-     - Open. The plan is to bias each copy's cascode from a replica of its
-       load's drop, so that the copy's drain tracks its stage's drain
-       across the resistor corners, with lp_bias and lp_test drawn.
+     - A cascode cannot track the load's drop (DR25). Each copy's drain
+       is now held at its stage's drain by a copy loop in lp_test
+       (design notes section 15).
      - The copy bench at the locked corners and at every crossing of
        tb/design/crossings.toml, each within 5 %.
-     - Not yet run with a fix. Listed on the pending list as
-       copy_crossings; 3.70 % or less at the locked corners.
+     - 0.43 % or less at the four locked corners and the six crossings;
+       copy_crossings has left the pending list (see DR25).
+
+5. Findings of the review of the drawn bias and test blocks
+===========================================================
+
+The landed power-down mode and the plan of the drawn bias and test blocks
+were reviewed by one reviewer who had no part in them, by reading and hand
+numbers, with one fault rerun on a scratch copy. The table gives each
+finding with its result. Results are from ``signoff sim`` runs of the named
+bench at each corner, with the five analog blocks extracted unless the
+result says otherwise (design notes, sections 13 to 15).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 22 20 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - DR23
+     - The stage-2 source fault was caught by 0.11 dB at one corner only,
+       because a tenfold source cut moves M2 by about 3.5 times through
+       DIBL against its replica.
+     - serious
+     - Every circuit fault removes or misroutes a bias: the GP clamp on
+       SLEEP, Rf2 tapped from NS1, the GC leg switch on VDD.
+     - The fault entries bias_gp_clamp_on_sleep (s21_avg_test_on),
+       bias_stage2_filter_on_ns1 (model_s21_avg) and
+       bias_gc_leg_switch_on_vdd (power_down_current).
+     - Each caught at every corner (design notes section 14.6): S21
+       -58 to -60 dB against 8 dB, the model's average -14 to -20 dB
+       against 8 dB, and 44 to 45 uA asleep against 1 uA.
+   * - DR24
+     - Once lp_bias is drawn, a patch to its schematic alone no longer
+       reaches the simulator, which reads its extraction.
+     - serious
+     - Each circuit fault is one slip in both ip/lp_bias.spice and
+       layout/lp_bias.tcl, built by ``make build/merged/lp_bias.spice``,
+       so that LVS matches and the extraction carries it. The layout
+       faults build the GDS alone, because a build that fails is no
+       catch.
+     - The fault entries of signoff/ladder_pulse.toml, and the layout
+       faults of signoff/lp_bias.toml and signoff/lp_test.toml.
+     - The three circuit faults as DR23; layout_bias_gp_via_missing and
+       layout_test_rep_hold_via3_missing each fail lvs.
+   * - DR25
+     - A cascode cannot close DR22: at ss, 1.89 V, -20 C with low
+       resistors its gate would have to sit near 2.14 V, above VDD.
+     - serious
+     - The cascodes are removed, and a loop in lp_test (an OTA on the IBT
+       mirror, switched by SI1 or SI3, driving an lvt PMOS pass device
+       between the copy's transmission gate and its drain) holds each
+       copy's drain at an RC-filtered copy of its stage's drain. The
+       tester's hold range is raised to 1.55 to 1.7 V. The loop's
+       stability is held by a project row, copy_loop_phase_margin.
+     - The copy bench at the locked corners and at every crossing,
+       including the two cold, low-resistor crossings at 1.71 V; the
+       copy_loop bench at every corner.
+     - Copy error 0.43 % or less everywhere (ff_hot_low worst), phase
+       margin 76 to 79 degrees. With the systematic error gone, the
+       stage-1 copy's own spread (about 11 % sigma) takes the worst of
+       its 8 mismatch samples over the project's 20 % (25.35 %). Three
+       attempts at a better-matched copy each broke the 5 % row at the
+       corners (design notes section 15.8), so copy_currents_mismatch
+       stands on the pending list.
+   * - DR26
+     - Extraction sees only the wiring inside a cell, so once lp_bias and
+       lp_test drop their estimates every route between blocks would be
+       simulated as ideal.
+     - moderate
+     - A floorplan gives each block's place and size and each route's
+       length and layer; the routes' loads sit in lp_routes, placed by
+       lp_top, with lp_test beside stage 3.
+     - Every row of signoff/ladder_pulse.toml with the five blocks
+       extracted and the floorplan's loads; the floorplan table in the
+       design notes section 15.1.
+     - Average S21 falls by 0.12 to 0.19 dB with the loads (10.70 dB at
+       ss_hot on the schematic blocks); every row holds.
+   * - DR27
+     - A supply-change row for lp_bias and a detector row for lp_test
+       could not be moved by their drawings, or repeated the IP's row.
+     - serious
+     - Rows bias_wake_time and test_reading_error, each on its block
+       alone with its neighbours' devices as loads.
+     - signoff/lp_bias.toml and signoff/lp_test.toml at every corner.
+     - bias_wake_time 447 ns at ss_cold against 1000 ns;
+       test_reading_error 1.14 dB at ss_hot against 3 dB. The supply
+       change of the stage currents is 0.017 to 0.032 % from 1.71 to
+       1.89 V.
+   * - DR28
+     - Asleep, the reference leg keeps drawing the host's 50 uA from IREF,
+       and nothing says so or what a gated reference does to the wake-up.
+     - moderate
+     - The datasheet gives the IREF current asleep beside the VDD
+       current, and a design run wakes the IP with IREF switched on
+       together with PD's fall, 20 pF on the pin.
+     - Design run design_wake_iref at every corner (design notes
+       section 16).
+     - See design notes section 16.
