@@ -1646,65 +1646,66 @@ cells will be once drawn). *Schematic* means ``--schematic``.
 15.1 Floorplan
 --------------
 
-The blocks are placed in one row in signal order, with lp_test beside
-stage 3, so that the route from D3 to SENSE stays short, and lp_bias above
-the stages, its filter capacitors along its lower edge towards the BIAS
-pins. The origin is the lower-left corner of lp_stage1. The stage sizes are
-those of their GDS in build/layout. lp_bias and lp_test are estimates: lp_bias
-holds 21 MIM units of 30 by 25 um (31.5 pF, about 224 by 81 um with their
-spacing), the PMOS source array (about 410 fingers at L 1 and 204 at L 0.5,
-about 120 by 80 um with its well and ring) and the NMOS mirror row (58 fingers
-at L 2, about 75 by 20 um). lp_test holds the follower pair and its tails,
-three 1 pF MIMs, the mux and the copy loops of section 15.2 (four 16 um MIMs
-and 192 um of pass device). The decoder takes the 60 by 60 um die of its
-flow.
+The stages are placed in one row in signal order, with lp_test beside
+stage 3 so that the route from D3 to SENSE on the output node stays short,
+lp_bias above the stages with its filter capacitors along its lower edge
+towards the BIAS pins, and the decoder to the right of lp_bias, above
+lp_test. The origin is the lower-left corner of lp_stage1. Every size is
+the bounding box of the cell's GDS in build/layout (lp_bias as drawn in
+section 14.7), and the decoder takes the 60 by 60 um die of its flow.
 
 The table gives each block's place and size.
 
 ============ ======= ======= ============ ============= =================
 Block        x (um)  y (um)  Width (um)   Height (um)   Source
 ============ ======= ======= ============ ============= =================
-lp_stage1    0       0       102.9        36.6          GDS
+lp_stage1    0       0       102.9        36.5          GDS
 lp_stage2    112.9   0       32.2         27.3          GDS
 lp_stage3    155.1   0       75.6         55.2          GDS
-lp_test      240.7   0       100          90            estimate
-lp_bias      0       70      230          170           estimate
-lp_decode    240.7   100     60           60            flow die
+lp_test      240.7   0       205.1        58.4          GDS
+lp_bias      0       70      232.6        179.8         GDS
+lp_decode    242.6   70      60           60            flow die
 ============ ======= ======= ============ ============= =================
 
 The wire capacitance was taken from Magic's extraction of a 100 um test wire
 over bare substrate with the kit's sky130A technology: 0.085 fF/um for
 metal2 0.5 um wide, 0.094 fF/um at 1 um, 0.089 and 0.095 fF/um for metal3
 at 0.5 and 1 um. Every route below is counted at 0.1 fF/um, which leaves
-a little for wires running alongside. The loads sit in the subcircuit
-lp_routes of ip/lp_top.spice, which lp_top places and which the loop
-benches (tb/loop.sp, tb/copy_loop.sp) place themselves, since they wire the
-blocks without lp_top.
+a little for wires running alongside. Each length is the Manhattan distance
+between the pin labels of the two cells' GDS at the places above (from the
+decoder's centre for its outputs), rounded up, and the routes that must
+pass lp_test to reach its copy pins on its right edge are counted around
+it. The loads sit in the subcircuit lp_routes of ip/lp_top.spice, which
+lp_top places and which the loop benches (tb/loop.sp, tb/copy_loop.sp)
+place themselves, since they wire the blocks without lp_top.
 
 The table gives each route between blocks.
 
 =============== ========================= =========== ================ ========= =========================
 Route           From, to                  Length (um) Layer, width     Load (fF) Where
 =============== ========================= =========== ================ ========= =========================
-BIAS1           lp_bias, lp_stage1        120         metal3, 1 um     12        lp_routes CRB1
-BIAS2           lp_bias, lp_stage2        90          metal3, 1 um     9         lp_routes CRB2
-BIAS3           lp_bias, lp_stage3        110         metal3, 1 um     11        lp_routes CRB3
-IBT             lp_bias, lp_test          90          metal2, 0.5 um   9         lp_routes CRIB
-EN              lp_decode, lp_bias, test  110         metal2, 0.5 um   11        lp_routes CREN
-SLEEP           lp_decode, lp_bias        70          metal2, 0.5 um   7         lp_routes CRSL
-AWAKE           lp_decode, lp_bias        70          metal2, 0.5 um   7         lp_routes CRAW
-SDET to SI3     lp_decode, lp_test        50 each     metal2, 0.5 um   5 each    lp_routes CRSD to CRS3
-SENSE           lp_stage3 D, lp_test      80          metal3, 1 um     8         lp_core CW3 (10 fF), kept
-ICOPY1          lp_stage1, lp_test        180         metal2, 0.5 um   18        lp_routes CRC1
-DREF1           lp_stage1, lp_test        200         metal2, 0.5 um   20        lp_routes CRD1
-ICOPY3          lp_stage3, lp_test        40          metal2, 0.5 um   4         lp_routes CRC3
+BIAS1           lp_bias, lp_stage1        165         metal3, 1 um     17        lp_routes CRB1
+BIAS2           lp_bias, lp_stage2        220         metal3, 1 um     22        lp_routes CRB2
+BIAS3           lp_bias, lp_stage3        250         metal3, 1 um     25        lp_routes CRB3
+IBT             lp_bias, lp_test          405         metal2, 0.5 um   41        lp_routes CRIB
+EN              lp_decode, lp_bias, test  420         metal2, 0.5 um   42        lp_routes CREN
+SLEEP           lp_decode, lp_bias        155         metal2, 0.5 um   16        lp_routes CRSL
+AWAKE           lp_decode, lp_bias        295         metal2, 0.5 um   30        lp_routes CRAW
+SDET to SI3     lp_decode, lp_test        125 to 150  metal2, 0.5 um   15 each   lp_routes CRSD to CRS3
+SENSE           lp_stage3 D, lp_test      85          metal3, 1 um     9         lp_core CW3 (10 fF), kept
+ICOPY1          lp_stage1, lp_test        360         metal2, 0.5 um   36        lp_routes CRC1
+DREF1           lp_stage1, lp_test        400         metal2, 0.5 um   40        lp_routes CRD1
+ICOPY3          lp_stage3, lp_test        240         metal2, 0.5 um   24        lp_routes CRC3
 ATEST           lp_test, IP pin           60          metal3, 1 um     6         lp_routes CRAT
 VCOPY1, VCOPY3  join ICOPY at lp_test     0           none             0         none
 =============== ========================= =========== ================ ========= =========================
 
 ICOPY1 and DREF1 run side by side along the lower edge of the row. Both
 carry DC only while a copy is read. DREF1 carries no RF, because its
-resistor sits beside D1 inside lp_stage1.
+resistor sits beside D1 inside lp_stage1. The first version of this
+floorplan took lp_bias and lp_test at estimated sizes (230 by 170 um and
+100 by 90 um) and gave loads of 4 to 20 fF. Section 15.6 gives the rows
+with those loads, and section 17 the sign-off run with the loads above.
 
 15.2 Copy loop on paper
 -----------------------
@@ -2076,3 +2077,35 @@ schematic).
 With the kept design the core bench (tb/core.sp, extracted) reads 14.92,
 10.76, 16.76 and 18.53 dB of average S21 at tt, ss_hot, ss_cold and
 ff_cold, and LVS of the three stage cells passes.
+
+
+16. Wake-up with a gated reference
+==================================
+
+Asleep, the reference leg keeps conducting, so IREF still takes the host's
+50 uA while VDD takes a few nA (section 12.1). A host that gates its
+reference while asleep and switches it on together with PD's fall must
+first charge the pin and NG. The design run design_wake_iref
+(tb/design/wake_iref.sp) is the wake bench with IREF at zero while asleep
+and rising to 50 uA in 1 ns as PD falls, with 20 pF on the pin. No row
+reads it. The table gives its figures from ``signoff sim
+signoff/ladder_pulse.toml design_wake_iref --corner
+tt,ss_hot,ss_cold,ff_cold --samples 0`` with the five blocks extracted,
+beside wake_up_time of the sign-off run of section 17, whose reference
+flows throughout.
+
+========= ===================== ==================== =====================
+Corner    Gated reference (ns)  Reference on (ns)    IREF pin awake (V)
+========= ===================== ==================== =====================
+tt        744.4                 330.6                0.966
+ss_hot    686.1                 290.0                0.917
+ss_cold   833.6                 389.7                1.039
+ff_cold   773.6                 350.6                1.011
+========= ===================== ==================== =====================
+
+The pin must rise from 0 V to about 1 V at 50 uA into 20 pF and the gate
+capacitance of the mirrors, about 400 ns, before GP and GC can fall, so the
+wake-up grows by 395 to 445 ns. It stays under the 1000 ns of wake_up_time
+at every corner, with 17 % to spare at ss_cold, but a longer cable on the
+pin would take it past. The datasheet gives the IREF current asleep
+(section 6.1) and points here.
