@@ -446,4 +446,7 @@ result says otherwise (design notes, sections 13 to 15).
        together with PD's fall, 20 pF on the pin.
      - Design run design_wake_iref at every corner (design notes
        section 16).
-     - See design notes section 16.
+     - With the reference switched on at PD's fall the wake-up is 686 to
+       834 ns (ss_cold worst), against 290 to 390 ns with it flowing,
+       still under 1000 ns. The datasheet, section 6.1, gives the 50 uA
+       that IREF takes asleep.
