@@ -44,11 +44,14 @@ because the reference leg still carries IREF.
 
 The table below is written by `make datasheet` from the last whole sign-off
 run, `signoff run signoff/ladder_pulse.toml`, and agrees with the datasheet
-(doc/datasheet.rst, which names the run and its date). The three stage cells
-are simulated from their extracted layouts (Magic, capacitance only, fingers
-folded by `make merged`); lp_bias, lp_test and the decoder stay schematic
-with their estimated wire loads. signoff's own table marks these rows "on the
-schematic" for that reason. The model rows come from the stage model, whose
+(doc/datasheet.rst, which names the run and its date). All five analog
+blocks, the three stages, lp_bias and lp_test, are simulated from their
+extracted layouts (Magic, capacitance only, fingers folded by `make
+merged`). lp_top, lp_core (with the inductors of lp_ind), the routes between
+blocks (lp_routes, loads from the floorplan in the design notes) and the
+decoder's netlist of kit cells are simulated as written, and signoff's own
+table marks the rows "on the schematic" for that reason. The model rows come
+from the stage model, whose
 parameters are read at each corner from block simulations of the same
 circuit. Worst is the worst value over the corners tt, ss_hot, ss_cold and
 ff_cold, at the corner named.
@@ -85,18 +88,27 @@ ff_cold, at the corner named.
 | Drawn core average S21, 3.1 to 4.8 GHz | min 8 dB | 15.03 dB | 10.90 dB (ss_hot) | met, extracted |
 <!-- end of results -->
 
-The verdict of that run is SIGNOFF PASS. Decoder slacks and the wake-up time
-are in ns. The copy rows of that run come from the cascoded copies, which
-read 6.23 % low at the crossing ss_cold_low (ss, 1.89 V, -20 C, low
-resistors). The copy loops now hold every copy within 0.43 % at the locked
-corners and at every crossing (design notes, section 13), and the pending
-list, signoff/pending, is empty.
+The verdict of that run is SIGNOFF OPEN: every row is met but one, which
+stands on the pending list, signoff/pending. Decoder slacks and the wake-up
+time are in ns. The copy loops hold each 1:100 current copy within 0.43 % of
+its stage at the locked corners and at every crossing of the operating
+ranges, but the stage-1 copy, one 1.2 by 0.18 um finger, spreads by about
+11 % over mismatch, and its worst of 8 fixed-seed samples reads 25.5 %
+against the project's own 20 % (copy_currents_mismatch). Three attempts at a
+better-matched copy each broke the 5 % row at the corners (design notes,
+section 15.8).
 
-The drawn core has its own sign-off, `signoff run
-signoff/ladder_pulse_core.toml`: DRC and LVS of the three cells, and the
-average S21 of the drawn stages with their inductors and the schematic bias
-block (core bench, Magic's netlist finger by finger) against 8 dB. The
-planted layout fault fails its LVS. Cell sizes and areas are in the
+Each drawn block also has a sign-off of its own, with DRC, LVS, extraction
+and one row on that block alone, and a planted layout fault that fails its
+LVS:
+
+| Configuration | Cells | Row |
+|---|---|---|
+| signoff/ladder_pulse_core.toml | lp_stage1, lp_stage2, lp_stage3 | average S21 of the drawn stages with their inductors and lp_bias, at least 8 dB |
+| signoff/lp_bias.toml | lp_bias | wake-up of the three stage currents to within 5 % after AWAKE rises, at most 1000 ns |
+| signoff/lp_test.toml | lp_test | SENSE amplitude read through the block's own curve, within 3 dB |
+
+Their figures are in the table above, and cell sizes and areas in the
 datasheet, section 9.
 
 ## Quick start
@@ -104,7 +116,7 @@ datasheet, section 9.
 On a machine with the tools below, each of these two commands works on its
 own in a fresh clone. The first runs the main job: it sets up the Python
 packages in build/venv, builds the decoder netlist, draws and extracts the
-stages, runs the whole IP at tt from a supply ramp with a Gaussian pulse,
+five analog cells, runs the whole IP at tt from a supply ramp with a Gaussian pulse,
 prints its figures and writes build/main/pulse.png. The second passes the
 tests: it installs what CI needs, builds everything, runs the test command
 `make test` and then the whole sign-off of every configuration.
@@ -115,7 +127,7 @@ bash .ci/run
 ```
 
 Other targets: `make layout` (GDS into build/layout), `make drc`, `make lvs`
-and `make extract` (the sign-off command on the drawn stages),
+and `make extract` (the sign-off command on every drawn cell),
 `make layout-plots`, `make detector-curve`, `make test-curve` (the test
 block's own curve at tt), `make plots`, `make wake-plot`
 (the wake-up curves of the last sign-off run), `make flow` (the
@@ -130,7 +142,7 @@ and the results table above, from the last sign-off run and the model).
 |---|---|
 | signoff | the project's sign-off; only SIGNOFF PASS is signed off |
 | ngspice 45 | every bench |
-| Magic 8.3 | drawing the stage cells with the kit's device generators |
+| Magic 8.3 | drawing the analog cells with the kit's device generators |
 | KLayout's Python module ($PYTHON_EXE) | layout pictures |
 | Yosys with read_slang | decoder synthesis to sky130_fd_sc_hd |
 | Icarus Verilog | decoder testbench |
@@ -146,14 +158,14 @@ off. SIGNOFF OPEN means that everything that failed is on the pending list.
 | Folder | Contents |
 |---|---|
 | ip/ | one subcircuit a file: lp_stage1, lp_stage2, lp_stage3, lp_bias, lp_test, lp_ind, lp_core, lp_top |
-| layout/ | the Magic driver and one script a drawn cell (the three stages, lp_test), the finger-folding script and the layout plot script |
+| layout/ | the Magic driver and one script a drawn cell (the three stages, lp_bias, lp_test), the finger-folding script and the layout plot script |
 | rtl/ | lp_decode.sv, its Yosys script and the SPICE netlist writer |
-| tb/ | benches (sp, loop, p1db, ripple, power, sleep, wake, detector, copy, main, core, detector_curve), the model's block decks in tb/model/, design runs in tb/design/, the decoder testbench |
-| ladder_pulse/ | measurement code (Touchstone, group delay, mu, sidebands, compression, pulse gain, detector reading, loop gain, noise, flow reports, wake-up time), the stage model and its bench, the long records, the datasheet generator, the detector curve and plots |
+| tb/ | benches (sp, loop, p1db, ripple, power, sleep, wake, detector, copy, copy_loop, main, core, bias, test, detector_curve, test_curve), the model's block decks in tb/model/, design runs in tb/design/, the decoder testbench |
+| ladder_pulse/ | measurement code (Touchstone, group delay, mu, sidebands, compression, pulse gain, detector reading, loop gain, noise, flow reports, wake-up time, bias wake-up), the stage model and its bench, the long records, the datasheet generator, the detector and test-block curves and plots |
 | flow/ | the decoder's stock-flow script, its settings, SDC and per-corner slack script |
-| signoff/ | the configurations (whole IP, drawn core, test block), the copies of the locked limits, the pending list |
+| signoff/ | the configurations (whole IP, drawn core, bias block, test block), the copies of the locked limits, the pending list |
 | tests/ | pytest tests, cases written by the project in tests/cases/, planted faults in tests/faults/ |
 | doc/ | datasheet (generated), design review, design notes, plots, the model's long records in doc/records/ |
 
-`make detector-curve` remakes the detector conversion curve at tt, and
-`make plots` remakes the datasheet plots from the last sign-off run.
+`make detector-curve` remakes the detector conversion curve at tt, `make
+test-curve` the test block's own curve at tt, and `make plots` remakes the datasheet plots from the last sign-off run.
