@@ -204,6 +204,117 @@ proc lp_bias_small_pmos {name x top w l drain gate source vdd_y} {
     return $device
 }
 
+# ---------------------------------------------------------------- PMOS groups
+# The PMOS array is three groups, one above the other. The lowest drops
+# straight into the channel; the upper two drop onto tracks of their own
+# under their cascode row, keyed NET.group.
+proc lp_bias_key {net group} {
+    if {$group == 2} {
+        return $net
+    }
+    return $net.$group
+}
+
+proc lp_bias_pfet_width {count l} {
+    expr {$count * ($l + 0.29) + 1.67}
+}
+
+# One group: each top device at L 1 with its cascode centred below and the
+# PX bus between, the GP bar under the top row and the GC bar under the
+# cascodes. Items are top count cascode cascode_count x; no cascode marks
+# the diode MPB.
+proc lp_bias_pmos_group {group items cascode_y drains} {
+    set finger_w   5
+    set ring_share 0.53    ;# the boxes of the two rows overlap so that their rings merge
+    set cascode_yc [expr {$cascode_y + $finger_w / 2.0 + 1.095}]
+    set top_y      [expr {$cascode_y + $finger_w + 2.19 - $ring_share}]
+    set top_yc     [expr {$top_y + $finger_w / 2.0 + 1.095}]
+    set vdd_y      [expr {$top_y + $finger_w + 2.19 - 0.18 - 0.2}]
+    set px_y1      [expr {$cascode_yc + $finger_w / 2.0 + 0.2}]
+    set px_y2      [expr {$top_yc - $finger_w / 2.0 - 0.2}]
+    set gp_first ""
+    set gc_first ""
+    set left ""
+
+    foreach {top count cascode cascode_count x} $items {
+        set device [lp_bias_mos $top sky130_fd_pr__pfet_01v8 $x $top_y $finger_w 1 $count viagt 100]
+        if {$left eq ""} {
+            set left [dict get $device x1]
+        }
+        set right [dict get $device x2]
+
+        # sources up to VDD
+        for {set k 0} {$k <= $count} {incr k 2} {
+            lp_bias_strip $device $k [expr {$vdd_y + 0.5}]
+        }
+        if {$cascode eq ""} {
+            # diode: the drain drops to GC and takes the gate bar
+            lassign [lp_bias_gate_bar $device -1 0 1] bar_y1 bar_y2
+            set drain_x [lp_bias_strip $device 1 $bar_y2]
+            lp_bias_rect via1 [expr {$drain_x - 0.13}] [expr {$bar_y2 - 0.32}] [expr {$drain_x + 0.13}] $bar_y2
+            lp_bias_drop [lp_bias_key GC $group] $drain_x $bar_y2
+            continue
+        }
+
+        # drains down to the PX bus
+        set first_x [lp_bias_strip_x $device 1]
+        set last_x [lp_bias_strip_x $device [expr {$count % 2 ? $count : $count - 1}]]
+        for {set k 1} {$k <= $count} {incr k 2} {
+            lp_bias_strip $device $k $px_y1
+        }
+        lassign [lp_bias_gate_bar $device -1 0 [expr {$count - 1}]] gp_y1 gp_y2
+        if {$gp_first eq ""} {
+            set gp_first $device
+        }
+        set gp_last $device
+
+        # cascode centred below, sources up to the PX bus, drains down
+        set width [lp_bias_pfet_width $cascode_count 0.5]
+        set centre [expr {([dict get $device x1] + [dict get $device x2]) / 2.0}]
+        set under [lp_bias_mos $cascode sky130_fd_pr__pfet_01v8 [expr {$centre - $width / 2.0}] $cascode_y \
+            $finger_w 0.5 $cascode_count]
+        set first_x [expr {min($first_x, [lp_bias_strip_x $under 0])}]
+        set last_x [expr {max($last_x, [lp_bias_strip_x $under $cascode_count])}]
+        lp_bias_rect m2 [expr {$first_x - 0.13}] $px_y1 [expr {$last_x + 0.13}] $px_y2
+        for {set k 0} {$k <= $cascode_count} {incr k 2} {
+            lp_bias_strip $under $k $px_y2
+        }
+        lassign [lp_bias_gate_bar $under -1 0 [expr {$cascode_count - 1}]] gc_y1 gc_y2
+        set drop_y [expr {$cascode_y - 0.2}]
+        set drain [lp_bias_key [dict get $drains $cascode] $group]
+        for {set k 1} {$k <= $cascode_count} {incr k 2} {
+            set strip [lp_bias_strip $under $k $drop_y]
+            lp_bias_drop $drain $strip $drop_y
+        }
+        if {$gc_first eq ""} {
+            set gc_first $under
+        }
+        set gc_last $under
+    }
+
+    # GP bar over the top gates but MPB's, dropped at its left end
+    set gp_x [expr {[dict get $gp_first x1] - 1.2}]
+    lp_bias_rect m1 [expr {$gp_x - 0.2}] $gp_y1 [expr {[lp_bias_finger_x $gp_last [expr {[dict get $gp_last nf] - 1}]] + 0.5}] $gp_y2
+    lp_bias_rect via1 [expr {$gp_x - 0.16}] [expr {$gp_y2 - 0.32}] [expr {$gp_x + 0.16}] $gp_y2
+    lp_bias_drop [lp_bias_key GP $group] $gp_x $gp_y2
+
+    # GC bar over the cascodes, dropped left of the first
+    set gc_x [expr {[dict get $gc_first x1] - 1.0}]
+    lp_bias_rect m1 [expr {$gc_x - 0.2}] $gc_y1 [expr {[lp_bias_finger_x $gc_last [expr {[dict get $gc_last nf] - 1}]] + 0.25}] $gc_y2
+    lp_bias_rect via1 [expr {$gc_x - 0.16}] [expr {$gc_y2 - 0.32}] [expr {$gc_x + 0.16}] $gc_y2
+    lp_bias_drop [lp_bias_key GC $group] $gc_x $gc_y2
+
+    return [dict create left $left right $right vdd_y $vdd_y top_y $top_y \
+        array_top [expr {$top_y + $finger_w + 2.19}]]
+}
+
+# VDD bus of a group over the ring tops, dropped left of the group.
+proc lp_bias_vdd_bus {group left right vdd_y} {
+    lp_bias_rect m2 [expr {$left - 2.4}] $vdd_y [expr {$right + 0.5}] [expr {$vdd_y + 1.0}]
+    lp_bias_rect via1 [expr {$left + 1.0}] $vdd_y [expr {$right - 1.0}] [expr {$vdd_y + 0.26}]
+    lp_bias_drop [lp_bias_key VDD $group] [expr {$left - 2.0}] [expr {$vdd_y + 0.5}]
+}
+
 # ---------------------------------------------------------------- resistors
 # A row of 1p41 segments in one ring, a dummy at each end with both pads on
 # the ring, so that LVS drops it. Returns the box and the segment centres.
@@ -233,146 +344,134 @@ proc draw_lp_bias {} {
     set lp_bias_reach [dict create]
 
     set finger_w    5
-    set top_l       1
-    set cascode_l   0.5
     set mirror_l    2
     set rf_l        13.1
     set rn_l        24.85
     set mim_w       30
     set mim_l       25
     set mim_units   7
-    set ring_share  0.53    ;# pfet boxes overlap so that their rings merge
+    set ring_share  0.53
 
-    # top row of the PMOS array, left to right, and each device's cascode
-    set sources {
-        MP3A 119 MPC3A 60
-        MP2A 34  MPC2A 17
-        MP1A 42  MPC1A 21
-        MP0  20  MPC0  10
-        MP1B 41  MPC1B 21
-        MP2B 33  MPC2B 17
-        MP3B 119 MPC3B 60
-        MP4  4   MPC4  2
-        MPB  2   {}    0
-    }
     array set drains {
         MPC3A REP3 MPC2A REP2 MPC1A REP1 MPC0 GP MPC1B REP1 MPC2B REP2 MPC3B REP3 MPC4 PY4
     }
 
     # ------------------------------------------------------------ floorplan
     # From the bottom: the three filters, the VSS bus, the NMOS row with the
-    # resistors, the channel, the cascode row and the top row.
+    # resistors, the channel and the three PMOS groups. Nets that reach the
+    # resistors take the upper tracks, above the top pad of RN; the others
+    # start right of the resistors and take the lower ones.
     set mim_pitch_x [expr {$mim_w + 1.86}]
     set mim_pitch_y [expr {$mim_l + 0.4 + 1.2}]
     set mim_x       9.5
     set mim_height  [expr {3 * $mim_pitch_y - 1.2}]
     set vss_y       [expr {$mim_height + 3.0}]
     set row_y       [expr {$vss_y - 0.08}]
-    set nets {
-        VDD REP3 REP2 REP1 GP GC PY4 IBT ENB EN AWAKE SLEEP
-        NS0 NS1 NX0 NX1 NX2 NG IREF
-    }
-    set channel_top [expr {$row_y + $rn_l + 5.71 + 4.0 + 1.2 * [llength $nets]}]
+    set upper_nets  {VDD GP GC REP3 REP2 REP1 IREF NG}
+    set lower_nets  {PY4 IBT ENB EN AWAKE SLEEP NS0 NS1 NX0 NX1 NX2}
+    set nets        [concat $upper_nets $lower_nets]
+    set lowest_upper [expr {$row_y + $rn_l + 5.6}]
+    set channel_top [expr {$lowest_upper + 1.2 * ([llength $upper_nets] - 1)}]
     set lp_bias_track [dict create]
     set index 0
     foreach net $nets {
         dict set lp_bias_track $net [expr {$channel_top - 1.2 * $index}]
         incr index
     }
-    set cascode_y [expr {$channel_top + 2.0}]
-    set cascode_yc [expr {$cascode_y + $finger_w / 2.0 + 1.095}]
-    set top_y [expr {$cascode_y + $finger_w + 2.19 - $ring_share}]
-    set top_yc [expr {$top_y + $finger_w / 2.0 + 1.095}]
-    set vdd_y [expr {$top_y + $finger_w + 2.19 - 0.18 - 0.2}]
 
     # ------------------------------------------------------------ PMOS array
-    set x 4.0
-    set px_y1 [expr {$cascode_yc + $finger_w / 2.0 + 0.2}]
-    set px_y2 [expr {$top_yc - $finger_w / 2.0 - 0.2}]
-    set gp_first ""
-    foreach {top count cascode cascode_count} $sources {
-        set device [lp_bias_mos $top sky130_fd_pr__pfet_01v8 $x $top_y $finger_w $top_l $count viagt 100]
-        set array_right [dict get $device x2]
-        set x [expr {[dict get $device x2] - $ring_share}]
+    # Group 1 holds MP0 at the centre with the halves of MP1 and MP2 either
+    # side. MP3A is in group 0 and MP3B in group 2, placed point-symmetric
+    # about MP0, so every replica source has its centroid on MP0's in x and
+    # in y. MP4, MPB and the clamps fill the left of group 2.
+    set group_pitch 21.5
+    set left        4.0
+    set x $left
+    set middle {}
+    foreach {top count cascode cascode_count} {
+        MP2A 34 MPC2A 17
+        MP1A 42 MPC1A 21
+        MP0  20 MPC0  10
+        MP1B 41 MPC1B 21
+        MP2B 33 MPC2B 17
+    } {
+        lappend middle $top $count $cascode $cascode_count $x
+        if {$top eq "MP0"} {
+            set centre [expr {$x + [lp_bias_pfet_width $count 1] / 2.0}]
+        }
+        set x [expr {$x + [lp_bias_pfet_width $count 1] - $ring_share}]
+    }
+    set mp3b_x [expr {2 * $centre - $left - [lp_bias_pfet_width 119 1]}]
+    set mp4_x  [expr {$mp3b_x - [lp_bias_pfet_width 4 1] + $ring_share}]
+    set mpb_x  [expr {$mp4_x - 3.0 - [lp_bias_pfet_width 2 1]}]
+    set lower  [list MPB 2 {} 0 $mpb_x MP4 4 MPC4 2 $mp4_x MP3B 119 MPC3B 60 $mp3b_x]
 
-        # sources up to VDD, drains down to the PX bus
-        for {set k 0} {$k <= $count} {incr k 2} {
-            lp_bias_strip $device $k [expr {$vdd_y + 0.5}]
+    set base [expr {$channel_top + 2.0}]
+    set groups [list \
+        0 [list MP3A 119 MPC3A 60 $left] [expr {$base + 2 * $group_pitch}] \
+        1 $middle [expr {$base + $group_pitch}] \
+        2 $lower $base]
+    set local_nets {VDD GP GC REP1 REP2 REP3}
+    set group_nets(0) {VDD GP GC REP3}
+    set group_nets(1) {VDD GP GC REP1 REP2}
+    foreach group {0 1} {
+        set cascode_y [expr {$base + (2 - $group) * $group_pitch}]
+        set slot 0
+        foreach net $group_nets($group) {
+            dict set lp_bias_track [lp_bias_key $net $group] [expr {$cascode_y - 1.2 - 1.2 * $slot}]
+            incr slot
         }
-        if {$top eq "MPB"} {
-            # diode: the drain drops to GC and takes the gate bar
-            lassign [lp_bias_gate_bar $device -1 0 1] bar_y1 bar_y2
-            set drain_x [lp_bias_strip $device 1 $bar_y2]
-            lp_bias_rect via1 [expr {$drain_x - 0.13}] [expr {$bar_y2 - 0.32}] [expr {$drain_x + 0.13}] $bar_y2
-            lp_bias_drop GC $drain_x $bar_y2
-            set mpb $device
-            continue
-        }
-        set first_x [lp_bias_strip_x $device 1]
-        set last_x [lp_bias_strip_x $device [expr {$count % 2 ? $count : $count - 1}]]
-        for {set k 1} {$k <= $count} {incr k 2} {
-            lp_bias_strip $device $k $px_y1
-        }
-        lassign [lp_bias_gate_bar $device -1 0 [expr {$count - 1}]] gp_y1 gp_y2
-        if {$gp_first eq ""} {
-            set gp_first $device
-        }
-        set gp_last $device
-
-        # cascode centred below, sources up to the PX bus, drains down
-        set width [expr {$cascode_count * 0.79 + 1.67}]
-        set centre [expr {([dict get $device x1] + [dict get $device x2]) / 2.0}]
-        set under [lp_bias_mos $cascode sky130_fd_pr__pfet_01v8 [expr {$centre - $width / 2.0}] $cascode_y \
-            $finger_w $cascode_l $cascode_count]
-        set first_x [expr {min($first_x, [lp_bias_strip_x $under 0])}]
-        set last_x [expr {max($last_x, [lp_bias_strip_x $under $cascode_count])}]
-        lp_bias_rect m2 [expr {$first_x - 0.13}] $px_y1 [expr {$last_x + 0.13}] $px_y2
-        for {set k 0} {$k <= $cascode_count} {incr k 2} {
-            lp_bias_strip $under $k $px_y2
-        }
-        lassign [lp_bias_gate_bar $under -1 0 [expr {$cascode_count - 1}]] gc_y1 gc_y2
-        set drop_y [expr {$cascode_y - 0.2}]
-        for {set k 1} {$k <= $cascode_count} {incr k 2} {
-            set strip [lp_bias_strip $under $k $drop_y]
-            lp_bias_drop $drains($cascode) $strip $drop_y
-        }
-        if {$cascode eq "MPC3A"} {
-            set gc_first $under
-        }
-        set gc_last $under
+    }
+    set cell_right 0
+    foreach {group items cascode_y} $groups {
+        set placed [lp_bias_pmos_group $group $items $cascode_y [array get drains]]
+        set info($group) $placed
+        set cell_right [expr {max($cell_right, [dict get $placed right])}]
     }
 
-    # GP bar over every top-row gate but MPB's, dropped at the left end
-    set gp_x [expr {[dict get $gp_first x1] - 1.2}]
-    lp_bias_rect m1 [expr {$gp_x - 0.2}] $gp_y1 [expr {[lp_bias_finger_x $gp_last [expr {[dict get $gp_last nf] - 1}]] + 0.5}] $gp_y2
-    lp_bias_rect via1 [expr {$gp_x - 0.16}] [expr {$gp_y2 - 0.32}] [expr {$gp_x + 0.16}] $gp_y2
-    lp_bias_drop GP $gp_x $gp_y2
-
-    # GC bar over the cascodes, dropped left of MPC3A
-    set gc_x [expr {[dict get $gc_first x1] - 1.0}]
-    lp_bias_rect m1 [expr {$gc_x - 0.2}] $gc_y1 [expr {[lp_bias_finger_x $gc_last [expr {[dict get $gc_last nf] - 1}]] + 0.25}] $gc_y2
-    lp_bias_rect via1 [expr {$gc_x - 0.16}] [expr {$gc_y2 - 0.32}] [expr {$gc_x + 0.16}] $gc_y2
-    lp_bias_drop GC $gc_x $gc_y2
-
-    # power-down clamps, enable switch and inverter beside MPB
-    set array_top [expr {$top_y + $finger_w + 2.19}]
-    set x [expr {$array_right + 2.0}]
+    # power-down clamps, enable switch and inverter left of MPB
+    set array_top [dict get $info(2) array_top]
+    set vdd_y [dict get $info(2) vdd_y]
+    set x [expr {$mpb_x - 20.0}]
+    set clamps_left $x
     foreach {name drain gate source w l} {
-        XSPP GP  AWAKE VDD 2 0.15
-        XSPC GC  AWAKE VDD 2 0.15
-        XMPS IBT ENB   PY4 2 0.18
         XMPI ENB EN    VDD 1 0.15
+        XMPS IBT ENB   PY4 2 0.18
+        XSPC GC  AWAKE VDD 2 0.15
+        XSPP GP  AWAKE VDD 2 0.15
     } {
         set device [lp_bias_small_pmos $name $x $array_top $w $l $drain $gate $source [expr {$vdd_y + 0.5}]]
         set x [expr {[dict get $device x2] + 2.4}]
     }
-    set cell_right $x
 
-    # one n-well over the array, VDD bus on top and down to its track
-    paint_nwell 2.0 [expr {$cascode_y}] [expr {$cell_right - 1.0}] $array_top
-    lp_bias_rect m2 2.0 $vdd_y [expr {$cell_right}] [expr {$vdd_y + 1.0}]
-    lp_bias_rect via1 4.5 $vdd_y [expr {$cell_right - 1.5}] [expr {$vdd_y + 0.26}]
-    lp_bias_drop VDD [expr {$cell_right - 0.5}] [expr {$vdd_y + 0.5}]
+    # VDD buses and one n-well over the three groups
+    lp_bias_vdd_bus 0 $left [dict get $info(0) right] [dict get $info(0) vdd_y]
+    lp_bias_vdd_bus 1 $left [dict get $info(1) right] [dict get $info(1) vdd_y]
+    lp_bias_vdd_bus 2 $clamps_left [dict get $info(2) right] $vdd_y
+    paint_nwell [expr {$left - 2.0}] $base [expr {$cell_right + 1.0}] [dict get $info(0) array_top]
+
+    # Local tracks under groups 0 and 1, then a metal4 spine for each net at
+    # the left, which turns to metal2 in the free left end of group 2 and
+    # drops into the channel like the drains of that group.
+    set turn_y [expr {$base + 4.0}]
+    set spine_x 5.0
+    foreach net $local_nets {
+        set top_y $turn_y
+        foreach group {0 1} {
+            set key [lp_bias_key $net $group]
+            if {![dict exists $lp_bias_reach $key]} {
+                continue
+            }
+            set y [dict get $lp_bias_track $key]
+            lp_bias_via via3 $spine_x $y
+            dict lappend lp_bias_reach $key $spine_x
+            set top_y [expr {max($top_y, $y)}]
+        }
+        lp_bias_rect m4 [expr {$spine_x - 0.32}] [expr {$turn_y - 0.32}] [expr {$spine_x + 0.32}] [expr {$top_y + 0.32}]
+        lp_bias_via {via2 via3} $spine_x $turn_y
+        lp_bias_drop $net $spine_x $turn_y
+        set spine_x [expr {$spine_x + 1.5}]
+    }
 
     # ------------------------------------------------------------ resistors
     # Rf3, Rf2 and Rf1 left to right, so that the filter lines reach their
@@ -562,7 +661,8 @@ proc draw_lp_bias {} {
     lp_bias_track_pin EN    6
     lp_bias_track_pin SLEEP 7
     lp_bias_track_pin AWAKE 8
-    pin VDD 9 m2 4.0 [lp_bias_grid $vdd_y] 8.0 [lp_bias_grid [expr {$vdd_y + 1.0}]]
+    set vdd_y [dict get $info(0) vdd_y]
+    pin VDD 9 m2 [expr {$left - 2.4}] [lp_bias_grid $vdd_y] [expr {$left - 0.3}] [lp_bias_grid [expr {$vdd_y + 1.0}]]
     pin VSS 10 m2 [lp_bias_grid [expr {$mim_x + 12.0}]] [lp_bias_grid [expr {$vss_y - 0.5}]] \
         [lp_bias_grid [expr {$mim_x + 16.0}]] [lp_bias_grid [expr {$vss_y + 0.26}]]
 }
