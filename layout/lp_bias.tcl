@@ -97,7 +97,7 @@ proc lp_bias_gate_bar {device side first last} {
 proc lp_bias_drop {net x y} {
     global lp_bias_track lp_bias_reach
     set track [dict get $lp_bias_track $net]
-    lp_bias_rect m2 [expr {$x - 0.13}] [expr {$track - 0.32}] [expr {$x + 0.13}] $y
+    lp_bias_rect m2 [expr {$x - 0.13}] [expr {min($track - 0.32, $y)}] [expr {$x + 0.13}] [expr {max($track + 0.32, $y)}]
     lp_bias_via via2 $x $track
     dict lappend lp_bias_reach $net $x
 }
@@ -206,8 +206,9 @@ proc lp_bias_small_pmos {name x top w l drain gate source vdd_y} {
 
 # ---------------------------------------------------------------- PMOS groups
 # The PMOS array is three groups, one above the other. The lowest drops
-# straight into the channel; the upper two drop onto tracks of their own
-# under their cascode row, keyed NET.group.
+# straight into the channel. The upper two take their nets on tracks of
+# their own over the cascode row, keyed NET.group, each cascode drain with a
+# via2 on its strip.
 proc lp_bias_key {net group} {
     if {$group == 2} {
         return $net
@@ -280,7 +281,7 @@ proc lp_bias_pmos_group {group items cascode_y drains} {
             lp_bias_strip $under $k $px_y2
         }
         lassign [lp_bias_gate_bar $under -1 0 [expr {$cascode_count - 1}]] gc_y1 gc_y2
-        set drop_y [expr {$cascode_y - 0.2}]
+        set drop_y [expr {$group == 2 ? $cascode_y - 0.2 : $cascode_yc}]
         set drain [lp_bias_key [dict get $drains $cascode] $group]
         for {set k 1} {$k <= $cascode_count} {incr k 2} {
             set strip [lp_bias_strip $under $k $drop_y]
@@ -308,11 +309,10 @@ proc lp_bias_pmos_group {group items cascode_y drains} {
         array_top [expr {$top_y + $finger_w + 2.19}]]
 }
 
-# VDD bus of a group over the ring tops, dropped left of the group.
-proc lp_bias_vdd_bus {group left right vdd_y} {
-    lp_bias_rect m2 [expr {$left - 2.4}] $vdd_y [expr {$right + 0.5}] [expr {$vdd_y + 1.0}]
+# VDD bus of a group over the ring tops, from x1 to the group's right end.
+proc lp_bias_vdd_bus {x1 left right vdd_y} {
+    lp_bias_rect m2 $x1 $vdd_y [expr {$right + 0.5}] [expr {$vdd_y + 1.0}]
     lp_bias_rect via1 [expr {$left + 1.0}] $vdd_y [expr {$right - 1.0}] [expr {$vdd_y + 0.26}]
-    lp_bias_drop [lp_bias_key VDD $group] [expr {$left - 2.0}] [expr {$vdd_y + 0.5}]
 }
 
 # ---------------------------------------------------------------- resistors
@@ -384,7 +384,7 @@ proc draw_lp_bias {} {
     # side. MP3A is in group 0 and MP3B in group 2, placed point-symmetric
     # about MP0, so every replica source has its centroid on MP0's in x and
     # in y. MP4, MPB and the clamps fill the left of group 2.
-    set group_pitch 21.5
+    set group_pitch 16.0
     set left        4.0
     set x $left
     set middle {}
@@ -411,14 +411,14 @@ proc draw_lp_bias {} {
         0 [list MP3A 119 MPC3A 60 $left] [expr {$base + 2 * $group_pitch}] \
         1 $middle [expr {$base + $group_pitch}] \
         2 $lower $base]
-    set local_nets {VDD GP GC REP1 REP2 REP3}
-    set group_nets(0) {VDD GP GC REP3}
-    set group_nets(1) {VDD GP GC REP1 REP2}
+    set local_nets {GP GC REP1 REP2 REP3}
+    set group_nets(0) {GP GC REP3}
+    set group_nets(1) {GP GC REP1 REP2}
     foreach group {0 1} {
-        set cascode_y [expr {$base + (2 - $group) * $group_pitch}]
+        set cascode_yc [expr {$base + (2 - $group) * $group_pitch + $finger_w / 2.0 + 1.095}]
         set slot 0
         foreach net $group_nets($group) {
-            dict set lp_bias_track [lp_bias_key $net $group] [expr {$cascode_y - 1.2 - 1.2 * $slot}]
+            dict set lp_bias_track [lp_bias_key $net $group] [expr {$cascode_yc + 1.8 - 1.2 * $slot}]
             incr slot
         }
     }
@@ -444,15 +444,19 @@ proc draw_lp_bias {} {
         set x [expr {[dict get $device x2] + 2.4}]
     }
 
-    # VDD buses and one n-well over the three groups
-    lp_bias_vdd_bus 0 $left [dict get $info(0) right] [dict get $info(0) vdd_y]
-    lp_bias_vdd_bus 1 $left [dict get $info(1) right] [dict get $info(1) vdd_y]
-    lp_bias_vdd_bus 2 $clamps_left [dict get $info(2) right] $vdd_y
+    # VDD buses joined at the left edge, dropped left of the clamps, and one
+    # n-well over the three groups
+    set bus_x [expr {$left - 2.4}]
+    lp_bias_vdd_bus $bus_x $left [dict get $info(0) right] [dict get $info(0) vdd_y]
+    lp_bias_vdd_bus $bus_x $left [dict get $info(1) right] [dict get $info(1) vdd_y]
+    lp_bias_vdd_bus $bus_x $clamps_left [dict get $info(2) right] $vdd_y
+    lp_bias_rect m2 $bus_x $vdd_y [expr {$bus_x + 0.4}] [expr {[dict get $info(0) vdd_y] + 1.0}]
+    lp_bias_drop VDD [expr {$clamps_left - 2.0}] [expr {$vdd_y + 0.5}]
     paint_nwell [expr {$left - 2.0}] $base [expr {$cell_right + 1.0}] [dict get $info(0) array_top]
 
-    # Local tracks under groups 0 and 1, then a metal4 spine for each net at
-    # the left, which turns to metal2 in the free left end of group 2 and
-    # drops into the channel like the drains of that group.
+    # A metal4 spine for each net of groups 0 and 1 at the left, which turns
+    # to metal2 in the free left end of group 2 and drops into the channel
+    # like the drains of that group.
     set turn_y [expr {$base + 4.0}]
     set spine_x 5.0
     foreach net $local_nets {
