@@ -1430,13 +1430,48 @@ each RF current by 0.08 % or less.
 14.2 Layout
 -----------
 
-The cell is 568.4 by 155.4 um (88,304 um2). From the top, it holds the VDD
-bus, the PMOS top row (MP3A, MP2A, MP1A, MP0, MP1B, MP2B, MP3B, MP4, MPB,
-then the clamps XSPP and XSPC, XMPS and XMPI), the cascode row below it with
-each cascode centred under its source, a channel of metal3 tracks, the
-NMOS row and the three filters. Drops from the PMOS side reach the tracks on
-metal2 and rises from the NMOS side on metal4, so a drop and a rise never
-meet. The pfet rings overlap and merge, and one n-well covers the array.
+The cell is 232.6 by 168.8 um (39,274 um2). The device and MIM boxes take
+23,750 um2 of it, of which the filters take 16,994 um2. From the bottom, it
+holds the three filters, the VSS bus, the NMOS row with the resistors at
+its left end, a channel of metal3 tracks and the PMOS array in three groups.
+Each group is a top row at L 1 with each cascode centred under its source
+and the PX bus between, a VDD bus over the ring tops, the GP bar under the
+top row and the GC bar under the cascodes. The groups hold the devices
+given below, left to right.
+
+======= ==================================================
+Group   Devices
+======= ==================================================
+0 (top) MP3A
+1       MP2A, MP1A, MP0, MP1B, MP2B
+2       XMPI, XMPS, XSPC, XSPP, MPB, MP4, MP3B
+======= ==================================================
+
+MP3A and MP3B are placed point-symmetric about the centre of MP0, and the
+halves of MP1 and MP2 are mirrored about MP0 in its own group, so the
+centroid of every replica source lies on that of MP0 in x and in y, and a
+linear gradient in either direction cancels to first order. The halves of
+MP1 and MP2 differ by one finger, which moves their finger-weighted
+centroids 0.8 and 2.3 um left of MP0's, under 1 % of the 228 um width of
+the array. The clamps XSPP and XSPC sit beside MPB and MP4, next to the GC
+and GP bars that they pull up.
+
+The lowest group drops straight into the channel on metal2. The two upper
+groups carry GP, GC and their REP nets on metal3 tracks of their own over
+the cascode row, each cascode drain reaching its track through a via2 on
+its own strip, so those groups need no room below them. A metal4 spine at
+the left edge for each of GP, GC, REP1, REP2 and REP3 takes those tracks
+down to the free left end of the lowest group, where it turns to metal2
+and drops into the channel. Drops from the PMOS side therefore still reach
+the channel on metal2 and rises from the NMOS side on metal4, so a drop and
+a rise never meet. The three VDD buses are joined by a metal2 strap at the
+left edge and reach the channel left of the clamps. The eight nets that reach
+the resistors (VDD, GP, GC, REP3, REP2, REP1, IREF and NG) take the upper
+tracks, above the top pad of RN. The other eleven start right of the
+resistors and take the lower tracks, beside RN and Rf, which saves the
+height of RN in the channel. The pfet rings of each group overlap and
+merge, and one n-well covers the three groups.
+
 The NMOS row is MNC0, the mirror row (a dummy, MN2, MN0 and MN1 interleaved
 in drain pairs in the order A B A B B A A B B A B A, MN2, a dummy) and
 MNC1. Rf3, Rf2 and Rf1 are one row of 1.41 um segments with a dummy at each
@@ -1447,6 +1482,11 @@ filter line enters its row on metal4 from the left. The leg switches and
 the replica clamps sit in the NMOS row beside their legs and replicas, each
 gate on its own track.
 
+The first drawing of lp_bias put the whole PMOS array in one row of 414
+top fingers and filled 568.4 by 155.4 um (88,304 um2), about half of it
+empty. The present floorplan takes 44 % of that area, at an aspect ratio
+of 1.38.
+
 14.3 Sign-off of the block alone
 --------------------------------
 
@@ -1455,22 +1495,26 @@ and extraction, and the bias bench on the extraction with the fingers
 folded. The bench tb/bias.sp drives SLEEP and AWAKE through 1 kohm, holds
 the three drains at 1.19, 1.25 and 1.04 V and loads IBT with the test
 block's diode. The settled currents come from a reference run awake
-throughout. The figures below are from ``signoff sim signoff/lp_bias.toml
-bias``, extracted layout.
+throughout. The figures below are from ``signoff run signoff/lp_bias.toml``, extracted
+layout of the three-group floorplan. The wake-up time of the single-row
+drawing is given beside them.
 
-========= ============ ============ ============ ===================
-Corner    Stage 1 (ns) Stage 2 (ns) Stage 3 (ns) Supply change (%)
-========= ============ ============ ============ ===================
-tt        363.1        385.8        325.5        0.017
-ss_hot    313.9        340.7        279.7        0.032
-ss_cold   425.8        446.9        382.3        0.026
-ff_cold   418.3        431.7        377.9        0.032
-========= ============ ============ ============ ===================
+========= ============ ============ ============ =========== ===================
+Corner    Stage 1 (ns) Stage 2 (ns) Stage 3 (ns) Single row  Supply change (%)
+========= ============ ============ ============ =========== ===================
+tt        361.7        384.7        324.3        385.8       0.017
+ss_hot    312.5        339.4        278.4        340.7       0.032
+ss_cold   424.4        445.7        381.2        446.9       0.026
+ff_cold   417.0        430.6        376.9        431.7       0.032
+========= ============ ============ ============ =========== ===================
 
-bias_wake_time is 446.9 ns at ss_cold against 1000 ns. Stage 2 is the last
-to settle at every corner. The planted layout fault (the via1 of the GP
-drop left out) fails lvs. Its build stops at the GDS, because the extraction
-behind make merged runs the match and refuses the slipped layout.
+bias_wake_time is 445.7 ns at ss_cold against 1000 ns, about 1 ns less at
+every corner than in the single row. The extraction gives GP 718 fF, GC
+272 fF and REP3 227 fF, against 761, 301 and 254 fF in the single row,
+because their wires are shorter. Stage 2 is the last to settle at every
+corner. The planted layout fault (the via1 of the GP drop left out in each
+group) fails lvs. Its build stops at the GDS, because the extraction behind
+make merged runs the match and refuses the slipped layout.
 
 14.4 Extraction of a cell that names its folded netlist
 -------------------------------------------------------
@@ -1531,6 +1575,27 @@ figures are from ``signoff sim`` of the model bench on patched copies with
 lp_bias extracted. With Rf2 on NS1 the gate of M2 sits at 0.25 V (tt) to
 0.28 V (ff_cold), NS1 still follows IREF, and model_agreement also exceeds
 1 dB at ss_hot (1.14 dB).
+
+14.7 Failures met in the compact floorplan
+------------------------------------------
+
+REP3 shorted to VDD. The first three-group drawing put six tracks for each
+upper group under its cascode row. The metal2 drop to the lowest track of
+group 0 ended 0.5 um inside the VDD bus of group 1, and LVS found REP3 on
+VDD (and REP1 and REP2 unmatched with it). Fix: the tracks of the upper
+groups now run over their cascode rows, each drain reaching its track
+through a via2 on its strip, and the VDD buses are joined by a strap at the
+left edge instead of tracks of their own. The cell lost 11 um of height.
+
+Via1 enclosure at the VDD bus. The via1 row that ties the pfet rings to each
+VDD bus started and ended 0.5 um inside its group. In group 0, the shortest
+row, Magic's cut array left its end cuts short of metal1 on the ring
+(via.5a, 4 errors). Fix: the row starts and ends 1.0 um inside the group,
+and the VDD pin sits on the bus end left of the row.
+
+Metal2 spacing at the VDD strap. The strap that joins the three VDD buses
+was 0.8 um wide and came within 0.08 um of the via2 pad on each upper GP
+drop (met2.2, 16 Magic errors). Fix: the strap is 0.4 um wide.
 
 15. Current copies and floorplan
 ================================
