@@ -1516,6 +1516,26 @@ corner. The planted layout fault (the via1 of the GP drop left out in each
 group) fails lvs. Its build stops at the GDS, because the extraction behind
 make merged runs the match and refuses the slipped layout.
 
+The IP benches sp, wake and sleep were run at tt on the new extraction,
+with the stages extracted and lp_test as schematic (``signoff sim`` of a
+copy of signoff/ladder_pulse.toml without lp_test's layout, ``--samples
+0``). The wake bench was run once more with the single-row extraction on
+the same settings. The table gives the rows.
+
+======================= ===== ============ ==========
+Row                     Unit  Three groups Single row
+======================= ===== ============ ==========
+s21_avg_test_on         dB    14.85        not run
+s21_avg_test_off        dB    14.86        not run
+s11_max                 dB    -11.26       not run
+s22_max                 dB    -10.76       not run
+flatness                dB    0.91         not run
+group_delay_variation   ps    4.52         not run
+stability_mu                  1.0346       not run
+wake_up_time            ns    329.5        330.6
+power_down_current      nA    6.3          not run
+======================= ===== ============ ==========
+
 14.4 Extraction of a cell that names its folded netlist
 -------------------------------------------------------
 
@@ -1547,16 +1567,17 @@ stops in the extraction and is reported as an error, so that fault keeps
 and lies in its own part of the block.
 
 The table below gives each fault's row at every corner, from
-``signoff run --only faults`` with lp_bias and the stages extracted and
-lp_test schematic. Without a fault the same runs read 14.99, 10.85, 16.82
-and 18.59 dB for s21_avg_test_on, 15.04, 10.89, 16.88 and 18.65 dB for
-model_s21_avg, and 6.3, 6.0, 5.1 and 5.8 nA for power_down_current.
+``signoff run --only faults`` of a configuration with one row and one fault,
+with lp_bias (three-group floorplan) and the stages extracted and lp_test
+schematic. Without a fault the same runs read 14.85, 10.68, 16.69 and
+18.47 dB for s21_avg_test_on, 14.91, 10.72, 16.75 and 18.54 dB for
+model_s21_avg, and 6.3, 6.2, 5.2 and 5.8 nA for power_down_current.
 
 ========================== ============================== ====================== ======== ======== ======== ========
 Fault                      Slip                           Row                    tt       ss_hot   ss_cold  ff_cold
 ========================== ============================== ====================== ======== ======== ======== ========
-bias_gp_clamp_on_sleep     GP clamp XSPP gated by SLEEP   s21_avg_test_on (dB)   -58.79   -59.50   -58.71   -58.11
-bias_stage2_filter_on_ns1  Rf2 tapped from NS1, not REP2  model_s21_avg (dB)     -17.05   -20.20   -15.94   -14.42
+bias_gp_clamp_on_sleep     GP clamp XSPP gated by SLEEP   s21_avg_test_on (dB)   -59.04   -59.79   -58.95   -58.34
+bias_stage2_filter_on_ns1  Rf2 tapped from NS1, not REP2  model_s21_avg (dB)     -17.19   -20.37   -16.07   -14.53
 bias_gc_leg_switch_on_vdd  GC leg switch XSN2 gated by    power_down_current     44.56    44.59    44.01    45.02
                            VDD, as XSN0                   (uA)
 ========================== ============================== ====================== ======== ======== ======== ========
