@@ -1738,7 +1738,7 @@ lp_bias above the stages with its filter capacitors along its lower edge
 towards the BIAS pins, and the decoder to the right of lp_bias, above
 lp_test. The origin is the lower-left corner of lp_stage1. Every size is
 the bounding box of the cell's GDS in build/layout (lp_bias as drawn in
-section 14.7), and the decoder takes the 60 by 60 um die of its flow.
+section 14.2), and the decoder takes the 60 by 60 um die of its flow.
 
 The table gives each block's place and size.
 
@@ -1749,7 +1749,7 @@ lp_stage1    0       0       102.9        36.5          GDS
 lp_stage2    112.9   0       32.2         27.3          GDS
 lp_stage3    155.1   0       75.6         55.2          GDS
 lp_test      240.7   0       205.1        58.4          GDS
-lp_bias      0       70      232.6        179.8         GDS
+lp_bias      0       70      232.6        168.8         GDS
 lp_decode    242.6   70      60           60            flow die
 ============ ======= ======= ============ ============= =================
 
