@@ -16,6 +16,7 @@ end of the record.
 import numpy as np
 
 from ladder_pulse import MeasurementError
+from ladder_pulse.wake import single_edge
 
 STAGES = ("i(vd1)", "i(vd2)", "i(vd3)")
 COLUMNS = ["time", "v(awake)", *STAGES]
@@ -27,21 +28,8 @@ SETTLED_STRETCH = 200e-9
 
 # ---------------------------------------------------------------- AWAKE edge
 def rising_edge(time, signal, vdd):
-    """Time at which the signal rises through VDD/2; it must cross that once."""
-    time = np.asarray(time, dtype=float)
-    signal = np.asarray(signal, dtype=float)
-    level = 0.5 * vdd
-    high = signal > level
-    changes = np.flatnonzero(high[1:] != high[:-1])
-    if len(changes) == 0:
-        raise MeasurementError("AWAKE does not cross VDD/2")
-    if len(changes) > 1:
-        raise MeasurementError(f"AWAKE crosses VDD/2 {len(changes)} times, not once")
-    index = changes[0]
-    if high[index]:
-        raise MeasurementError("AWAKE falls through VDD/2 instead of rising")
-    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
-    return float(time[index] + fraction * (time[index + 1] - time[index]))
+    """Time at which AWAKE rises through VDD/2; it must cross that once."""
+    return single_edge(time, signal, vdd, "AWAKE", rising=True)
 
 
 # ---------------------------------------------------------------- reference

@@ -90,22 +90,28 @@ def settled_amplitude(centres, amplitude, stretch=REFERENCE_STRETCH, drift_db=DR
 
 
 # ---------------------------------------------------------------- PD edge
-def falling_edge(time, pd, vdd):
-    """Time at which PD falls through VDD/2; the record must hold that one edge alone."""
+def single_edge(time, signal, vdd, name, rising):
+    """Time at which a logic signal crosses VDD/2 in the one direction given; it must cross once."""
     time = np.asarray(time, dtype=float)
-    pd = np.asarray(pd, dtype=float)
+    signal = np.asarray(signal, dtype=float)
     level = 0.5 * vdd
-    high = pd > level
+    high = signal > level
     changes = np.flatnonzero(high[1:] != high[:-1])
     if len(changes) == 0:
-        raise MeasurementError("PD does not cross VDD/2")
+        raise MeasurementError(f"{name} does not cross VDD/2")
     if len(changes) > 1:
-        raise MeasurementError(f"PD crosses VDD/2 {len(changes)} times, not once")
+        raise MeasurementError(f"{name} crosses VDD/2 {len(changes)} times, not once")
     index = changes[0]
-    if not high[index]:
-        raise MeasurementError("PD rises through VDD/2 instead of falling")
-    fraction = (pd[index] - level) / (pd[index] - pd[index + 1])
+    if high[index] == rising:
+        wrong, right = ("falls", "rising") if rising else ("rises", "falling")
+        raise MeasurementError(f"{name} {wrong} through VDD/2 instead of {right}")
+    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
     return float(time[index] + fraction * (time[index + 1] - time[index]))
+
+
+def falling_edge(time, pd, vdd):
+    """Time at which PD falls through VDD/2; the record must hold that one edge alone."""
+    return single_edge(time, pd, vdd, "PD", rising=False)
 
 
 # ---------------------------------------------------------------- wake-up
