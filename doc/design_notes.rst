@@ -10,12 +10,15 @@ Each note gives a failure met while designing, its cause and its fix.
 Sections 1 to 5 are from the first cut, whose figures come from schematic
 runs (``signoff sim`` on the named bench and corner). Sections 6 to 8 are from
 the drawn stages, section 9 from the stage model, section 10 from the
-decoder and its flow, sections 11 and 12 from the power-down mode and
-its benches, and section 15 from the copy loops and the floorplan. There,
-*extracted* means the three stage cells simulated from their layouts
-(Magic's capacitance extraction, fingers folded as in section 6.3) with
-lp_bias, lp_test and the decoder as schematic, and *schematic* means every
-block from its schematic.
+decoder and its flow, and sections 11 and 12 from the power-down mode and
+its benches. In sections 6 to 12, *extracted* means the three stage cells
+simulated from their layouts (Magic's capacitance extraction, fingers
+folded as in section 6.3) with lp_bias, lp_test and the decoder as
+schematic, and *schematic* means every block from its schematic. Sections 13
+and 14 are from the drawn test and bias blocks, section 15 from the copy
+loops and the floorplan, section 16 from the wake-up with a gated reference
+and section 17 from the sign-off run with all five analog blocks drawn.
+Each of these says which blocks its figures simulate from their layouts.
 
 1. Stages
 =========

@@ -339,6 +339,24 @@ proc lp_bias_resistor_row {name x y l count} {
 }
 
 # ---------------------------------------------------------------- cell
+# A 12-finger reference-row cascode with its gate on IREF.
+proc lp_bias_cascode {name drain source x y finger_w length vss_y} {
+    set device [lp_bias_mos $name sky130_fd_pr__nfet_01v8 $x $y $finger_w $length 12 viagb 100]
+    set rise_y [expr {[dict get $device y2] + 1.0}]
+    for {set k 0} {$k <= 12} {incr k} {
+        set strip [lp_bias_strip $device $k $rise_y]
+        lp_bias_rise [expr {$k % 2 ? $drain : $source}] $strip $rise_y
+    }
+    lp_bias_gate_bar $device 1 0 11
+    lassign [lp_bias_pad_row $device 1] pad_y1 pad_y2
+    set gate_x [lp_bias_finger_x $device 5]
+    lp_bias_rect via1 [expr {$gate_x - 0.16}] $pad_y1 [expr {$gate_x + 0.16}] [expr {$pad_y1 + 0.32}]
+    lp_bias_rect m2 [expr {$gate_x - 0.13}] $pad_y1 [expr {$gate_x + 0.13}] [expr {$rise_y + 1.6}]
+    lp_bias_rise IREF $gate_x [expr {$rise_y + 1.6}]
+    lp_bias_vss_tie $device $vss_y
+    return $device
+}
+
 proc draw_lp_bias {} {
     global lp_bias_track lp_bias_reach
     set lp_bias_reach [dict create]
@@ -503,22 +521,8 @@ proc draw_lp_bias {} {
     # MNC0, then the mirror row (a dummy, MN2, MN0 and MN1 interleaved in
     # drain pairs about the centre, MN2, a dummy), then MNC1.
     set x [expr {$rn_x2 + 3.0}]
-    foreach {name drain source} {MNC0 NG NS0} {
-        set device [lp_bias_mos $name sky130_fd_pr__nfet_01v8 $x $row_y $finger_w $mirror_l 12 viagb 100]
-        set rise_y [expr {[dict get $device y2] + 1.0}]
-        for {set k 0} {$k <= 12} {incr k} {
-            set strip [lp_bias_strip $device $k $rise_y]
-            lp_bias_rise [expr {$k % 2 ? $drain : $source}] $strip $rise_y
-        }
-        lp_bias_gate_bar $device 1 0 11
-        lassign [lp_bias_pad_row $device 1] pad_y1 pad_y2
-        set gate_x [lp_bias_finger_x $device 5]
-        lp_bias_rect via1 [expr {$gate_x - 0.16}] $pad_y1 [expr {$gate_x + 0.16}] [expr {$pad_y1 + 0.32}]
-        lp_bias_rect m2 [expr {$gate_x - 0.13}] $pad_y1 [expr {$gate_x + 0.13}] [expr {$rise_y + 1.6}]
-        lp_bias_rise IREF $gate_x [expr {$rise_y + 1.6}]
-        lp_bias_vss_tie $device $vss_y
-        set x [expr {[dict get $device x2] + 1.0}]
-    }
+    set device [lp_bias_cascode MNC0 NG NS0 $x $row_y $finger_w $mirror_l $vss_y]
+    set x [expr {[dict get $device x2] + 1.0}]
 
     set pattern {NX2 NX2 NX2 NX0 NX1 NX0 NX1 NX1 NX0 NX0 NX1 NX1 NX0 NX1 NX0 NX2 NX2}
     set fingers [expr {2 * [llength $pattern] + 2}]
@@ -547,22 +551,8 @@ proc draw_lp_bias {} {
     lp_bias_vss_tie $mirror $vss_y
     set x [expr {[dict get $mirror x2] + 1.0}]
 
-    foreach {name drain source} {MNC1 GP NS1} {
-        set device [lp_bias_mos $name sky130_fd_pr__nfet_01v8 $x $row_y $finger_w $mirror_l 12 viagb 100]
-        set rise_y [expr {[dict get $device y2] + 1.0}]
-        for {set k 0} {$k <= 12} {incr k} {
-            set strip [lp_bias_strip $device $k $rise_y]
-            lp_bias_rise [expr {$k % 2 ? $drain : $source}] $strip $rise_y
-        }
-        lp_bias_gate_bar $device 1 0 11
-        lassign [lp_bias_pad_row $device 1] pad_y1 pad_y2
-        set gate_x [lp_bias_finger_x $device 5]
-        lp_bias_rect via1 [expr {$gate_x - 0.16}] $pad_y1 [expr {$gate_x + 0.16}] [expr {$pad_y1 + 0.32}]
-        lp_bias_rect m2 [expr {$gate_x - 0.13}] $pad_y1 [expr {$gate_x + 0.13}] [expr {$rise_y + 1.6}]
-        lp_bias_rise IREF $gate_x [expr {$rise_y + 1.6}]
-        lp_bias_vss_tie $device $vss_y
-        set x [expr {[dict get $device x2] + 3.0}]
-    }
+    set device [lp_bias_cascode MNC1 GP NS1 $x $row_y $finger_w $mirror_l $vss_y]
+    set x [expr {[dict get $device x2] + 3.0}]
 
     # leg switches beside their legs, then the replicas with their clamps
     foreach {name drain gate source w l} {
