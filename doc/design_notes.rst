@@ -2198,3 +2198,64 @@ wake-up grows by 395 to 445 ns. It stays under the 1000 ns of wake_up_time
 at every corner, with 17 % to spare at ss_cold, but a longer cable on the
 pin would take it past. The datasheet gives the IREF current asleep
 (section 6.1) and points here.
+
+17. Sign-off with the five blocks drawn
+=======================================
+
+17.1 Every row at every corner
+------------------------------
+
+The table gives each row of signoff/ladder_pulse.toml from the sign-off run
+of 2026-12-23 (``signoff run signoff/ladder_pulse.toml``, build/signoff/
+ladder_pulse), with the three stages, lp_bias and lp_test simulated from
+their extractions (fingers folded), the route loads of section 15.1 in
+lp_routes, and lp_top, lp_core, lp_ind and the decoder's kit cells as
+written. The last column is the extracted figure of section 8.1, with the
+stages alone drawn, where that row existed. The run ends SIGNOFF OPEN: 24 of
+its 25 binding rows are met and copy_currents_mismatch stands on the
+pending list (section 15.8). Its six planted faults are caught.
+
+========================== ===== ======== ======== ======== ======== ================
+Row                        Unit  tt       ss_hot   ss_cold  ff_cold  Section 8.1 worst
+========================== ===== ======== ======== ======== ======== ================
+s21_avg_test_on            dB    14.83    10.67    16.68    18.46    10.89
+s21_avg_test_off           dB    14.85    10.68    16.70    18.47    10.90
+s11_max                    dB    -11.26   -12.43   -11.17   -10.02   -9.9
+group_delay_variation      ps    4.52     3.61     5.42     5.65     5.51
+stability_mu                     1.0346   1.0397   1.0313   1.0308   1.0308
+op1db                      dBm   2.07     0.98     1.73     2.74     1.14
+supply_sidebands           dBc   -39.4    -39.7    -39.2    -38.0    -38.2
+detector_gain_error        dB    0.17     0.89     0.23     0.32     0.88
+pulse_gain_corners         dB    14.81    10.70    16.59    18.36    10.92
+model_agreement            dB    0.060    0.042    0.059    0.069    \
+model_s21_avg              dB    14.89    10.71    16.74    18.53    \
+power_down_current         nA    6.57     6.41     5.43     6.03     \
+wake_up_time               ns    329.8    289.1    388.8    349.8    \
+copy_currents              %     0.041    0.054    0.058    0.123    3.70
+copy_loop_phase_margin     deg   76.4     75.9     77.8     77.2     \
+flatness (stretch)         dB    0.92     0.70     1.46     1.40     1.37
+s22_max (stretch)          dB    -10.61   -10.46   -10.36   -10.61   -10.15
+========================== ===== ======== ======== ======== ======== ================
+
+The stage-1 loop has no crossing at any corner (180 degrees by the bench's
+convention). supply_power is 37.58 mW at tt. Over 8 fixed-seed mismatch
+samples at tt, the worst detector error is 0.38 dB (sample 7) and the worst
+copy error 25.50 % (sample 5, the stage-1 copy). The decoder rows are those
+of section 10 (no failure, no unknown output, no violation, slack 1.498 and
+0.853 ns).
+
+The configurations of the drawn blocks end SIGNOFF PASS in the same round
+of runs. The table gives their rows on their extractions.
+
+================== ========================= ===== ======== ======== ======== ========
+Configuration      Row                       Unit  tt       ss_hot   ss_cold  ff_cold
+================== ========================= ===== ======== ======== ======== ========
+ladder_pulse_core  core_s21_avg              dB    14.92    10.76    16.76    18.53
+lp_bias            bias_wake_time            ns    384.7    339.4    445.7    430.6
+lp_test            test_reading_error        dB    0.15     1.14     0.39     0.87
+================== ========================= ===== ======== ======== ======== ========
+
+The whole run of signoff/ladder_pulse.toml took 726 s on 8 cores (489 s
+for the rows, 236 s for the faults), and the three block configurations 22,
+147 and 8 s.
+

@@ -59,6 +59,9 @@ SHORT = {
     "flow_slack_fast": "Decoder slack, fast corner",
     "copy_currents": "Current copy error at ATEST",
     "copy_currents_mismatch": "Current copy error, mismatch samples",
+    "copy_loop_phase_margin": "Copy loop phase margin",
+    "bias_wake_time": "Bias block wake-up, stage currents within 5 %",
+    "test_reading_error": "Test block SENSE amplitude reading error",
     "core_s21_avg": "Drawn core average S21, 3.1 to 4.8 GHz",
     "power_down_current": "VDD current asleep, PD high",
     "wake_up_time": "Wake-up time, PD falling to gain within 1 dB",
@@ -100,7 +103,8 @@ Q of 8 at 3.95 GHz, outside the stage cells. A bias block copies the reference
 current at IREF into a 1/20 diode replica of each RF device and feeds each
 gate through a 3.3 kohm and 10.5 pF filter. A test block with a synthesised
 decoder brings the output envelope, its replica or a 1:100 copy of a stage
-current to ATEST. A 3 kohm bleed ties each RF port to VSS inside the IP.
+current to ATEST, where a loop holds each copy's drain at its stage's drain
+voltage. A 3 kohm bleed ties each RF port to VSS inside the IP.
 
 With PD high the IP is powered down. The bias block cuts its mirror legs and
 pulls every RF gate to VSS, while its reference leg keeps conducting IREF,
@@ -1025,12 +1029,15 @@ def test_modes_section(inputs):
     out += paragraph(f"The curve spans {points[0][0]:.0f} to {points[-1][0]:.0f} mV.")
 
     copies = [row for row in main.rows if row.bench == "copy"]
+    loops = [row for row in main.rows if row.bench == "copy_loop"]
     out += title("5.3 Current copies", "-")
     out += paragraph(f"Each 1:100 copy is read at ATEST with the pin held at {inputs.holds[0]:g} and "
-                     f"{inputs.holds[1]:g} V, against 1/100 of its stage's drain current. The copy bench rows of "
-                     f"the sign-off run {inputs.run_name(main)} are given below.")
+                     f"{inputs.holds[1]:g} V, against 1/100 of its stage's drain current. While a copy is "
+                     f"selected, a loop in lp_test holds the copy's drain at an RC-filtered copy of its stage's "
+                     f"drain, so that the copy works at its stage's own VDS. The rows of the copy bench and of "
+                     f"the loop's stability from the sign-off run {inputs.run_name(main)} are given below.")
     out += table(("Parameter", "Unit", "Limit", "Typical", "Worst", "At", "Status", "Source"),
-                 [characteristic_line(row) for row in copies], numeric={3, 4})
+                 [characteristic_line(row) for row in copies + loops], numeric={3, 4})
     corners = [where for row in copies for where, _ in row.values if " sample " not in where]
     corners = list(dict.fromkeys(corners))
     if corners:
