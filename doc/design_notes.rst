@@ -1352,17 +1352,26 @@ schematic and its wire loads, is given beside it.
 Run                       tt (dB)      ss_hot       ss_cold      ff_cold
 ========================= ============ ============ ============ ============
 lp_test extracted         0.153        0.889        0.229        0.307
-last sign-off             0.15         0.88 (worst) n/a          n/a
+every block schematic     0.234        0.851        0.431        0.088
+section 17.1              0.169        0.889        0.229        0.324
 ========================= ============ ============ ============ ============
+
+The first line is the run above, before the floorplan's loads of section
+15.1 and the copy loops were drawn. The second is ``signoff sim
+signoff/ladder_pulse.toml detector --schematic --corner
+tt,ss_hot,ss_cold,ff_cold --samples 0``, with every block from its
+schematic, as the specification states the row on schematic transistors,
+and the third the sign-off run with the five blocks drawn. All three hold
+3 dB at every corner with 2.1 dB to spare at ss_hot.
 
 Over the eight fixed-seed samples at tt the extracted block reads 0.070 to
 0.465 dB (mean 0.246 dB, worst sample 5), against 0.23 dB mean and 0.34 dB
-worst in the last sign-off. The eight samples at ss_hot that the same run
-makes read 0.426 to 1.435 dB (mean 0.986 dB, worst sample 5), and samples 1
-to 6 at ss_cold read 0.032 to 0.463 dB. The run was stopped there, so the
-last two samples at ss_cold and those at ff_cold were not read. The detector
-row on schematic blocks (``--schematic``) and the sp, power, sleep and main
-benches with lp_test extracted were not run.
+worst in the sign-off run with lp_test as schematic. The sign-off run of
+section 17.1 reads 0.38 dB worst (sample 7). An extra sampled run at ss_hot
+read 0.426 to 1.435 dB (mean 0.986 dB, worst sample 5), and samples 1 to 6
+at ss_cold 0.032 to 0.463 dB; it was stopped there, so the last two samples
+at ss_cold and those at ff_cold were not read. The sp, power, sleep and
+main benches with lp_test extracted are those of section 17.1.
 
 13.6 Failures met
 -----------------
