@@ -1367,7 +1367,7 @@ and the third the sign-off run with the five blocks drawn. All three hold
 Over the eight fixed-seed samples at tt the extracted block reads 0.070 to
 0.465 dB (mean 0.246 dB, worst sample 5), against 0.23 dB mean and 0.34 dB
 worst in the sign-off run with lp_test as schematic. The sign-off run of
-section 17.1 reads 0.38 dB worst (sample 7). An extra sampled run at ss_hot
+section 17.1 reads 0.35 dB worst (sample 7). An extra sampled run at ss_hot
 read 0.426 to 1.435 dB (mean 0.986 dB, worst sample 5), and samples 1 to 6
 at ss_cold 0.032 to 0.463 dB; it was stopped there, so the last two samples
 at ss_cold and those at ff_cold were not read. The sp, power, sleep and
@@ -2248,8 +2248,8 @@ s22_max (stretch)          dB    -10.61   -10.46   -10.36   -10.61   -10.15
 
 The stage-1 loop has no crossing at any corner (180 degrees by the bench's
 convention). supply_power is 37.58 mW at tt. Over 8 fixed-seed mismatch
-samples at tt, the worst detector error is 0.38 dB (sample 7) and the worst
-copy error 25.50 % (sample 5, the stage-1 copy). The decoder rows are those
+samples at tt, the worst detector error is 0.35 dB (sample 7) and the worst
+copy error 25.62 % (sample 5, the stage-1 copy). The decoder rows are those
 of section 10 (no failure, no unknown output, no violation, slack 1.498 and
 0.853 ns).
 

@@ -407,12 +407,12 @@ result says otherwise (design notes, sections 13 to 15).
        including the two cold, low-resistor crossings at 1.71 V; the
        copy_loop bench at every corner.
      - Copy error 0.43 % or less everywhere (ff_hot_low worst), phase
-       margin 76 to 79 degrees. With the systematic error gone, the
+       margin 75.9 to 77.8 degrees. With the systematic error gone, the
        stage-1 copy's own spread (about 11 % sigma) takes the worst of
-       its 8 mismatch samples over the project's 20 % (25.35 %). Three
-       attempts at a better-matched copy each broke the 5 % row at the
-       corners (design notes section 15.8), so copy_currents_mismatch
-       stands on the pending list.
+       its 8 mismatch samples over the project's 20 % (25.62 % in the
+       sign-off run). Three attempts at a better-matched copy each broke
+       the 5 % row at the corners (design notes section 15.8), so
+       copy_currents_mismatch stands on the pending list.
    * - DR26
      - Extraction sees only the wiring inside a cell, so once lp_bias and
        lp_test drop their estimates every route between blocks would be

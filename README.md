@@ -59,33 +59,36 @@ ff_cold, at the corner named.
 <!-- results: written by make datasheet from the last sign-off run -->
 | Row | Limit | tt | Worst (corner) | Status |
 |---|---|---|---|---|
-| Average S21, 3.1 to 4.8 GHz, TEST_EN high | min 8 dB | 15.00 dB | 10.87 dB (ss_hot) | met, extracted |
-| Average S21, 3.1 to 4.8 GHz, TEST_EN low | min 8 dB | 15.01 dB | 10.89 dB (ss_hot) | met, extracted |
-| Worst S11, 3.1 to 4.8 GHz | max -7 dB | -11.06 dB | -9.87 dB (ff_cold) | met, extracted |
-| Group-delay variation, half peak to peak | max 60 ps | 4.32 ps | 5.49 ps (ff_cold) | met, extracted |
+| Average S21, 3.1 to 4.8 GHz, TEST_EN high | min 8 dB | 14.83 dB | 10.67 dB (ss_hot) | met, extracted |
+| Average S21, 3.1 to 4.8 GHz, TEST_EN low | min 8 dB | 14.85 dB | 10.68 dB (ss_hot) | met, extracted |
+| Worst S11, 3.1 to 4.8 GHz | max -7 dB | -11.26 dB | -10.02 dB (ff_cold) | met, extracted |
+| Group-delay variation, half peak to peak | max 60 ps | 4.52 ps | 5.65 ps (ff_cold) | met, extracted |
 | Least mu factor, 10 MHz to 30 GHz | min 1 | 1.0346 | 1.0308 (ff_cold) | met, extracted |
 | Stage-1 feedback loop phase margin | min 45 deg | no crossing | no crossing (tt) | met, extracted |
-| Flatness of S21, peak to peak | max 1 dB | 0.84 dB | 1.36 dB (ss_cold) | missed (stretch), extracted |
-| Worst S22, 3.1 to 4.8 GHz | max -10 dB | -10.38 dB | -10.15 dB (ss_cold) | met (stretch), extracted |
-| Output 1 dB compression point at 4 GHz | min -6 dBm | 2.18 dBm | 1.09 dBm (ss_hot) | met, extracted |
+| Flatness of S21, peak to peak | max 1 dB | 0.92 dB | 1.46 dB (ss_cold) | missed (stretch), extracted |
+| Worst S22, 3.1 to 4.8 GHz | max -10 dB | -10.61 dB | -10.36 dB (ss_cold) | met (stretch), extracted |
+| Output 1 dB compression point at 4 GHz | min -6 dBm | 2.07 dBm | 0.98 dBm (ss_hot) | met, extracted |
 | Supply sidebands, 50 mV ripple at 20 MHz | max -30 dBc | -39.4 dBc | -38.0 dBc (ff_cold) | met, extracted |
-| VDD power, test block on | max 45 mW | 37.7 mW | 37.7 mW (tt) | met, extracted |
-| Detector gain error at -20 dBm | max 3 dB | 0.15 dB | 0.88 dB (ss_hot) | met, extracted |
-| Detector gain error, mismatch samples | max 3 dB | 0.23 dB (mean) | 0.34 dB (tt sample 6) | met, extracted |
-| Pulse gain, Gaussian pulse, tt row | min 8 dB | 14.97 dB | 14.97 dB (tt) | met, extracted |
-| Pulse gain, Gaussian pulse, every corner | min 8 dB | 14.97 dB | 10.91 dB (ss_hot) | met, extracted |
-| Model against transistors, average S21 | max 1 dB | 0.05 dB | 0.06 dB (ff_cold) | met, model |
+| VDD power, test block on | max 45 mW | 37.6 mW | 37.6 mW (tt) | met, extracted |
+| Detector gain error at -20 dBm | max 3 dB | 0.17 dB | 0.89 dB (ss_hot) | met, extracted |
+| Detector gain error, mismatch samples | max 3 dB | 0.20 dB (mean) | 0.35 dB (tt sample 7) | met, extracted |
+| Pulse gain, Gaussian pulse, tt row | min 8 dB | 14.81 dB | 14.81 dB (tt) | met, extracted |
+| Pulse gain, Gaussian pulse, every corner | min 8 dB | 14.81 dB | 10.70 dB (ss_hot) | met, extracted |
+| Model against transistors, average S21 | max 1 dB | 0.06 dB | 0.07 dB (ff_cold) | met, model |
 | Decoder testbench failures | max 0 | 0 | 0 (tt) | met, RTL |
 | Decoder outputs unknown, TEST_EN low | max 0 | 0 | 0 (tt) | met, RTL |
 | Decoder flow routing and DRC violations | max 0 | 0 | 0 (tt) | met, flow |
 | Decoder slack, slow corner | min 0 | 1.4982 | 1.4982 (tt) | met, flow |
 | Decoder slack, fast corner | min 0 | 0.8529 | 0.8529 (tt) | met, flow |
-| VDD current asleep, PD high | max 1 uA | 0.0059 uA | 0.0059 uA (tt) | met, extracted |
-| Wake-up time, PD falling to gain within 1 dB | max 1000 ns | 310.6 ns | 367.2 ns (ss_cold) | met, extracted |
-| Current copy error at ATEST | max 5 % | 2.44 % | 3.70 % (ss_hot) | met, extracted |
-| Current copy error, mismatch samples | max 20 % | 9.41 % (mean) | 14.58 % (tt sample 2) | met, extracted |
-| Average S21 over 3.1 to 4.8 GHz of the stage model, parameters from block simulations | min 8 dB | 15.05 dB | 10.91 dB (ss_hot) | met, model |
-| Drawn core average S21, 3.1 to 4.8 GHz | min 8 dB | 15.03 dB | 10.90 dB (ss_hot) | met, extracted |
+| VDD current asleep, PD high | max 1 uA | 0.0066 uA | 0.0066 uA (tt) | met, extracted |
+| Wake-up time, PD falling to gain within 1 dB | max 1000 ns | 329.8 ns | 388.8 ns (ss_cold) | met, extracted |
+| Current copy error at ATEST | max 5 % | 0.04 % | 0.12 % (ff_cold) | met, extracted |
+| Current copy error, mismatch samples | max 20 % | 8.47 % (mean) | 25.62 % (tt sample 5) | pending, extracted |
+| Copy loop phase margin | min 45 deg | 76.4 deg | 75.9 deg (ss_hot) | met, extracted |
+| Average S21 over 3.1 to 4.8 GHz of the stage model, parameters from block simulations | min 8 dB | 14.89 dB | 10.71 dB (ss_hot) | met, model |
+| Drawn core average S21, 3.1 to 4.8 GHz | min 8 dB | 14.92 dB | 10.76 dB (ss_hot) | met, extracted |
+| Bias block wake-up, stage currents within 5 % | max 1000 ns | 384.7 ns | 445.7 ns (ss_cold) | met, extracted |
+| Test block SENSE amplitude reading error | max 3 dB | 0.15 dB | 1.14 dB (ss_hot) | met, extracted |
 <!-- end of results -->
 
 The verdict of that run is SIGNOFF OPEN: every row is met but one, which
@@ -93,7 +96,7 @@ stands on the pending list, signoff/pending. Decoder slacks and the wake-up
 time are in ns. The copy loops hold each 1:100 current copy within 0.43 % of
 its stage at the locked corners and at every crossing of the operating
 ranges, but the stage-1 copy, one 1.2 by 0.18 um finger, spreads by about
-11 % over mismatch, and its worst of 8 fixed-seed samples reads 25.5 %
+11 % over mismatch, and its worst of 8 fixed-seed samples reads 25.6 %
 against the project's own 20 % (copy_currents_mismatch). Three attempts at a
 better-matched copy each broke the 5 % row at the corners (design notes,
 section 15.8).
