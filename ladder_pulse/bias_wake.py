@@ -16,7 +16,7 @@ end of the record.
 import numpy as np
 
 from ladder_pulse import MeasurementError
-from ladder_pulse.wake import single_edge
+from ladder_pulse.wake import last_excursion, single_edge
 
 STAGES = ("i(vd1)", "i(vd2)", "i(vd3)")
 COLUMNS = ["time", "v(awake)", *STAGES]
@@ -56,16 +56,8 @@ def settled_value(time, current, stretch=REFERENCE_STRETCH, drift=DRIFT):
 def last_outside(time, current, settled, band=BAND, settled_stretch=SETTLED_STRETCH):
     """Last time at which the current lies outside the band about its settled value."""
     time = np.asarray(time, dtype=float)
-    error = np.abs(np.asarray(current, dtype=float)) / settled - 1.0
-    outside = np.flatnonzero(np.abs(error) > band)
-    if len(outside) == 0:
-        raise MeasurementError("the current never leaves its band: the record holds no wake-up")
-    index = outside[-1]
-    if index == len(error) - 1:
-        raise MeasurementError(f"the current ends {100 * error[-1]:+.2f} % from its settled value: it never settles")
-    edge = band if error[index] > 0 else -band
-    fraction = (error[index] - edge) / (error[index] - error[index + 1])
-    last = float(time[index] + fraction * (time[index + 1] - time[index]))
+    error = 100.0 * (np.abs(np.asarray(current, dtype=float)) / settled - 1.0)
+    last = last_excursion(time, error, 100.0 * band, "current", "%")
     if time[-1] - last < settled_stretch:
         raise MeasurementError(
             f"the current stays in its band for only {(time[-1] - last) * 1e9:.0f} ns at the end of the record, "

@@ -115,18 +115,24 @@ def falling_edge(time, pd, vdd):
 
 
 # ---------------------------------------------------------------- wake-up
-def last_outside(centres, amplitude, settled, band_db=BAND_DB):
-    """Last time at which the amplitude lies outside the band, and the index after it."""
-    levels = 20.0 * np.log10(np.maximum(np.abs(amplitude), 1e-30) / settled)
-    outside = np.flatnonzero(np.abs(levels) > band_db)
+def last_excursion(times, deviation, band, what, unit):
+    """Last time at which a deviation from the settled value lies outside +/- band, interpolated."""
+    outside = np.flatnonzero(np.abs(deviation) > band)
     if len(outside) == 0:
-        raise MeasurementError("the amplitude never leaves the band: the record holds no wake-up")
+        raise MeasurementError(f"the {what} never leaves the band: the record holds no wake-up")
     index = outside[-1]
-    if index == len(levels) - 1:
-        raise MeasurementError(f"the amplitude ends {levels[-1]:+.2f} dB from the settled value: it never settles")
-    edge = band_db if levels[index] > 0 else -band_db
-    fraction = (levels[index] - edge) / (levels[index] - levels[index + 1])
-    return float(centres[index] + fraction * (centres[index + 1] - centres[index]))
+    if index == len(deviation) - 1:
+        raise MeasurementError(
+            f"the {what} ends {deviation[-1]:+.2f} {unit} from the settled value: it never settles")
+    edge = band if deviation[index] > 0 else -band
+    fraction = (deviation[index] - edge) / (deviation[index] - deviation[index + 1])
+    return float(times[index] + fraction * (times[index + 1] - times[index]))
+
+
+def last_outside(centres, amplitude, settled, band_db=BAND_DB):
+    """Last time at which the amplitude lies outside the band."""
+    levels = 20.0 * np.log10(np.maximum(np.abs(amplitude), 1e-30) / settled)
+    return last_excursion(np.asarray(centres, dtype=float), levels, band_db, "amplitude", "dB")
 
 
 @dataclass
