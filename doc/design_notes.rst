@@ -2266,5 +2266,8 @@ lp_test            test_reading_error        dB    0.15     1.14     0.39     0.
 
 The whole run of signoff/ladder_pulse.toml took 726 s on 8 cores (489 s
 for the rows, 236 s for the faults), and the three block configurations 22,
-147 and 8 s.
+147 and 8 s. .ci/run on a clean clone with an empty HOME then took
+17 min 45 s on 8 cores and exited 0, with the same figures in every
+configuration's spec/values.csv. On a machine of 2 cores the sign-off
+runs would take about four times as long.
 
