@@ -2268,6 +2268,6 @@ The whole run of signoff/ladder_pulse.toml took 726 s on 8 cores (489 s
 for the rows, 236 s for the faults), and the three block configurations 22,
 147 and 8 s. .ci/run on a clean clone with an empty HOME then took
 17 min 45 s on 8 cores and exited 0, with the same figures in every
-configuration's spec/values.csv. On a machine of 2 cores the sign-off
-runs would take about four times as long.
+configuration's spec/values.csv. It used 72 CPU minutes, so a machine of
+2 cores would need about 40 minutes (an estimate, not run).
 
