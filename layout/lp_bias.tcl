@@ -2,21 +2,11 @@
 # lp_bias.tcl  Magic drawing of the bias block
 # ----------------------------------------------------------------------------
 
-# ---------------------------------------------------------------- grid
-# Every shape is snapped to the 5 nm grid, because sums of finger pitches
-# drift off it.
-proc lp_bias_grid {value} {
-    format %.3f [expr {round($value * 200) / 200.0}]
-}
-
-proc lp_bias_rect {layer x1 y1 x2 y2} {
-    rect $layer [lp_bias_grid $x1] [lp_bias_grid $y1] [lp_bias_grid $x2] [lp_bias_grid $y2]
-}
-
+# ---------------------------------------------------------------- shapes
 # A via of 0.64 um a side, as the stacked vias need.
 proc lp_bias_via {layers x y} {
     foreach layer $layers {
-        lp_bias_rect $layer [expr {$x - 0.32}] [expr {$y - 0.32}] [expr {$x + 0.32}] [expr {$y + 0.32}]
+        grid_rect $layer [expr {$x - 0.32}] [expr {$y - 0.32}] [expr {$x + 0.32}] [expr {$y + 0.32}]
     }
 }
 
@@ -29,7 +19,7 @@ proc lp_bias_mos {name model x y w l nf args} {
     box 0 0 0 0
     magic::gencell sky130::$model $name w $w l $l nf $nf {*}$args
     select cell $name
-    move to [lp_bias_grid $x]um [lp_bias_grid $y]um
+    move to [on_grid $x]um [on_grid $y]um
     lassign [bounds $name] x1 y1 x2 y2
     if {[string match *pfet* $model]} {
         set edge 0.835
@@ -72,12 +62,12 @@ proc lp_bias_strip {device k y} {
     set top [expr {$yc + $half}]
     set cuts [expr {max(1, int(($half * 2 - 0.06) / 0.36))}]
     set first [expr {$bottom + ($half * 2 - 0.36 * $cuts + 0.04) / 2.0}]
-    lp_bias_rect m1 [expr {$x - 0.13}] $bottom [expr {$x + 0.13}] $top
+    grid_rect m1 [expr {$x - 0.13}] $bottom [expr {$x + 0.13}] $top
     for {set cut 0} {$cut < $cuts} {incr cut} {
         set cut_y [expr {$first + 0.36 * $cut}]
-        lp_bias_rect via1 [expr {$x - 0.13}] $cut_y [expr {$x + 0.13}] [expr {$cut_y + 0.32}]
+        grid_rect via1 [expr {$x - 0.13}] $cut_y [expr {$x + 0.13}] [expr {$cut_y + 0.32}]
     }
-    lp_bias_rect m2 [expr {$x - 0.13}] [expr {min($y, $bottom)}] [expr {$x + 0.13}] [expr {max($y, $top)}]
+    grid_rect m2 [expr {$x - 0.13}] [expr {min($y, $bottom)}] [expr {$x + 0.13}] [expr {max($y, $top)}]
     return $x
 }
 
@@ -85,7 +75,7 @@ proc lp_bias_strip {device k y} {
 proc lp_bias_gate_bar {device side first last} {
     lassign [lp_bias_pad_row $device $side] y1 y2
     set reach [expr {[dict get $device l] / 2.0}]
-    lp_bias_rect m1 [expr {[lp_bias_finger_x $device $first] - $reach}] $y1 \
+    grid_rect m1 [expr {[lp_bias_finger_x $device $first] - $reach}] $y1 \
         [expr {[lp_bias_finger_x $device $last] + $reach}] $y2
     return [list $y1 $y2]
 }
@@ -97,7 +87,7 @@ proc lp_bias_gate_bar {device side first last} {
 proc lp_bias_drop {net x y} {
     global lp_bias_track lp_bias_reach
     set track [dict get $lp_bias_track $net]
-    lp_bias_rect m2 [expr {$x - 0.13}] [expr {min($track - 0.32, $y)}] [expr {$x + 0.13}] [expr {max($track + 0.32, $y)}]
+    grid_rect m2 [expr {$x - 0.13}] [expr {min($track - 0.32, $y)}] [expr {$x + 0.13}] [expr {max($track + 0.32, $y)}]
     lp_bias_via via2 $x $track
     dict lappend lp_bias_reach $net $x
 }
@@ -107,27 +97,19 @@ proc lp_bias_rise {net x y} {
     global lp_bias_track lp_bias_reach
     set track [dict get $lp_bias_track $net]
     lp_bias_via {via2 via3} $x $y
-    lp_bias_rect m4 [expr {$x - 0.32}] [expr {$y - 0.32}] [expr {$x + 0.32}] [expr {$track + 0.32}]
+    grid_rect m4 [expr {$x - 0.32}] [expr {$y - 0.32}] [expr {$x + 0.32}] [expr {$track + 0.32}]
     lp_bias_via via3 $x $track
     dict lappend lp_bias_reach $net $x
 }
 
-proc lp_bias_tracks {} {
-    global lp_bias_track lp_bias_reach
-    dict for {net xs} $lp_bias_reach {
-        set y [dict get $lp_bias_track $net]
-        lp_bias_rect m3 [expr {[tcl::mathfunc::min {*}$xs] - 0.4}] [expr {$y - 0.4}] \
-            [expr {[tcl::mathfunc::max {*}$xs] + 0.4}] [expr {$y + 0.4}]
-    }
-}
 
 # Track ends for the port labels.
 proc lp_bias_track_pin {net index} {
     global lp_bias_track lp_bias_reach
     set y [dict get $lp_bias_track $net]
     set x [tcl::mathfunc::min {*}[dict get $lp_bias_reach $net]]
-    pin $net $index m3 [lp_bias_grid [expr {$x - 0.4}]] [lp_bias_grid [expr {$y - 0.4}]] \
-        [lp_bias_grid [expr {$x + 0.4}]] [lp_bias_grid [expr {$y + 0.4}]]
+    pin $net $index m3 [on_grid [expr {$x - 0.4}]] [on_grid [expr {$y - 0.4}]] \
+        [on_grid [expr {$x + 0.4}]] [on_grid [expr {$y + 0.4}]]
 }
 
 # ---------------------------------------------------------------- small devices
@@ -144,16 +126,16 @@ proc lp_bias_small_nmos {name x y w l drain gate source vss_y} {
         lp_bias_strip $device 0 $vss_y
     } else {
         set strip [lp_bias_strip $device 0 $yc]
-        lp_bias_rect m2 [expr {$x1 - 0.8}] [expr {$yc - 0.13}] $strip [expr {$yc + 0.13}]
+        grid_rect m2 [expr {$x1 - 0.8}] [expr {$yc - 0.13}] $strip [expr {$yc + 0.13}]
         lp_bias_rise $source [expr {$x1 - 0.8}] $yc
     }
     set strip [lp_bias_strip $device 1 $yc]
-    lp_bias_rect m2 $strip [expr {$yc - 0.13}] [expr {$x2 + 0.8}] [expr {$yc + 0.13}]
+    grid_rect m2 $strip [expr {$yc - 0.13}] [expr {$x2 + 0.8}] [expr {$yc + 0.13}]
     lp_bias_rise $drain [expr {$x2 + 0.8}] $yc
     lassign [lp_bias_pad_row $device 1] pad_y1 pad_y2
     set gate_x [lp_bias_finger_x $device 0]
-    lp_bias_rect via1 [expr {$gate_x - 0.16}] $pad_y1 [expr {$gate_x + 0.16}] [expr {$pad_y1 + 0.32}]
-    lp_bias_rect m2 [expr {$gate_x - 0.13}] $pad_y1 [expr {$gate_x + 0.13}] $rise_y
+    grid_rect via1 [expr {$gate_x - 0.16}] $pad_y1 [expr {$gate_x + 0.16}] [expr {$pad_y1 + 0.32}]
+    grid_rect m2 [expr {$gate_x - 0.13}] $pad_y1 [expr {$gate_x + 0.13}] $rise_y
     lp_bias_rise $gate $gate_x $rise_y
     lp_bias_vss_tie $device $vss_y
     lp_bias_pads $device
@@ -166,14 +148,14 @@ proc lp_bias_pads {device} {
     set x [lp_bias_finger_x $device 0]
     foreach side {1 -1} {
         lassign [lp_bias_pad_row $device $side] y1 y2
-        lp_bias_rect m1 [expr {$x - 0.3}] $y1 [expr {$x + 0.3}] $y2
+        grid_rect m1 [expr {$x - 0.3}] $y1 [expr {$x + 0.3}] $y2
     }
 }
 
 # Ring of an NMOS device to the VSS bus through its bottom metal1.
 proc lp_bias_vss_tie {device vss_y} {
     set y1 [dict get $device y1]
-    lp_bias_rect via1 [expr {[dict get $device x1] + 0.4}] [expr {$y1 + 0.08}] \
+    grid_rect via1 [expr {[dict get $device x1] + 0.4}] [expr {$y1 + 0.08}] \
         [expr {[dict get $device x2] - 0.4}] [expr {$y1 + 0.34}]
 }
 
@@ -190,15 +172,15 @@ proc lp_bias_small_pmos {name x top w l drain gate source vdd_y} {
         lp_bias_strip $device 0 $vdd_y
     } else {
         set strip [lp_bias_strip $device 0 $yc]
-        lp_bias_rect m2 [expr {$x1 - 0.8}] [expr {$yc - 0.13}] $strip [expr {$yc + 0.13}]
+        grid_rect m2 [expr {$x1 - 0.8}] [expr {$yc - 0.13}] $strip [expr {$yc + 0.13}]
         lp_bias_drop $source [expr {$x1 - 0.67}] $yc
     }
     set strip [lp_bias_strip $device 1 $yc]
-    lp_bias_rect m2 $strip [expr {$yc - 0.13}] [expr {$x2 + 0.8}] [expr {$yc + 0.13}]
+    grid_rect m2 $strip [expr {$yc - 0.13}] [expr {$x2 + 0.8}] [expr {$yc + 0.13}]
     lp_bias_drop $drain [expr {$x2 + 0.67}] $yc
     lassign [lp_bias_pad_row $device -1] pad_y1 pad_y2
     set gate_x [lp_bias_finger_x $device 0]
-    lp_bias_rect via1 [expr {$gate_x - 0.16}] [expr {$pad_y2 - 0.32}] [expr {$gate_x + 0.16}] $pad_y2
+    grid_rect via1 [expr {$gate_x - 0.16}] [expr {$pad_y2 - 0.32}] [expr {$gate_x + 0.16}] $pad_y2
     lp_bias_drop $gate $gate_x $pad_y2
     lp_bias_pads $device
     return $device
@@ -252,7 +234,7 @@ proc lp_bias_pmos_group {group items cascode_y drains} {
             # diode: the drain drops to GC and takes the gate bar
             lassign [lp_bias_gate_bar $device -1 0 1] bar_y1 bar_y2
             set drain_x [lp_bias_strip $device 1 $bar_y2]
-            lp_bias_rect via1 [expr {$drain_x - 0.13}] [expr {$bar_y2 - 0.32}] [expr {$drain_x + 0.13}] $bar_y2
+            grid_rect via1 [expr {$drain_x - 0.13}] [expr {$bar_y2 - 0.32}] [expr {$drain_x + 0.13}] $bar_y2
             lp_bias_drop [lp_bias_key GC $group] $drain_x $bar_y2
             continue
         }
@@ -276,7 +258,7 @@ proc lp_bias_pmos_group {group items cascode_y drains} {
             $finger_w 0.5 $cascode_count]
         set first_x [expr {min($first_x, [lp_bias_strip_x $under 0])}]
         set last_x [expr {max($last_x, [lp_bias_strip_x $under $cascode_count])}]
-        lp_bias_rect m2 [expr {$first_x - 0.13}] $px_y1 [expr {$last_x + 0.13}] $px_y2
+        grid_rect m2 [expr {$first_x - 0.13}] $px_y1 [expr {$last_x + 0.13}] $px_y2
         for {set k 0} {$k <= $cascode_count} {incr k 2} {
             lp_bias_strip $under $k $px_y2
         }
@@ -295,14 +277,14 @@ proc lp_bias_pmos_group {group items cascode_y drains} {
 
     # GP bar over the top gates but MPB's, dropped at its left end
     set gp_x [expr {[dict get $gp_first x1] - 1.2}]
-    lp_bias_rect m1 [expr {$gp_x - 0.2}] $gp_y1 [expr {[lp_bias_finger_x $gp_last [expr {[dict get $gp_last nf] - 1}]] + 0.5}] $gp_y2
-    lp_bias_rect via1 [expr {$gp_x - 0.16}] [expr {$gp_y2 - 0.32}] [expr {$gp_x + 0.16}] $gp_y2
+    grid_rect m1 [expr {$gp_x - 0.2}] $gp_y1 [expr {[lp_bias_finger_x $gp_last [expr {[dict get $gp_last nf] - 1}]] + 0.5}] $gp_y2
+    grid_rect via1 [expr {$gp_x - 0.16}] [expr {$gp_y2 - 0.32}] [expr {$gp_x + 0.16}] $gp_y2
     lp_bias_drop [lp_bias_key GP $group] $gp_x $gp_y2
 
     # GC bar over the cascodes, dropped left of the first
     set gc_x [expr {[dict get $gc_first x1] - 1.0}]
-    lp_bias_rect m1 [expr {$gc_x - 0.2}] $gc_y1 [expr {[lp_bias_finger_x $gc_last [expr {[dict get $gc_last nf] - 1}]] + 0.25}] $gc_y2
-    lp_bias_rect via1 [expr {$gc_x - 0.16}] [expr {$gc_y2 - 0.32}] [expr {$gc_x + 0.16}] $gc_y2
+    grid_rect m1 [expr {$gc_x - 0.2}] $gc_y1 [expr {[lp_bias_finger_x $gc_last [expr {[dict get $gc_last nf] - 1}]] + 0.25}] $gc_y2
+    grid_rect via1 [expr {$gc_x - 0.16}] [expr {$gc_y2 - 0.32}] [expr {$gc_x + 0.16}] $gc_y2
     lp_bias_drop [lp_bias_key GC $group] $gc_x $gc_y2
 
     return [dict create left $left right $right vdd_y $vdd_y top_y $top_y \
@@ -311,8 +293,8 @@ proc lp_bias_pmos_group {group items cascode_y drains} {
 
 # VDD bus of a group over the ring tops, from x1 to the group's right end.
 proc lp_bias_vdd_bus {x1 left right vdd_y} {
-    lp_bias_rect m2 $x1 $vdd_y [expr {$right + 0.5}] [expr {$vdd_y + 1.0}]
-    lp_bias_rect via1 [expr {$left + 1.0}] $vdd_y [expr {$right - 1.0}] [expr {$vdd_y + 0.26}]
+    grid_rect m2 $x1 $vdd_y [expr {$right + 0.5}] [expr {$vdd_y + 1.0}]
+    grid_rect via1 [expr {$left + 1.0}] $vdd_y [expr {$right - 1.0}] [expr {$vdd_y + 0.26}]
 }
 
 # ---------------------------------------------------------------- resistors
@@ -322,7 +304,7 @@ proc lp_bias_resistor_row {name x y l count} {
     box 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__res_high_po_1p41 $name l $l nx [expr {$count + 2}] viagl 100 viagr 100
     select cell $name
-    move to [lp_bias_grid $x]um [lp_bias_grid $y]um
+    move to [on_grid $x]um [on_grid $y]um
     lassign [bounds $name] x1 y1 x2 y2
     set yc [expr {($y1 + $y2) / 2.0}]
     set low [expr {$yc - $l / 2.0 + 0.055}]
@@ -332,8 +314,8 @@ proc lp_bias_resistor_row {name x y l count} {
         lappend centres [expr {$x1 + 1.48 + 1.89 * $segment}]
     }
     foreach {pad_y1 pad_y2} [list [expr {$low - 2.105}] $low $high [expr {$high + 2.105}]] {
-        lp_bias_rect m1 [expr {$x1 + 0.095}] $pad_y1 [expr {[lindex $centres 0] + 0.655}] $pad_y2
-        lp_bias_rect m1 [expr {[lindex $centres end] - 0.655}] $pad_y1 [expr {$x2 - 0.095}] $pad_y2
+        grid_rect m1 [expr {$x1 + 0.095}] $pad_y1 [expr {[lindex $centres 0] + 0.655}] $pad_y2
+        grid_rect m1 [expr {[lindex $centres end] - 0.655}] $pad_y1 [expr {$x2 - 0.095}] $pad_y2
     }
     return [list $x1 $y1 $x2 $y2 [lrange $centres 1 end-1] [expr {$low - 1.05}] [expr {$high + 1.05}]]
 }
@@ -350,8 +332,8 @@ proc lp_bias_cascode {name drain source x y finger_w length vss_y} {
     lp_bias_gate_bar $device 1 0 11
     lassign [lp_bias_pad_row $device 1] pad_y1 pad_y2
     set gate_x [lp_bias_finger_x $device 5]
-    lp_bias_rect via1 [expr {$gate_x - 0.16}] $pad_y1 [expr {$gate_x + 0.16}] [expr {$pad_y1 + 0.32}]
-    lp_bias_rect m2 [expr {$gate_x - 0.13}] $pad_y1 [expr {$gate_x + 0.13}] [expr {$rise_y + 1.6}]
+    grid_rect via1 [expr {$gate_x - 0.16}] $pad_y1 [expr {$gate_x + 0.16}] [expr {$pad_y1 + 0.32}]
+    grid_rect m2 [expr {$gate_x - 0.13}] $pad_y1 [expr {$gate_x + 0.13}] [expr {$rise_y + 1.6}]
     lp_bias_rise IREF $gate_x [expr {$rise_y + 1.6}]
     lp_bias_vss_tie $device $vss_y
     return $device
@@ -468,7 +450,7 @@ proc draw_lp_bias {} {
     lp_bias_vdd_bus $bus_x $left [dict get $info(0) right] [dict get $info(0) vdd_y]
     lp_bias_vdd_bus $bus_x $left [dict get $info(1) right] [dict get $info(1) vdd_y]
     lp_bias_vdd_bus $bus_x $clamps_left [dict get $info(2) right] $vdd_y
-    lp_bias_rect m2 $bus_x $vdd_y [expr {$bus_x + 0.4}] [expr {[dict get $info(0) vdd_y] + 1.0}]
+    grid_rect m2 $bus_x $vdd_y [expr {$bus_x + 0.4}] [expr {[dict get $info(0) vdd_y] + 1.0}]
     lp_bias_drop VDD [expr {$clamps_left - 2.0}] [expr {$vdd_y + 0.5}]
     paint_nwell [expr {$left - 2.0}] $base [expr {$cell_right + 1.0}] [dict get $info(0) array_top]
 
@@ -489,7 +471,7 @@ proc draw_lp_bias {} {
             dict lappend lp_bias_reach $key $spine_x
             set top_y [expr {max($top_y, $y)}]
         }
-        lp_bias_rect m4 [expr {$spine_x - 0.32}] [expr {$turn_y - 0.32}] [expr {$spine_x + 0.32}] [expr {$top_y + 0.32}]
+        grid_rect m4 [expr {$spine_x - 0.32}] [expr {$turn_y - 0.32}] [expr {$spine_x + 0.32}] [expr {$top_y + 0.32}]
         lp_bias_via {via2 via3} $spine_x $turn_y
         lp_bias_drop $net $spine_x $turn_y
         set spine_x [expr {$spine_x + 1.5}]
@@ -500,22 +482,22 @@ proc draw_lp_bias {} {
     # rows without crossing.
     lassign [lp_bias_resistor_row RF 0.5 $row_y $rf_l 3] rf_x1 rf_y1 rf_x2 rf_y2 rf_centres rf_low rf_high
     foreach centre $rf_centres rep {REP3 REP2 REP1} {
-        lp_bias_rect via1 [expr {$centre - 0.45}] [expr {$rf_high - 0.6}] [expr {$centre + 0.45}] [expr {$rf_high + 0.6}]
+        grid_rect via1 [expr {$centre - 0.45}] [expr {$rf_high - 0.6}] [expr {$centre + 0.45}] [expr {$rf_high + 0.6}]
         lp_bias_rise $rep $centre $rf_high
     }
     set rf_bias $rf_centres
-    lp_bias_rect m2 [expr {$rf_x1}] [expr {$vss_y}] [expr {$rf_x1 + 0.45}] [expr {$vss_y + 0.5}]
-    lp_bias_rect via1 [expr {$rf_x1 + 0.08}] [expr {$rf_y1 + 0.3}] [expr {$rf_x1 + 0.42}] [expr {$rf_y1 + 0.62}]
+    grid_rect m2 [expr {$rf_x1}] [expr {$vss_y}] [expr {$rf_x1 + 0.45}] [expr {$vss_y + 0.5}]
+    grid_rect via1 [expr {$rf_x1 + 0.08}] [expr {$rf_y1 + 0.3}] [expr {$rf_x1 + 0.42}] [expr {$rf_y1 + 0.62}]
 
     set rn_x [expr {$rf_x2 + 3.0}]
     lassign [lp_bias_resistor_row RN $rn_x $row_y $rn_l 1] rn_x1 rn_y1 rn_x2 rn_y2 rn_centres rn_low rn_high
     set centre [lindex $rn_centres 0]
-    lp_bias_rect via1 [expr {$centre - 0.45}] [expr {$rn_high - 0.6}] [expr {$centre + 0.45}] [expr {$rn_high + 0.6}]
+    grid_rect via1 [expr {$centre - 0.45}] [expr {$rn_high - 0.6}] [expr {$centre + 0.45}] [expr {$rn_high + 0.6}]
     lp_bias_rise IREF $centre $rn_high
-    lp_bias_rect via1 [expr {$centre - 0.45}] [expr {$rn_low - 0.6}] [expr {$centre + 0.45}] [expr {$rn_low + 0.6}]
-    lp_bias_rect m2 [expr {$centre - 0.45}] [expr {$rn_low - 0.32}] [expr {$rn_x2 + 1.32}] [expr {$rn_low + 0.32}]
+    grid_rect via1 [expr {$centre - 0.45}] [expr {$rn_low - 0.6}] [expr {$centre + 0.45}] [expr {$rn_low + 0.6}]
+    grid_rect m2 [expr {$centre - 0.45}] [expr {$rn_low - 0.32}] [expr {$rn_x2 + 1.32}] [expr {$rn_low + 0.32}]
     lp_bias_rise NG [expr {$rn_x2 + 1.0}] $rn_low
-    lp_bias_rect via1 [expr {$rn_x1 + 0.08}] [expr {$rn_y1 + 0.3}] [expr {$rn_x1 + 0.42}] [expr {$rn_y1 + 0.62}]
+    grid_rect via1 [expr {$rn_x1 + 0.08}] [expr {$rn_y1 + 0.3}] [expr {$rn_x1 + 0.42}] [expr {$rn_y1 + 0.62}]
 
     # ------------------------------------------------------------ NMOS row
     # MNC0, then the mirror row (a dummy, MN2, MN0 and MN1 interleaved in
@@ -541,12 +523,12 @@ proc draw_lp_bias {} {
     foreach dummy [list 0 [expr {$fingers - 1}]] strip [list 0 $fingers] {
         set strip_x [lp_bias_strip_x $mirror $strip]
         set finger_x [lp_bias_finger_x $mirror $dummy]
-        lp_bias_rect m1 [expr {min($strip_x, $finger_x) - 0.13}] [expr {$pad_y1 - 0.3}] \
+        grid_rect m1 [expr {min($strip_x, $finger_x) - 0.13}] [expr {$pad_y1 - 0.3}] \
             [expr {max($strip_x, $finger_x) + 0.13}] $pad_y2
     }
     set gate_x [lp_bias_finger_x $mirror 1]
-    lp_bias_rect via1 [expr {$gate_x - 0.16}] $pad_y1 [expr {$gate_x + 0.16}] [expr {$pad_y1 + 0.32}]
-    lp_bias_rect m2 [expr {$gate_x - 0.13}] $pad_y1 [expr {$gate_x + 0.13}] [expr {$rise_y + 1.6}]
+    grid_rect via1 [expr {$gate_x - 0.16}] $pad_y1 [expr {$gate_x + 0.16}] [expr {$pad_y1 + 0.32}]
+    grid_rect m2 [expr {$gate_x - 0.13}] $pad_y1 [expr {$gate_x + 0.13}] [expr {$rise_y + 1.6}]
     lp_bias_rise NG $gate_x [expr {$rise_y + 1.6}]
     lp_bias_vss_tie $mirror $vss_y
     set x [expr {[dict get $mirror x2] + 1.0}]
@@ -579,7 +561,7 @@ proc draw_lp_bias {} {
         }
         set last_x [lp_bias_strip_x $device [expr {$nf % 2 ? $nf : $nf - 1}]]
         set first_x [lp_bias_strip_x $device 1]
-        lp_bias_rect m2 [expr {$first_x - 0.13}] [expr {$stub_y - 0.32}] [expr {[dict get $device x2] + 1.12}] [expr {$stub_y + 0.32}]
+        grid_rect m2 [expr {$first_x - 0.13}] [expr {$stub_y - 0.32}] [expr {[dict get $device x2] + 1.12}] [expr {$stub_y + 0.32}]
         lp_bias_rise $rep [expr {[dict get $device x2] + 0.8}] $stub_y
 
         # diode: both pad rows joined to the last drain strip
@@ -587,11 +569,11 @@ proc draw_lp_bias {} {
         foreach side {1 -1} {
             lassign [lp_bias_pad_row $device $side] pad_y1 pad_y2
             set first [expr {$nf == 1 ? 0 : ($side > 0 ? 1 : 0)}]
-            lp_bias_rect m1 [expr {[lp_bias_finger_x $device $first] - 0.145}] $pad_y1 [expr {$last_x + 0.13}] $pad_y2
+            grid_rect m1 [expr {[lp_bias_finger_x $device $first] - 0.145}] $pad_y1 [expr {$last_x + 0.13}] $pad_y2
             if {$side > 0} {
-                lp_bias_rect m1 [expr {$last_x - 0.13}] [expr {$yc}] [expr {$last_x + 0.13}] $pad_y2
+                grid_rect m1 [expr {$last_x - 0.13}] [expr {$yc}] [expr {$last_x + 0.13}] $pad_y2
             } else {
-                lp_bias_rect m1 [expr {$last_x - 0.13}] $pad_y1 [expr {$last_x + 0.13}] [expr {$yc}]
+                grid_rect m1 [expr {$last_x - 0.13}] $pad_y1 [expr {$last_x + 0.13}] [expr {$yc}]
             }
         }
         lp_bias_vss_tie $device $vss_y
@@ -604,7 +586,7 @@ proc draw_lp_bias {} {
     set row_right [expr {[dict get $device x2] + 2.0}]
 
     # VSS bus under the row
-    lp_bias_rect m2 0.5 [expr {$vss_y - 0.5}] $row_right [expr {$vss_y + 0.26}]
+    grid_rect m2 0.5 [expr {$vss_y - 0.5}] $row_right [expr {$vss_y + 0.26}]
 
     # ------------------------------------------------------------ filters
     # Seven units a filter in one row each, bottom plates merged on metal3
@@ -617,50 +599,50 @@ proc draw_lp_bias {} {
             box 0 0 0 0
             magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $mim_w l $mim_l
             select cell $name
-            move to [lp_bias_grid [expr {$mim_x + $unit * $mim_pitch_x}]]um [lp_bias_grid $y]um
+            move to [on_grid [expr {$mim_x + $unit * $mim_pitch_x}]]um [on_grid $y]um
             set cx [expr {$mim_x + $unit * $mim_pitch_x + 15.93 - 0.925}]
             set cy [expr {$y + $mim_l / 2.0 + 0.2}]
-            lp_bias_rect via4 [expr {$cx - 1.0}] [expr {$cy - 8.0}] [expr {$cx + 1.0}] [expr {$cy + 8.0}]
+            grid_rect via4 [expr {$cx - 1.0}] [expr {$cy - 8.0}] [expr {$cx + 1.0}] [expr {$cy + 8.0}]
         }
         set cy [expr {$y + $mim_l / 2.0 + 0.2}]
-        lp_bias_rect m5 [expr {$mim_x + 2.0}] [expr {$cy - 8.5}] \
+        grid_rect m5 [expr {$mim_x + 2.0}] [expr {$cy - 8.5}] \
             [expr {$mim_x + $mim_units * $mim_pitch_x - 2.0}] [expr {$cy + 8.5}]
         lappend rows $y
     }
     set mim_right [expr {$mim_x + $mim_units * $mim_pitch_x}]
-    lp_bias_rect m3 $mim_x 0 $mim_right $mim_height
+    grid_rect m3 $mim_x 0 $mim_right $mim_height
     # bottom plates to the VSS bus beyond the filter lines
-    lp_bias_rect m3 [expr {$mim_x + 10.0}] [expr {$mim_height - 1.0}] [expr {$mim_x + 30.0}] [expr {$vss_y + 0.26}]
-    lp_bias_rect via2 [expr {$mim_x + 10.0}] [expr {$vss_y - 0.5}] [expr {$mim_x + 30.0}] [expr {$vss_y + 0.26}]
+    grid_rect m3 [expr {$mim_x + 10.0}] [expr {$mim_height - 1.0}] [expr {$mim_x + 30.0}] [expr {$vss_y + 0.26}]
+    grid_rect via2 [expr {$mim_x + 10.0}] [expr {$vss_y - 0.5}] [expr {$mim_x + 30.0}] [expr {$vss_y + 0.26}]
 
     # Each filter line runs down on metal4 left of the filters and enters its
     # row's first top plate, BIAS1 nearest the filters.
     foreach centre $rf_bias line {3 2 1} {
         set row_y1 [lindex $rows [expr {$line - 1}]]
-        lp_bias_rect via1 [expr {$centre - 0.45}] [expr {$rf_low - 0.6}] [expr {$centre + 0.45}] [expr {$rf_low + 0.6}]
+        grid_rect via1 [expr {$centre - 0.45}] [expr {$rf_low - 0.6}] [expr {$centre + 0.45}] [expr {$rf_low + 0.6}]
         lp_bias_via {via2 via3} $centre $rf_low
         set entry [expr {$row_y1 + $mim_l / 2.0 + 0.2}]
-        lp_bias_rect m4 [expr {$centre - 0.32}] [expr {$entry - 1.0}] [expr {$centre + 0.32}] [expr {$rf_low + 0.32}]
-        lp_bias_rect m4 [expr {$centre - 0.32}] [expr {$entry - 1.0}] [expr {$mim_x + 2.0}] [expr {$entry + 1.0}]
+        grid_rect m4 [expr {$centre - 0.32}] [expr {$entry - 1.0}] [expr {$centre + 0.32}] [expr {$rf_low + 0.32}]
+        grid_rect m4 [expr {$centre - 0.32}] [expr {$entry - 1.0}] [expr {$mim_x + 2.0}] [expr {$entry + 1.0}]
         set bias($line) [list [expr {$mim_x + 4.0}] [expr {$entry - 3.0}] [expr {$mim_x + 6.0}] [expr {$entry + 3.0}]]
     }
 
     # ------------------------------------------------------------ ports
-    lp_bias_tracks
+    join_tracks $lp_bias_track $lp_bias_reach
     lp_bias_track_pin IREF  1
-    pin BIAS1 2 m5 {*}[lmap value $bias(1) {lp_bias_grid $value}]
-    pin BIAS2 3 m5 {*}[lmap value $bias(2) {lp_bias_grid $value}]
-    pin BIAS3 4 m5 {*}[lmap value $bias(3) {lp_bias_grid $value}]
+    pin BIAS1 2 m5 {*}[lmap value $bias(1) {on_grid $value}]
+    pin BIAS2 3 m5 {*}[lmap value $bias(2) {on_grid $value}]
+    pin BIAS3 4 m5 {*}[lmap value $bias(3) {on_grid $value}]
     lp_bias_track_pin IBT   5
     lp_bias_track_pin EN    6
     lp_bias_track_pin SLEEP 7
     lp_bias_track_pin AWAKE 8
     set vdd_y [dict get $info(0) vdd_y]
-    pin VDD 9 m2 [expr {$left - 2.4}] [lp_bias_grid $vdd_y] [expr {$left - 0.3}] [lp_bias_grid [expr {$vdd_y + 1.0}]]
-    pin VSS 10 m2 [lp_bias_grid [expr {$mim_x + 12.0}]] [lp_bias_grid [expr {$vss_y - 0.5}]] \
-        [lp_bias_grid [expr {$mim_x + 16.0}]] [lp_bias_grid [expr {$vss_y + 0.26}]]
+    pin VDD 9 m2 [expr {$left - 2.4}] [on_grid $vdd_y] [expr {$left - 0.3}] [on_grid [expr {$vdd_y + 1.0}]]
+    pin VSS 10 m2 [on_grid [expr {$mim_x + 12.0}]] [on_grid [expr {$vss_y - 0.5}]] \
+        [on_grid [expr {$mim_x + 16.0}]] [on_grid [expr {$vss_y + 0.26}]]
 }
 
 proc paint_nwell {x1 y1 x2 y2} {
-    lp_bias_rect nwell $x1 $y1 $x2 $y2
+    grid_rect nwell $x1 $y1 $x2 $y2
 }

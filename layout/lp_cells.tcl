@@ -18,6 +18,32 @@ proc rect {layer x1 y1 x2 y2} {
 # A via is painted as its contact area, from which Magic cuts the array.
 interp alias {} via {} rect
 
+# Shapes snapped to the 5 nm grid, for cells whose coordinates are sums of
+# finger pitches, which drift off it.
+proc on_grid {value} {
+    format %.3f [expr {round($value * 200) / 200.0}]
+}
+
+proc grid_rect {layer x1 y1 x2 y2} {
+    rect $layer [on_grid $x1] [on_grid $y1] [on_grid $x2] [on_grid $y2]
+}
+
+interp alias {} grid_via {} grid_rect
+
+proc grid_pin {name index layer x1 y1 x2 y2} {
+    pin $name $index $layer [on_grid $x1] [on_grid $y1] [on_grid $x2] [on_grid $y2]
+}
+
+# One metal3 track for each net, from the leftmost to the rightmost x that
+# reached it (reach: net to x list, track: net to y).
+proc join_tracks {track reach} {
+    dict for {net xs} $reach {
+        set y [dict get $track $net]
+        grid_rect m3 [expr {[tcl::mathfunc::min {*}$xs] - 0.4}] [expr {$y - 0.4}] \
+            [expr {[tcl::mathfunc::max {*}$xs] + 0.4}] [expr {$y + 0.4}]
+    }
+}
+
 # ---------------------------------------------------------------- devices
 # Generates a kit device, puts its lower-left corner at x y and returns its
 # bounding box.

@@ -3,27 +3,9 @@
 # ----------------------------------------------------------------------------
 
 # ---------------------------------------------------------------- helpers
-# Coordinates are snapped to the 5 nm grid, because sums of finger pitches
-# pick up rounding errors.
-proc lp_test_snap {value} {
-    format %.3f [expr {round($value * 200) / 200.0}]
-}
-
-proc lp_test_rect {layer x1 y1 x2 y2} {
-    rect $layer [lp_test_snap $x1] [lp_test_snap $y1] [lp_test_snap $x2] [lp_test_snap $y2]
-}
-
-proc lp_test_via {layer x1 y1 x2 y2} {
-    via $layer [lp_test_snap $x1] [lp_test_snap $y1] [lp_test_snap $x2] [lp_test_snap $y2]
-}
-
-proc lp_test_pin {name index layer x1 y1 x2 y2} {
-    pin $name $index $layer [lp_test_snap $x1] [lp_test_snap $y1] [lp_test_snap $x2] [lp_test_snap $y2]
-}
-
 proc lp_test_place {name x y} {
     select cell $name
-    move to [lp_test_snap $x]um [lp_test_snap $y]um
+    move to [on_grid $x]um [on_grid $y]um
     return [bounds $name]
 }
 
@@ -34,29 +16,29 @@ proc lp_test_stack {low high x y} {
     set first [lsearch $layers $low]
     set last [lsearch $layers $high]
     for {set level $first} {$level < $last} {incr level} {
-        lp_test_via [lindex $vias $level] [expr {$x - 0.32}] [expr {$y - 0.32}] [expr {$x + 0.32}] [expr {$y + 0.32}]
+        grid_via [lindex $vias $level] [expr {$x - 0.32}] [expr {$y - 0.32}] [expr {$x + 0.32}] [expr {$y + 0.32}]
     }
 }
 
 # A via1 on a 0.23 um diffusion strip, widened to 0.26 um, from y up.
 proc lp_test_strip_via {x y} {
-    lp_test_rect m1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] [expr {$y + 0.32}]
-    lp_test_via via1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] [expr {$y + 0.32}]
+    grid_rect m1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] [expr {$y + 0.32}]
+    grid_via via1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] [expr {$y + 0.32}]
 }
 
 # A strip taken to metal3 at height y through a 0.64 um metal2 pad.
 proc lp_test_strip_m3 {x y} {
     lp_test_strip_via $x [expr {$y - 0.16}]
-    lp_test_rect m2 [expr {$x - 0.32}] [expr {$y - 0.32}] [expr {$x + 0.32}] [expr {$y + 0.32}]
-    lp_test_via via2 [expr {$x - 0.32}] [expr {$y - 0.32}] [expr {$x + 0.32}] [expr {$y + 0.32}]
+    grid_rect m2 [expr {$x - 0.32}] [expr {$y - 0.32}] [expr {$x + 0.32}] [expr {$y + 0.32}]
+    grid_via via2 [expr {$x - 0.32}] [expr {$y - 0.32}] [expr {$x + 0.32}] [expr {$y + 0.32}]
 }
 
 # A metal2 run from a strip via at y_via to a metal3 bus at y_bus.
 proc lp_test_strip_run {x y_via y_bus} {
     lp_test_strip_via $x $y_via
-    lp_test_rect m2 [expr {$x - 0.13}] [expr {min($y_via, $y_bus)}] [expr {$x + 0.13}] [expr {max($y_via + 0.32, $y_bus)}]
-    lp_test_rect m2 [expr {$x - 0.32}] [expr {$y_bus - 0.32}] [expr {$x + 0.32}] [expr {$y_bus + 0.32}]
-    lp_test_via via2 [expr {$x - 0.32}] [expr {$y_bus - 0.32}] [expr {$x + 0.32}] [expr {$y_bus + 0.32}]
+    grid_rect m2 [expr {$x - 0.13}] [expr {min($y_via, $y_bus)}] [expr {$x + 0.13}] [expr {max($y_via + 0.32, $y_bus)}]
+    grid_rect m2 [expr {$x - 0.32}] [expr {$y_bus - 0.32}] [expr {$x + 0.32}] [expr {$y_bus + 0.32}]
+    grid_via via2 [expr {$x - 0.32}] [expr {$y_bus - 0.32}] [expr {$x + 0.32}] [expr {$y_bus + 0.32}]
 }
 
 # A substrate ring of local interconnect, as the kit generators draw it.
@@ -64,20 +46,20 @@ proc lp_test_ring {x1 y1 x2 y2} {
     foreach side [list [list $x1 $y1 [expr {$x1 + 0.17}] $y2 v] [list [expr {$x2 - 0.17}] $y1 $x2 $y2 v] \
                       [list $x1 $y1 $x2 [expr {$y1 + 0.17}] h] [list $x1 [expr {$y2 - 0.17}] $x2 $y2 h]] {
         lassign $side a b c d direction
-        lp_test_rect li $a $b $c $d
+        grid_rect li $a $b $c $d
         if {$direction eq "v"} {
-            lp_test_rect psc $a [expr {$b + 0.3}] $c [expr {$d - 0.3}]
+            grid_rect psc $a [expr {$b + 0.3}] $c [expr {$d - 0.3}]
         } else {
-            lp_test_rect psc [expr {$a + 0.3}] $b [expr {$c - 0.3}] $d
+            grid_rect psc [expr {$a + 0.3}] $b [expr {$c - 0.3}] $d
         }
-        lp_test_rect psd $a $b $c $d
+        grid_rect psd $a $b $c $d
     }
 }
 
 # Metal1 on a generator ring side, from x1 to x2 at the ring's y.
 proc lp_test_ring_tap {x1 y x2} {
-    lp_test_via mcon $x1 $y $x2 [expr {$y + 0.17}]
-    lp_test_rect m1 [expr {$x1 - 0.06}] [expr {$y - 0.03}] [expr {$x2 + 0.06}] [expr {$y + 0.2}]
+    grid_via mcon $x1 $y $x2 [expr {$y + 0.17}]
+    grid_rect m1 [expr {$x1 - 0.06}] [expr {$y - 0.03}] [expr {$x2 + 0.06}] [expr {$y + 0.2}]
 }
 
 # ---------------------------------------------------------------- single-finger device
@@ -132,20 +114,20 @@ proc lp_test_pair {x0 y0} {
     foreach {dummy outer} [list [expr {$x0 - 1.08}] $ring_left [expr {$x0 + 7 * $pitch + 1.6}] $ring_right] {
         set pad_y1 [expr {$y0 + 0.31 + 5.32}]
         if {$outer < $dummy} {
-            lp_test_rect li $outer [expr {$y0 + 2.6}] [expr {$dummy + 0.23}] [expr {$y0 + 3.0}]
-            lp_test_rect li $outer $pad_y1 [expr {$dummy + 0.53}] [expr {$pad_y1 + 0.17}]
+            grid_rect li $outer [expr {$y0 + 2.6}] [expr {$dummy + 0.23}] [expr {$y0 + 3.0}]
+            grid_rect li $outer $pad_y1 [expr {$dummy + 0.53}] [expr {$pad_y1 + 0.17}]
         } else {
-            lp_test_rect li [expr {$dummy + 0.5}] [expr {$y0 + 2.6}] $outer [expr {$y0 + 3.0}]
-            lp_test_rect li [expr {$dummy + 0.2}] $pad_y1 $outer [expr {$pad_y1 + 0.17}]
+            grid_rect li [expr {$dummy + 0.5}] [expr {$y0 + 2.6}] $outer [expr {$y0 + 3.0}]
+            grid_rect li [expr {$dummy + 0.2}] $pad_y1 $outer [expr {$pad_y1 + 0.17}]
         }
-        lp_test_rect m1 [expr {$dummy + 0.03}] [expr {$y0 + 2.6}] [expr {$dummy + 0.70}] [expr {$y0 + 3.0}]
-        lp_test_rect m1 [expr {$dummy - 0.05}] [expr {$pad_y1 - 0.03}] [expr {$dummy + 0.78}] [expr {$pad_y1 + 0.20}]
+        grid_rect m1 [expr {$dummy + 0.03}] [expr {$y0 + 2.6}] [expr {$dummy + 0.70}] [expr {$y0 + 3.0}]
+        grid_rect m1 [expr {$dummy - 0.05}] [expr {$pad_y1 - 0.03}] [expr {$dummy + 0.78}] [expr {$pad_y1 + 0.20}]
     }
 
     # gate bars
     set last [expr {$x0 + 7 * $pitch}]
-    lp_test_rect m1 [expr {$x0 + 0.24}] [expr {$y0 + 0.05}] [expr {$last + 0.53}] [expr {$y0 + 0.28}]
-    lp_test_rect m1 [expr {$x0 + 0.72}] [expr {$y0 + 5.60}] [expr {$last + 1.01}] [expr {$y0 + 5.83}]
+    grid_rect m1 [expr {$x0 + 0.24}] [expr {$y0 + 0.05}] [expr {$last + 0.53}] [expr {$y0 + 0.28}]
+    grid_rect m1 [expr {$x0 + 0.72}] [expr {$y0 + 5.60}] [expr {$last + 1.01}] [expr {$y0 + 5.83}]
 
     # sources and drains
     set points(det_y) [expr {$y0 + 2.94}]
@@ -163,8 +145,8 @@ proc lp_test_pair {x0 y0} {
 
     # ring to VSS
     lp_test_ring_tap [expr {$x0 - 1.2}] $ring_bottom [expr {$x0 - 0.5}]
-    lp_test_rect m1 [expr {$x0 - 1.2}] $points(vss_y1) [expr {$x0 - 0.5}] $ring_bottom
-    lp_test_via via1 [expr {$x0 - 1.2}] [expr {$points(vss_y1) + 0.2}] [expr {$x0 - 0.5}] [expr {$points(vss_y2) - 0.2}]
+    grid_rect m1 [expr {$x0 - 1.2}] $points(vss_y1) [expr {$x0 - 0.5}] $ring_bottom
+    grid_via via1 [expr {$x0 - 1.2}] [expr {$points(vss_y1) + 0.2}] [expr {$x0 - 0.5}] [expr {$points(vss_y2) - 0.2}]
 
     set points(pair_left) $ring_left
     set points(pair_right) $ring_right
@@ -189,21 +171,21 @@ proc lp_test_tails {x y} {
         switch [lindex $drains [expr {$k / 2}]] {
             det { lp_test_strip_m3 $strip $points(det_y) }
             rep { lp_test_strip_run $strip [expr {$y + 5.36}] $points(rep_y) }
-            ibt { lp_test_rect m1 [expr {$strip - 0.115}] [expr {$y + 5.70}] [expr {$strip + 0.115}] [expr {$y + 5.95}] }
+            ibt { grid_rect m1 [expr {$strip - 0.115}] [expr {$y + 5.70}] [expr {$strip + 0.115}] [expr {$y + 5.95}] }
         }
     }
 
     # ring to the end source strips
     foreach k {0 12} {
         set strip [expr {$x + 0.835 + 1.29 * $k}]
-        lp_test_rect li [expr {$strip - 0.085}] [expr {$y + 0.18}] [expr {$strip + 0.085}] [expr {$y + 0.76}]
+        grid_rect li [expr {$strip - 0.085}] [expr {$y + 0.18}] [expr {$strip + 0.085}] [expr {$y + 0.76}]
     }
 
     # gate bar, out past the ring on the right
     set points(ibt_y1) [expr {$y + 5.90}]
     set points(ibt_y2) [expr {$y + 6.13}]
     set points(ibt_x) [expr {$x + 17.6}]
-    lp_test_rect m1 [expr {$x + 1.0}] $points(ibt_y1) $points(ibt_x) $points(ibt_y2)
+    grid_rect m1 [expr {$x + 1.0}] $points(ibt_y1) $points(ibt_x) $points(ibt_y2)
     return $box
 }
 
@@ -217,21 +199,21 @@ proc lp_test_inverter {name x y} {
     lassign [lp_test_finger ${name}P pfet_01v8 1 $x $y_p] p_box p_diff p_top
 
     # sources to the rings
-    lp_test_rect li [expr {$x + 0.18}] [expr {$y + 1.2}] [expr {$x + 0.92}] [expr {$y + 1.4}]
-    lp_test_rect li [expr {$x + 0.18}] [expr {$y_p + 1.4}] [expr {$x + 0.92}] [expr {$y_p + 1.8}]
+    grid_rect li [expr {$x + 0.18}] [expr {$y + 1.2}] [expr {$x + 0.92}] [expr {$y + 1.4}]
+    grid_rect li [expr {$x + 0.18}] [expr {$y_p + 1.4}] [expr {$x + 0.92}] [expr {$y_p + 1.8}]
 
     # spare gate pads, widened to the metal1 minimum area
-    lp_test_rect m1 [expr {$x + 0.7}] [expr {$y + 0.66}] [expr {$x + 1.41}] [expr {$y + 0.89}]
-    lp_test_rect m1 [expr {$x + 0.7}] [expr {$y_p + $p_top}] [expr {$x + 1.41}] [expr {$y_p + $p_top + 0.23}]
+    grid_rect m1 [expr {$x + 0.7}] [expr {$y + 0.66}] [expr {$x + 1.41}] [expr {$y + 0.89}]
+    grid_rect m1 [expr {$x + 0.7}] [expr {$y_p + $p_top}] [expr {$x + 1.41}] [expr {$y_p + $p_top + 0.23}]
 
     # input between the two gate pads
-    lp_test_rect m1 [expr {$x + 0.91}] [expr {$y + $n_top}] [expr {$x + 1.20}] [expr {$y_p + 0.89}]
+    grid_rect m1 [expr {$x + 0.91}] [expr {$y + $n_top}] [expr {$x + 1.20}] [expr {$y_p + 0.89}]
 
     # output
     set out [expr {$x + 1.275}]
     lp_test_strip_via $out [expr {$y + 1.14}]
     lp_test_strip_via $out [expr {$y_p + 1.4}]
-    lp_test_rect m2 [expr {$out - 0.13}] [expr {$y + 1.14}] [expr {$out + 0.13}] [expr {$y_p + 1.72}]
+    grid_rect m2 [expr {$out - 0.13}] [expr {$y + 1.14}] [expr {$out + 0.13}] [expr {$y_p + 1.72}]
 
     # rings: VSS below, VDD above
     lp_test_ring_tap [expr {$x + 0.5}] [expr {$y + 0.18}] [expr {$x + 1.6}]
@@ -255,10 +237,10 @@ proc lp_test_tg_device {name gencell w nf x y y_signal y_atest} {
         if {$nf == 1} { set strip [expr {$x + 0.835 + 0.44 * $k}] }
         if {$k % 2 == 0} {
             lp_test_strip_via $strip [expr {$y + $diff + 0.06}]
-            lp_test_rect m2 [expr {$strip - 0.13}] $y_signal [expr {$strip + 0.13}] [expr {$y + $diff + 0.38}]
+            grid_rect m2 [expr {$strip - 0.13}] $y_signal [expr {$strip + 0.13}] [expr {$y + $diff + 0.38}]
         } else {
             lp_test_strip_via $strip [expr {$y + $diff + $w - 0.38}]
-            lp_test_rect m2 [expr {$strip - 0.13}] [expr {$y + $diff + $w - 0.38}] [expr {$strip + 0.13}] $y_atest
+            grid_rect m2 [expr {$strip - 0.13}] [expr {$y + $diff + $w - 0.38}] [expr {$strip + 0.13}] $y_atest
         }
     }
 
@@ -266,9 +248,9 @@ proc lp_test_tg_device {name gencell w nf x y y_signal y_atest} {
     set pitch [expr {$nf == 1 ? 0.44 : 0.48}]
     set bar_right [expr {$x + 1.20 + $pitch * ($nf - 1)}]
     set link [expr {$x - 0.45}]
-    lp_test_rect m1 $link [expr {$y + 0.66}] $bar_right [expr {$y + 0.89}]
-    lp_test_rect m1 $link [expr {$y + $top_pad}] $bar_right [expr {$y + $top_pad + 0.23}]
-    lp_test_rect m1 $link [expr {$y + 0.66}] [expr {$link + 0.23}] [expr {$y + $top_pad + 0.23}]
+    grid_rect m1 $link [expr {$y + 0.66}] $bar_right [expr {$y + 0.89}]
+    grid_rect m1 $link [expr {$y + $top_pad}] $bar_right [expr {$y + $top_pad + 0.23}]
+    grid_rect m1 $link [expr {$y + 0.66}] [expr {$link + 0.23}] [expr {$y + $top_pad + 0.23}]
     return [list $box $link]
 }
 
@@ -287,23 +269,23 @@ proc lp_test_tg {name n_w n_nf p_w p_nf x y} {
         set pitch [expr {$nf == 1 ? 0.44 : 0.48}]
         for {set k 1} {$k <= $nf} {incr k 2} {
             set strip [expr {[lindex $box 0] + 0.835 + $pitch * $k}]
-            lp_test_rect m2 [expr {$strip - 0.32}] [expr {$points(atest_y) - 0.32}] [expr {$strip + 0.32}] [expr {$points(atest_y) + 0.32}]
-            lp_test_via via2 [expr {$strip - 0.32}] [expr {$points(atest_y) - 0.32}] [expr {$strip + 0.32}] [expr {$points(atest_y) + 0.32}]
+            grid_rect m2 [expr {$strip - 0.32}] [expr {$points(atest_y) - 0.32}] [expr {$strip + 0.32}] [expr {$points(atest_y) + 0.32}]
+            grid_via via2 [expr {$strip - 0.32}] [expr {$points(atest_y) - 0.32}] [expr {$strip + 0.32}] [expr {$points(atest_y) + 0.32}]
         }
     }
 
     # signal bus
     set right [expr {[lindex $p_box 0] + 0.835 + 0.48 * $p_nf + 0.13}]
-    lp_test_rect m2 [expr {$x + 0.5}] $y_signal $right [expr {$y_signal + 0.6}]
+    grid_rect m2 [expr {$x + 0.5}] $y_signal $right [expr {$y_signal + 0.6}]
 
     # rings: NMOS to VSS below, PMOS to VDD above
     set n_ring [expr {[lindex $n_box 1] + 0.18}]
     lp_test_ring_tap [expr {[lindex $n_box 2] - 0.9}] $n_ring [expr {[lindex $n_box 2] - 0.3}]
-    lp_test_rect m1 [expr {[lindex $n_box 2] - 0.9}] $points(vss_y1) [expr {[lindex $n_box 2] - 0.3}] $n_ring
-    lp_test_via via1 [expr {[lindex $n_box 2] - 0.9}] [expr {$points(vss_y1) + 0.2}] [expr {[lindex $n_box 2] - 0.3}] [expr {$points(vss_y2) - 0.2}]
+    grid_rect m1 [expr {[lindex $n_box 2] - 0.9}] $points(vss_y1) [expr {[lindex $n_box 2] - 0.3}] $n_ring
+    grid_via via1 [expr {[lindex $n_box 2] - 0.9}] [expr {$points(vss_y1) + 0.2}] [expr {[lindex $n_box 2] - 0.3}] [expr {$points(vss_y2) - 0.2}]
     set p_ring [expr {[lindex $p_box 3] - 0.35}]
     lp_test_ring_tap [expr {[lindex $p_box 2] - 0.9}] $p_ring [expr {[lindex $p_box 2] - 0.3}]
-    lp_test_rect m1 [expr {[lindex $p_box 2] - 0.9}] $p_ring [expr {[lindex $p_box 2] - 0.3}] [expr {$points(top_vdd_y) + 0.32}]
+    grid_rect m1 [expr {[lindex $p_box 2] - 0.9}] $p_ring [expr {[lindex $p_box 2] - 0.3}] [expr {$points(top_vdd_y) + 0.32}]
     lp_test_stack m1 m3 [expr {[lindex $p_box 2] - 0.6}] $points(top_vdd_y)
     return [list $n_link $p_link [lindex $p_box 2] $y_signal]
 }
@@ -314,7 +296,7 @@ proc lp_test_tg {name n_w n_nf p_w p_nf x y} {
 # inside it and the ring centre 0.265 um. The gate pads start 0.16 (nfet)
 # or 0.205 um (pfet) beyond the diffusion.
 proc lp_test_mos {name model x y w l nf} {
-    lassign [device $name $model [lp_test_snap $x] [lp_test_snap $y] w $w l $l nf $nf guard 1] x1 y1 x2 y2
+    lassign [device $name $model [on_grid $x] [on_grid $y] w $w l $l nf $nf guard 1] x1 y1 x2 y2
     if {[string match *pfet* $model]} {
         lassign {0.835 0.205 0.265} edge pad ring
     } else {
@@ -342,12 +324,12 @@ proc lp_test_mos_strip {device k y} {
     set top [expr {[dict get $device yc] + $half}]
     set cuts [expr {max(1, int(($half * 2 - 0.06) / 0.36))}]
     set first [expr {$bottom + ($half * 2 - 0.36 * $cuts + 0.04) / 2.0}]
-    lp_test_rect m1 [expr {$x - 0.13}] $bottom [expr {$x + 0.13}] $top
+    grid_rect m1 [expr {$x - 0.13}] $bottom [expr {$x + 0.13}] $top
     for {set cut 0} {$cut < $cuts} {incr cut} {
         set cut_y [expr {$first + 0.36 * $cut}]
-        lp_test_via via1 [expr {$x - 0.13}] $cut_y [expr {$x + 0.13}] [expr {$cut_y + 0.32}]
+        grid_via via1 [expr {$x - 0.13}] $cut_y [expr {$x + 0.13}] [expr {$cut_y + 0.32}]
     }
-    lp_test_rect m2 [expr {$x - 0.13}] [expr {min($y, $bottom)}] [expr {$x + 0.13}] [expr {max($y, $top)}]
+    grid_rect m2 [expr {$x - 0.13}] [expr {min($y, $bottom)}] [expr {$x + 0.13}] [expr {max($y, $top)}]
     return [list $x $bottom]
 }
 
@@ -362,7 +344,7 @@ proc lp_test_gate_bar {device side x_end} {
         set y1 [expr {$yc - $inner - 0.23}]
     }
     set x1 [expr {[lp_test_finger_x $device 0] - [dict get $device l] / 2.0 + 0.02}]
-    lp_test_rect m1 $x1 $y1 $x_end [expr {$y1 + 0.23}]
+    grid_rect m1 $x1 $y1 $x_end [expr {$y1 + 0.23}]
     return [list $y1 [expr {$y1 + 0.23}]]
 }
 
@@ -373,36 +355,28 @@ proc lp_test_gate_bar {device side x_end} {
 proc lp_test_drop {net x y} {
     global lp_test_track lp_test_reach
     set track [dict get $lp_test_track $net]
-    lp_test_rect m2 [expr {$x - 0.13}] [expr {min($y, $track)}] [expr {$x + 0.13}] [expr {max($y, $track)}]
-    lp_test_via via2 [expr {$x - 0.32}] [expr {$track - 0.32}] [expr {$x + 0.32}] [expr {$track + 0.32}]
+    grid_rect m2 [expr {$x - 0.13}] [expr {min($y, $track)}] [expr {$x + 0.13}] [expr {max($y, $track)}]
+    grid_via via2 [expr {$x - 0.32}] [expr {$track - 0.32}] [expr {$x + 0.32}] [expr {$track + 0.32}]
     dict lappend lp_test_reach $net $x
 }
 
 proc lp_test_rise {net x y {half 0.32}} {
     global lp_test_track lp_test_reach
     set track [dict get $lp_test_track $net]
-    lp_test_rect m4 [expr {$x - $half}] [expr {min($y, $track) - 0.32}] [expr {$x + $half}] [expr {max($y, $track) + 0.32}]
-    lp_test_via via3 [expr {$x - 0.32}] [expr {$track - 0.32}] [expr {$x + 0.32}] [expr {$track + 0.32}]
+    grid_rect m4 [expr {$x - $half}] [expr {min($y, $track) - 0.32}] [expr {$x + $half}] [expr {max($y, $track) + 0.32}]
+    grid_via via3 [expr {$x - 0.32}] [expr {$track - 0.32}] [expr {$x + 0.32}] [expr {$track + 0.32}]
     dict lappend lp_test_reach $net $x
 }
 
-proc lp_test_tracks {} {
-    global lp_test_track lp_test_reach
-    dict for {net xs} $lp_test_reach {
-        set y [dict get $lp_test_track $net]
-        lp_test_rect m3 [expr {[tcl::mathfunc::min {*}$xs] - 0.4}] [expr {$y - 0.4}] \
-            [expr {[tcl::mathfunc::max {*}$xs] + 0.4}] [expr {$y + 0.4}]
-    }
-}
 
 # Ring corner of a device to the track of net, through a metal2 jog to the
 # left of the device, clear of its strips.
 proc lp_test_ring_drop {x1 y1 ring net} {
     set cx [expr {$x1 + $ring}]
     set cy [expr {$y1 + $ring}]
-    lp_test_via mcon [expr {$cx - 0.085}] [expr {$cy - 0.085}] [expr {$cx + 0.085}] [expr {$cy + 0.085}]
-    lp_test_via via1 [expr {$cx - 0.16}] [expr {$cy - 0.16}] [expr {$cx + 0.16}] [expr {$cy + 0.16}]
-    lp_test_rect m2 [expr {$x1 - 0.75}] [expr {$cy - 0.16}] [expr {$cx + 0.16}] [expr {$cy + 0.16}]
+    grid_via mcon [expr {$cx - 0.085}] [expr {$cy - 0.085}] [expr {$cx + 0.085}] [expr {$cy + 0.085}]
+    grid_via via1 [expr {$cx - 0.16}] [expr {$cy - 0.16}] [expr {$cx + 0.16}] [expr {$cy + 0.16}]
+    grid_rect m2 [expr {$x1 - 0.75}] [expr {$cy - 0.16}] [expr {$cx + 0.16}] [expr {$cy + 0.16}]
     lp_test_drop $net [expr {$x1 - 0.6}] $cy
 }
 
@@ -421,7 +395,7 @@ proc lp_test_ota_mos {name model x y w l strips gate ring_net} {
     lassign [lp_test_gate_bar $device -1 [expr {$last + $l / 2.0 - 0.02}]] pad_y1 pad_y2
     lp_test_gate_bar $device 1 [expr {$last + $l / 2.0 - 0.02}]
     set gate_x [lp_test_finger_x $device 0]
-    lp_test_via via1 [expr {$gate_x - 0.16}] [expr {$pad_y2 - 0.32}] [expr {$gate_x + 0.16}] $pad_y2
+    grid_via via1 [expr {$gate_x - 0.16}] [expr {$pad_y2 - 0.32}] [expr {$gate_x + 0.16}] $pad_y2
     lp_test_drop $gate $gate_x [expr {$pad_y2 - 0.16}]
     lp_test_ring_drop [dict get $device x1] [dict get $device y1] [dict get $device ring] $ring_net
     return $device
@@ -434,11 +408,11 @@ proc lp_test_ota_switch {name gencell x y drain gate ring_net} {
     lassign [lp_test_finger $name $gencell 1 $x $y] box diff top_pad
     lassign $box x1 y1 x2 y2
     if {[string match pfet* $gencell]} {
-        lp_test_rect li [expr {$x + 0.18}] [expr {$y + 1.4}] [expr {$x + 0.92}] [expr {$y + 1.8}]
+        grid_rect li [expr {$x + 0.18}] [expr {$y + 1.4}] [expr {$x + 0.92}] [expr {$y + 1.8}]
         set strip [expr {$x + 1.275}]
         set via_y [expr {$y + 1.4}]
     } else {
-        lp_test_rect li [expr {$x + 1.19}] [expr {$y + 1.2}] [expr {$x + 1.93}] [expr {$y + 1.4}]
+        grid_rect li [expr {$x + 1.19}] [expr {$y + 1.2}] [expr {$x + 1.93}] [expr {$y + 1.4}]
         set strip [expr {$x + 0.835}]
         set via_y [expr {$y + 1.11}]
     }
@@ -446,9 +420,9 @@ proc lp_test_ota_switch {name gencell x y drain gate ring_net} {
     lp_test_drop $drain $strip $via_y
 
     # gate pads, the lower one out past the ring
-    lp_test_rect m1 [expr {$x + 0.7}] [expr {$y + $top_pad}] [expr {$x + 1.41}] [expr {$y + $top_pad + 0.23}]
-    lp_test_rect m1 [expr {$x + 0.7}] [expr {$y + 0.66}] [expr {$x2 + 0.45}] [expr {$y + 0.89}]
-    lp_test_via via1 [expr {$x2 + 0.13}] [expr {$y + 0.6}] [expr {$x2 + 0.45}] [expr {$y + 0.92}]
+    grid_rect m1 [expr {$x + 0.7}] [expr {$y + $top_pad}] [expr {$x + 1.41}] [expr {$y + $top_pad + 0.23}]
+    grid_rect m1 [expr {$x + 0.7}] [expr {$y + 0.66}] [expr {$x2 + 0.45}] [expr {$y + 0.89}]
+    grid_via via1 [expr {$x2 + 0.13}] [expr {$y + 0.6}] [expr {$x2 + 0.45}] [expr {$y + 0.92}]
     lp_test_drop $gate [expr {$x2 + 0.29}] [expr {$y + 0.76}]
     lp_test_ring_drop $x1 $y1 0.265 $ring_net
     return $box
@@ -469,22 +443,22 @@ proc lp_test_pass {name nf x y copy gate y_pass pass_via} {
         } else {
             lassign [lp_test_mos_strip $device $k $y_pass] strip
             if {$pass_via} {
-                lp_test_rect m2 [expr {$strip - 0.32}] [expr {$y_pass - 0.32}] [expr {$strip + 0.32}] [expr {$y_pass + 0.32}]
-                lp_test_via via2 [expr {$strip - 0.32}] [expr {$y_pass - 0.32}] [expr {$strip + 0.32}] [expr {$y_pass + 0.32}]
+                grid_rect m2 [expr {$strip - 0.32}] [expr {$y_pass - 0.32}] [expr {$strip + 0.32}] [expr {$y_pass + 0.32}]
+                grid_via via2 [expr {$strip - 0.32}] [expr {$y_pass - 0.32}] [expr {$strip + 0.32}] [expr {$y_pass + 0.32}]
             }
         }
     }
     set last [lp_test_strip_x $device $nf]
     set gate_x [expr {$last + 0.76}]
     set drain_x [expr {$last + 2.0}]
-    lp_test_rect m2 [expr {[lp_test_strip_x $device 0] - 0.13}] [expr {$bus_y - 0.2}] [expr {$drain_x + 0.32}] [expr {$bus_y + 0.2}]
+    grid_rect m2 [expr {[lp_test_strip_x $device 0] - 0.13}] [expr {$bus_y - 0.2}] [expr {$drain_x + 0.32}] [expr {$bus_y + 0.2}]
     lp_test_stack m2 m4 $drain_x $bus_y
     lp_test_rise $copy $drain_x $bus_y
 
     # gate rows, joined right of the last strip
     lassign [lp_test_gate_bar $device -1 [expr {$gate_x + 0.2}]] low_y1
     lassign [lp_test_gate_bar $device 1 [expr {$gate_x + 0.2}]] high_y1 high_y2
-    lp_test_rect m1 [expr {$gate_x - 0.2}] $low_y1 [expr {$gate_x + 0.2}] $high_y2
+    grid_rect m1 [expr {$gate_x - 0.2}] $low_y1 [expr {$gate_x + 0.2}] $high_y2
     set gate_y [dict get $device yc]
     lp_test_stack m1 m4 $gate_x $gate_y
     lp_test_rise $gate $gate_x $gate_y
@@ -492,9 +466,9 @@ proc lp_test_pass {name nf x y copy gate y_pass pass_via} {
     # ring to VDD
     set cx [expr {$x1 + 0.265}]
     set cy [expr {$y2 - 0.265}]
-    lp_test_via mcon [expr {$cx - 0.085}] [expr {$cy - 0.085}] [expr {$cx + 0.085}] [expr {$cy + 0.085}]
-    lp_test_via via1 [expr {$cx - 0.16}] [expr {$cy - 0.16}] [expr {$cx + 0.16}] [expr {$cy + 0.16}]
-    lp_test_rect m2 [expr {$x1 - 0.92}] [expr {$cy - 0.16}] [expr {$cx + 0.16}] [expr {$cy + 0.16}]
+    grid_via mcon [expr {$cx - 0.085}] [expr {$cy - 0.085}] [expr {$cx + 0.085}] [expr {$cy + 0.085}]
+    grid_via via1 [expr {$cx - 0.16}] [expr {$cy - 0.16}] [expr {$cx + 0.16}] [expr {$cy + 0.16}]
+    grid_rect m2 [expr {$x1 - 0.92}] [expr {$cy - 0.16}] [expr {$cx + 0.16}] [expr {$cy + 0.16}]
     lp_test_stack m2 m4 [expr {$x1 - 0.6}] $cy
     lp_test_rise VDD [expr {$x1 - 0.6}] $cy
     return $device
@@ -558,7 +532,7 @@ proc lp_test_loops {x0} {
     set mim_pitch 19.86
     foreach {name top bottom} {XCF3 REF3 VSS XCC3 GATE3 ICOPY3 XCC1 GATE1 ICOPY1 XCF1 DREF1 VSS} index {0 1 2 3} {
         set x [expr {$x0 + $index * $mim_pitch}]
-        device $name sky130_fd_pr__cap_mim_m3_1 [lp_test_snap $x] $y_mim w 16 l 16
+        device $name sky130_fd_pr__cap_mim_m3_1 [on_grid $x] $y_mim w 16 l 16
         lp_test_rise $top [expr {$x + 8.0}] [expr {$y_mim + 1.0}]
         lp_test_rise $bottom [expr {$x + 17.6}] [expr {$y_mim + 1.0}] 0.24
         if {$name eq "XCF3"} {
@@ -570,11 +544,11 @@ proc lp_test_loops {x0} {
     # ---------------------------------------------------------- entries
     # IBT rises at the left edge from its run under the cell, and the two
     # selects drop from their metal3 runs over the VDD rail.
-    lp_test_via via3 [expr {$x0 - 0.32}] [expr {$points(ibt_run_y) - 0.32}] [expr {$x0 + 0.32}] [expr {$points(ibt_run_y) + 0.32}]
+    grid_via via3 [expr {$x0 - 0.32}] [expr {$points(ibt_run_y) - 0.32}] [expr {$x0 + 0.32}] [expr {$points(ibt_run_y) + 0.32}]
     lp_test_rise IBT $x0 $points(ibt_run_y)
     foreach {net x} [list SI3 [expr {$x0 + 1.2}] SI1 [expr {$x0 + 40.2}]] {
         set y $points(${net}_y)
-        lp_test_via via2 [expr {$x - 0.32}] [expr {$y - 0.32}] [expr {$x + 0.32}] [expr {$y + 0.32}]
+        grid_via via2 [expr {$x - 0.32}] [expr {$y - 0.32}] [expr {$x + 0.32}] [expr {$y + 0.32}]
         lp_test_drop $net $x $y
         set points(${net}_end) [expr {$x + 0.32}]
     }
@@ -585,14 +559,14 @@ proc lp_test_loops {x0} {
     }
     dict unset lp_test_reach VDD
     dict unset lp_test_reach VSS
-    lp_test_tracks
+    join_tracks $lp_test_track $lp_test_reach
 
     # VSS and VDD tracks, joined to the mux rails at its right edge
     set vss_y [dict get $lp_test_track VSS]
     set vdd_y [dict get $lp_test_track VDD]
-    lp_test_rect m3 [expr {$points(mux_right) - 0.8}] [expr {$vss_y - 0.4}] $right [expr {$vss_y + 0.4}]
-    lp_test_via via2 [expr {$points(mux_right) - 0.72}] [expr {$vss_y - 0.32}] [expr {$points(mux_right) - 0.08}] [expr {$vss_y + 0.32}]
-    lp_test_rect m3 [expr {$points(mux_right) - 0.5}] [expr {$vdd_y - 0.5}] $right [expr {$vdd_y + 0.5}]
+    grid_rect m3 [expr {$points(mux_right) - 0.8}] [expr {$vss_y - 0.4}] $right [expr {$vss_y + 0.4}]
+    grid_via via2 [expr {$points(mux_right) - 0.72}] [expr {$vss_y - 0.32}] [expr {$points(mux_right) - 0.08}] [expr {$vss_y + 0.32}]
+    grid_rect m3 [expr {$points(mux_right) - 0.5}] [expr {$vdd_y - 0.5}] $right [expr {$vdd_y + 0.5}]
 }
 
 # ---------------------------------------------------------------- cell
@@ -614,33 +588,33 @@ proc draw_lp_test {} {
     set sense_left [expr {$xs - 1.6}]
 
     # SENSE from its pin over the XRF head to XMD's gate bar
-    lp_test_rect m1 $sense_left [expr {$y0 - 0.2}] $points(sense_x) [expr {$y0 + 0.28}]
+    grid_rect m1 $sense_left [expr {$y0 - 0.2}] $points(sense_x) [expr {$y0 + 0.28}]
 
     # SLP: XRF's far head, down on metal4 to the jog over XMR's gate bar
     set slp_x [expr {$xr + 1.005}]
     set slp_low [expr {$y0 + 6.62}]
     set slp_high [expr {$y0 + 21.2}]
-    lp_test_rect m1 [expr {$slp_x - 0.32}] [expr {$y0 + 20.6}] [expr {$slp_x + 0.32}] [expr {$y0 + 21.8}]
+    grid_rect m1 [expr {$slp_x - 0.32}] [expr {$y0 + 20.6}] [expr {$slp_x + 0.32}] [expr {$y0 + 21.8}]
     lp_test_stack m1 m4 $slp_x $slp_high
-    lp_test_rect m4 [expr {$slp_x - 0.32}] [expr {$slp_low - 0.32}] [expr {$slp_x + 0.32}] [expr {$slp_high + 0.32}]
+    grid_rect m4 [expr {$slp_x - 0.32}] [expr {$slp_low - 0.32}] [expr {$slp_x + 0.32}] [expr {$slp_high + 0.32}]
     lp_test_stack m1 m4 $slp_x $slp_low
-    lp_test_rect m1 [expr {$slp_x - 0.32}] [expr {$slp_low - 0.32}] [expr {$points(slp_x) + 0.29}] [expr {$slp_low + 0.32}]
-    lp_test_rect m1 $points(slp_x) [expr {$y0 + 5.60}] [expr {$points(slp_x) + 0.29}] [expr {$slp_low + 0.32}]
+    grid_rect m1 [expr {$slp_x - 0.32}] [expr {$slp_low - 0.32}] [expr {$points(slp_x) + 0.29}] [expr {$slp_low + 0.32}]
+    grid_rect m1 $points(slp_x) [expr {$y0 + 5.60}] [expr {$points(slp_x) + 0.29}] [expr {$slp_low + 0.32}]
 
     # XRF and XRS3 rings to VSS
     foreach x [list $xr $xs] {
         lp_test_ring_tap [expr {$x + 0.5}] [expr {$y0 - 1.74 + 0.18}] [expr {$x + 1.5}]
-        lp_test_rect m1 [expr {$x + 0.5}] $points(vss_y1) [expr {$x + 1.5}] [expr {$y0 - 1.74 + 0.18}]
-        lp_test_via via1 [expr {$x + 0.5}] [expr {$points(vss_y1) + 0.2}] [expr {$x + 1.5}] [expr {$points(vss_y2) - 0.2}]
+        grid_rect m1 [expr {$x + 0.5}] $points(vss_y1) [expr {$x + 1.5}] [expr {$y0 - 1.74 + 0.18}]
+        grid_via via1 [expr {$x + 0.5}] [expr {$points(vss_y1) + 0.2}] [expr {$x + 1.5}] [expr {$points(vss_y2) - 0.2}]
     }
 
     # REF3: the far head of XRS3 up on metal4 over the holds to the loops,
     # on the side away from SLP
     set ref3_x [expr {$xs + 1.005}]
     set points(ref3_y) [expr {$y0 + 40.0}]
-    lp_test_rect m1 [expr {$ref3_x - 0.32}] [expr {$y0 + 20.6}] [expr {$ref3_x + 0.32}] [expr {$y0 + 21.8}]
+    grid_rect m1 [expr {$ref3_x - 0.32}] [expr {$y0 + 20.6}] [expr {$ref3_x + 0.32}] [expr {$y0 + 21.8}]
     lp_test_stack m1 m4 $ref3_x $slp_high
-    lp_test_rect m4 [expr {$ref3_x - 0.32}] [expr {$slp_high - 0.32}] [expr {$ref3_x + 0.32}] [expr {$points(ref3_y) + 0.32}]
+    grid_rect m4 [expr {$ref3_x - 0.32}] [expr {$slp_high - 0.32}] [expr {$ref3_x + 0.32}] [expr {$points(ref3_y) + 0.32}]
 
     # tails and the tail-gate pull-down
     set xt [expr {$points(pair_right) + 1.0}]
@@ -659,15 +633,15 @@ proc draw_lp_test {} {
     set cap_right [expr {$x_cap + 3 * $cap_pitch}]
 
     # SLP onto the XCF top plate from its left edge
-    lp_test_rect m4 [expr {$slp_x - 0.32}] [expr {$slp_high - 0.32}] [expr {$x_cap + 1.5}] [expr {$slp_high + 0.32}]
+    grid_rect m4 [expr {$slp_x - 0.32}] [expr {$slp_high - 0.32}] [expr {$x_cap + 1.5}] [expr {$slp_high + 0.32}]
 
     # REP up into XCR, DET up into XCD
     set x_rep [expr {$x_cap + 1.5 * $cap_pitch}]
     lp_test_stack m3 m4 $x_rep $points(rep_y)
-    lp_test_rect m4 [expr {$x_rep - 0.32}] [expr {$points(rep_y) - 0.32}] [expr {$x_rep + 0.32}] [expr {$y_cap + 1.5}]
+    grid_rect m4 [expr {$x_rep - 0.32}] [expr {$points(rep_y) - 0.32}] [expr {$x_rep + 0.32}] [expr {$y_cap + 1.5}]
     set x_det [expr {$x_cap + 2.5 * $cap_pitch}]
     lp_test_stack m3 m4 $x_det $points(det_y)
-    lp_test_rect m4 [expr {$x_det - 0.32}] [expr {$points(det_y) - 0.32}] [expr {$x_det + 0.32}] [expr {$y_cap + 1.5}]
+    grid_rect m4 [expr {$x_det - 0.32}] [expr {$points(det_y) - 0.32}] [expr {$x_det + 0.32}] [expr {$y_cap + 1.5}]
 
     # ---------------------------------------------------------- mux
     set points(atest_y) [expr {$y0 + 12.3}]
@@ -692,15 +666,15 @@ proc draw_lp_test {} {
     foreach {name y_bus} [list XTD $points(det_y) XTR $points(rep_y)] {
         set x_drop [expr {[lindex $tg($name) 0] - 0.8}]
         set y_signal [lindex $tg($name) 3]
-        lp_test_rect m2 [expr {$x_drop - 0.32}] $y_signal [expr {$x_drop + 0.32}] [expr {$y_bus + 0.32}]
-        lp_test_via via2 [expr {$x_drop - 0.32}] [expr {$y_bus - 0.32}] [expr {$x_drop + 0.32}] [expr {$y_bus + 0.32}]
-        lp_test_rect m2 [expr {$x_drop - 0.32}] $y_signal [expr {[lindex $tg($name) 0] + 1.0}] [expr {$y_signal + 0.6}]
+        grid_rect m2 [expr {$x_drop - 0.32}] $y_signal [expr {$x_drop + 0.32}] [expr {$y_bus + 0.32}]
+        grid_via via2 [expr {$x_drop - 0.32}] [expr {$y_bus - 0.32}] [expr {$x_drop + 0.32}] [expr {$y_bus + 0.32}]
+        grid_rect m2 [expr {$x_drop - 0.32}] $y_signal [expr {[lindex $tg($name) 0] + 1.0}] [expr {$y_signal + 0.6}]
     }
-    lp_test_rect m3 [expr {$points(pair_left) + 1.0}] [expr {$points(det_y) - 0.32}] [expr {[lindex $tg(XTD) 0] - 0.48}] [expr {$points(det_y) + 0.32}]
-    lp_test_rect m3 [expr {$points(pair_left) + 2.0}] [expr {$points(rep_y) - 0.32}] [expr {[lindex $tg(XTR) 0] - 0.48}] [expr {$points(rep_y) + 0.32}]
+    grid_rect m3 [expr {$points(pair_left) + 1.0}] [expr {$points(det_y) - 0.32}] [expr {[lindex $tg(XTD) 0] - 0.48}] [expr {$points(det_y) + 0.32}]
+    grid_rect m3 [expr {$points(pair_left) + 2.0}] [expr {$points(rep_y) - 0.32}] [expr {[lindex $tg(XTR) 0] - 0.48}] [expr {$points(rep_y) + 0.32}]
 
     # ATEST bus
-    lp_test_rect m3 [expr {$x_mux - 1.0}] [expr {$points(atest_y) - 0.32}] [expr {$mux_right - 2.0}] [expr {$points(atest_y) + 0.32}]
+    grid_rect m3 [expr {$x_mux - 1.0}] [expr {$points(atest_y) - 0.32}] [expr {$mux_right - 2.0}] [expr {$points(atest_y) + 0.32}]
 
     # select inverters above their gates
     set y_inv [expr {$y0 + 14.0}]
@@ -711,28 +685,28 @@ proc draw_lp_test {} {
         lassign $inverter in_x1 in_y1 in_x2 in_y2 out
 
         # select to the NMOS link and the inverter input
-        lp_test_rect m1 $n_link $y_mux [expr {$n_link + 0.23}] [expr {$y_inv + 3.0}]
-        lp_test_rect m1 $n_link [expr {$y_inv + 2.75}] $in_x2 [expr {$y_inv + 3.05}]
+        grid_rect m1 $n_link $y_mux [expr {$n_link + 0.23}] [expr {$y_inv + 3.0}]
+        grid_rect m1 $n_link [expr {$y_inv + 2.75}] $in_x2 [expr {$y_inv + 3.05}]
 
         # complement down to the PMOS link
         set y_out [expr {$y_inv - 0.8}]
-        lp_test_rect m2 [expr {$out - 0.13}] $y_out [expr {$out + 0.13}] [expr {$y_inv + 1.46}]
-        lp_test_rect m2 [expr {$out - 0.13}] [expr {$y_out - 0.32}] [expr {$p_link + 0.55}] [expr {$y_out + 0.32}]
-        lp_test_rect m1 $p_link [expr {$y_out - 0.32}] [expr {$p_link + 0.55}] [expr {$y_out + 0.32}]
-        lp_test_via via1 $p_link [expr {$y_out - 0.32}] [expr {$p_link + 0.55}] [expr {$y_out + 0.32}]
-        lp_test_rect m1 $p_link $y_mux [expr {$p_link + 0.23}] $y_out
+        grid_rect m2 [expr {$out - 0.13}] $y_out [expr {$out + 0.13}] [expr {$y_inv + 1.46}]
+        grid_rect m2 [expr {$out - 0.13}] [expr {$y_out - 0.32}] [expr {$p_link + 0.55}] [expr {$y_out + 0.32}]
+        grid_rect m1 $p_link [expr {$y_out - 0.32}] [expr {$p_link + 0.55}] [expr {$y_out + 0.32}]
+        grid_via via1 $p_link [expr {$y_out - 0.32}] [expr {$p_link + 0.55}] [expr {$y_out + 0.32}]
+        grid_rect m1 $p_link $y_mux [expr {$p_link + 0.23}] $y_out
 
         # inverter NMOS ring down to its gate's ring, PMOS ring up to VDD
         set inv_x [expr {$n_link + 0.6}]
         set n_top [expr {$y_mux + $tg_height($name) - 0.35}]
         lp_test_ring_tap [expr {$inv_x + 0.5}] $n_top [expr {$inv_x + 1.6}]
-        lp_test_rect m1 [expr {$inv_x + 1.0}] $n_top [expr {$inv_x + 1.5}] [expr {$y_inv + 0.2}]
+        grid_rect m1 [expr {$inv_x + 1.0}] $n_top [expr {$inv_x + 1.5}] [expr {$y_inv + 0.2}]
         set p_ring [expr {$y_inv + 3.4 + 3.01 - 0.17}]
-        lp_test_rect m1 [expr {$inv_x + 0.5}] $p_ring [expr {$inv_x + 1.1}] [expr {$points(top_vdd_y) + 0.32}]
+        grid_rect m1 [expr {$inv_x + 0.5}] $p_ring [expr {$inv_x + 1.1}] [expr {$points(top_vdd_y) + 0.32}]
         lp_test_stack m1 m3 [expr {$inv_x + 0.8}] $points(top_vdd_y)
 
         # select up to its pin
-        lp_test_rect m1 $n_link [expr {$y_inv + 3.0}] [expr {$n_link + 0.23}] $points(pin_y)
+        grid_rect m1 $n_link [expr {$y_inv + 3.0}] [expr {$n_link + 0.23}] $points(pin_y)
         lappend select_pins $name $n_link
     }
 
@@ -750,29 +724,29 @@ proc draw_lp_test {} {
     set xm [expr {$points(ibt_x) + 0.2}]
     set ym [expr {$y0 - 0.5}]
     lassign [lp_test_finger XMOFF nfet_01v8 1 $xm $ym] off_box off_diff off_top
-    lp_test_rect li [expr {$xm + 1.19}] [expr {$ym + 1.2}] [expr {$xm + 1.93}] [expr {$ym + 1.4}]
-    lp_test_rect m1 [expr {$xm + 0.7}] [expr {$ym + 0.66}] [expr {$xm + 1.41}] [expr {$ym + 0.89}]
+    grid_rect li [expr {$xm + 1.19}] [expr {$ym + 1.2}] [expr {$xm + 1.93}] [expr {$ym + 1.4}]
+    grid_rect m1 [expr {$xm + 0.7}] [expr {$ym + 0.66}] [expr {$xm + 1.41}] [expr {$ym + 0.89}]
     lp_test_ring_tap [expr {$xm + 0.5}] [expr {$ym + 0.18}] [expr {$xm + 1.6}]
-    lp_test_rect m1 [expr {$xm + 0.5}] $points(vss_y1) [expr {$xm + 1.1}] [expr {$ym + 0.18}]
-    lp_test_via via1 [expr {$xm + 0.5}] [expr {$points(vss_y1) + 0.2}] [expr {$xm + 1.1}] [expr {$points(vss_y2) - 0.2}]
+    grid_rect m1 [expr {$xm + 0.5}] $points(vss_y1) [expr {$xm + 1.1}] [expr {$ym + 0.18}]
+    grid_via via1 [expr {$xm + 0.5}] [expr {$points(vss_y1) + 0.2}] [expr {$xm + 1.1}] [expr {$points(vss_y2) - 0.2}]
 
     # IBT: XMOFF's drain up and over to the end of the tail gate bar
     set ibt_strip [expr {$xm + 0.835}]
     set ibt_y [expr {$points(ibt_y1) - 0.1}]
     lp_test_strip_via $ibt_strip [expr {$ym + 1.11}]
-    lp_test_rect m2 [expr {$ibt_strip - 0.13}] [expr {$ym + 1.11}] [expr {$ibt_strip + 0.13}] [expr {$ibt_y + 0.6}]
-    lp_test_rect m2 [expr {$points(ibt_x) - 0.6}] $ibt_y [expr {$ibt_strip + 0.13}] [expr {$ibt_y + 0.6}]
-    lp_test_rect m1 [expr {$points(ibt_x) - 0.6}] $ibt_y $points(ibt_x) [expr {$ibt_y + 0.6}]
-    lp_test_via via1 [expr {$points(ibt_x) - 0.46}] [expr {$ibt_y + 0.14}] [expr {$points(ibt_x) - 0.14}] [expr {$ibt_y + 0.46}]
+    grid_rect m2 [expr {$ibt_strip - 0.13}] [expr {$ym + 1.11}] [expr {$ibt_strip + 0.13}] [expr {$ibt_y + 0.6}]
+    grid_rect m2 [expr {$points(ibt_x) - 0.6}] $ibt_y [expr {$ibt_strip + 0.13}] [expr {$ibt_y + 0.6}]
+    grid_rect m1 [expr {$points(ibt_x) - 0.6}] $ibt_y $points(ibt_x) [expr {$ibt_y + 0.6}]
+    grid_via via1 [expr {$points(ibt_x) - 0.46}] [expr {$ibt_y + 0.14}] [expr {$points(ibt_x) - 0.14}] [expr {$ibt_y + 0.46}]
 
     # IBT for the copy loops: down from XMOFF's drain on metal4 and under the
     # rails on metal3, away from DET and REP
     set ibt_low [expr {$ym + 0.25}]
     set points(ibt_run_y) [expr {$points(vss_y1) - 1.5}]
     set points(ibt_run_x) $ibt_strip
-    lp_test_rect m2 [expr {$ibt_strip - 0.13}] $ibt_low [expr {$ibt_strip + 0.13}] [expr {$ym + 1.43}]
+    grid_rect m2 [expr {$ibt_strip - 0.13}] $ibt_low [expr {$ibt_strip + 0.13}] [expr {$ym + 1.43}]
     lp_test_stack m2 m4 $ibt_strip $ibt_low
-    lp_test_rect m4 [expr {$ibt_strip - 0.32}] [expr {$points(ibt_run_y) - 0.32}] [expr {$ibt_strip + 0.32}] [expr {$ibt_low + 0.32}]
+    grid_rect m4 [expr {$ibt_strip - 0.32}] [expr {$points(ibt_run_y) - 0.32}] [expr {$ibt_strip + 0.32}] [expr {$ibt_low + 0.32}]
     lp_test_stack m3 m4 $ibt_strip $points(ibt_run_y)
 
     # EN inverter right of XMOFF, its output onto XMOFF's top gate pad
@@ -780,40 +754,40 @@ proc draw_lp_test {} {
     set inverter [lp_test_inverter XIE $xe $ym]
     set enb [lindex $inverter 4]
     set gate_y [expr {$ym + $off_top}]
-    lp_test_rect m1 [expr {$xm + 0.91}] $gate_y [expr {$xm + 2.3}] [expr {$gate_y + 0.32}]
-    lp_test_via via1 [expr {$xm + 1.98}] $gate_y [expr {$xm + 2.3}] [expr {$gate_y + 0.32}]
-    lp_test_rect m2 [expr {$xm + 1.98}] $gate_y [expr {$enb + 0.13}] [expr {$gate_y + 0.32}]
-    lp_test_rect m1 [expr {$xe + 0.91}] [expr {$ym + 2.75}] [expr {$xe + 2.2}] [expr {$ym + 3.05}]
+    grid_rect m1 [expr {$xm + 0.91}] $gate_y [expr {$xm + 2.3}] [expr {$gate_y + 0.32}]
+    grid_via via1 [expr {$xm + 1.98}] $gate_y [expr {$xm + 2.3}] [expr {$gate_y + 0.32}]
+    grid_rect m2 [expr {$xm + 1.98}] $gate_y [expr {$enb + 0.13}] [expr {$gate_y + 0.32}]
+    grid_rect m1 [expr {$xe + 0.91}] [expr {$ym + 2.75}] [expr {$xe + 2.2}] [expr {$ym + 3.05}]
     set en_pin [list [expr {$xe + 1.6}] [expr {$ym + 2.75}] [expr {$xe + 2.2}] [expr {$ym + 3.05}]]
 
     # inverter rings: NMOS down to VSS, PMOS round the right side to VDD
-    lp_test_rect m1 [expr {$xe + 0.5}] $points(vss_y1) [expr {$xe + 1.1}] [expr {$ym + 0.18}]
-    lp_test_via via1 [expr {$xe + 0.5}] [expr {$points(vss_y1) + 0.2}] [expr {$xe + 1.1}] [expr {$points(vss_y2) - 0.2}]
+    grid_rect m1 [expr {$xe + 0.5}] $points(vss_y1) [expr {$xe + 1.1}] [expr {$ym + 0.18}]
+    grid_via via1 [expr {$xe + 0.5}] [expr {$points(vss_y1) + 0.2}] [expr {$xe + 1.1}] [expr {$points(vss_y2) - 0.2}]
     set yp [expr {$ym + 3.4}]
-    lp_test_via mcon [expr {$xe + 1.76}] [expr {$yp + 0.5}] [expr {$xe + 1.93}] [expr {$yp + 1.0}]
-    lp_test_rect m1 [expr {$xe + 1.73}] [expr {$yp + 0.44}] [expr {$xe + 2.8}] [expr {$yp + 1.06}]
-    lp_test_rect m1 [expr {$xe + 2.5}] [expr {$points(vdd_y) - 0.32}] [expr {$xe + 2.8}] [expr {$yp + 1.06}]
-    lp_test_rect m1 [expr {$xe + 2.33}] [expr {$points(vdd_y) - 0.32}] [expr {$xe + 2.97}] [expr {$points(vdd_y) + 0.32}]
+    grid_via mcon [expr {$xe + 1.76}] [expr {$yp + 0.5}] [expr {$xe + 1.93}] [expr {$yp + 1.0}]
+    grid_rect m1 [expr {$xe + 1.73}] [expr {$yp + 0.44}] [expr {$xe + 2.8}] [expr {$yp + 1.06}]
+    grid_rect m1 [expr {$xe + 2.5}] [expr {$points(vdd_y) - 0.32}] [expr {$xe + 2.8}] [expr {$yp + 1.06}]
+    grid_rect m1 [expr {$xe + 2.33}] [expr {$points(vdd_y) - 0.32}] [expr {$xe + 2.97}] [expr {$points(vdd_y) + 0.32}]
     lp_test_stack m1 m3 [expr {$xe + 2.65}] $points(vdd_y)
 
     # ---------------------------------------------------------- rails
     set left $sense_left
-    lp_test_rect m2 $left $points(vss_y1) $mux_right $points(vss_y2)
-    lp_test_rect m3 [expr {$points(pair_left) - 0.5}] [expr {$points(vdd_y) - 0.5}] [expr {$cap_right + 3.0}] [expr {$points(vdd_y) + 0.5}]
-    lp_test_rect m2 [expr {$cap_right + 0.3}] [expr {$top_vss_y - 0.4}] $mux_right [expr {$top_vss_y + 0.4}]
-    lp_test_rect m3 [expr {$cap_right + 1.5}] [expr {$points(top_vdd_y) - 0.5}] $mux_right [expr {$points(top_vdd_y) + 0.5}]
+    grid_rect m2 $left $points(vss_y1) $mux_right $points(vss_y2)
+    grid_rect m3 [expr {$points(pair_left) - 0.5}] [expr {$points(vdd_y) - 0.5}] [expr {$cap_right + 3.0}] [expr {$points(vdd_y) + 0.5}]
+    grid_rect m2 [expr {$cap_right + 0.3}] [expr {$top_vss_y - 0.4}] $mux_right [expr {$top_vss_y + 0.4}]
+    grid_rect m3 [expr {$cap_right + 1.5}] [expr {$points(top_vdd_y) - 0.5}] $mux_right [expr {$points(top_vdd_y) + 0.5}]
 
     # VDD riser on metal4 beside XCD
     set x_vdd [expr {$cap_right + 2.0}]
     lp_test_stack m3 m4 $x_vdd $points(vdd_y)
     lp_test_stack m3 m4 $x_vdd $points(top_vdd_y)
-    lp_test_rect m4 [expr {$x_vdd - 0.5}] [expr {$points(vdd_y) - 0.32}] [expr {$x_vdd + 0.5}] [expr {$points(top_vdd_y) + 0.32}]
+    grid_rect m4 [expr {$x_vdd - 0.5}] [expr {$points(vdd_y) - 0.32}] [expr {$x_vdd + 0.5}] [expr {$points(top_vdd_y) + 0.32}]
 
     # VSS riser on metal2, taking the hold bottom plates on the way
     set x_vss [expr {$cap_right + 0.62}]
-    lp_test_rect m2 [expr {$x_vss - 0.32}] $points(vss_y1) [expr {$x_vss + 0.32}] [expr {$top_vss_y + 0.4}]
-    lp_test_rect m3 [expr {$cap_right - 0.5}] [expr {$y_cap + 1.0}] [expr {$x_vss + 0.4}] [expr {$y_cap + 3.0}]
-    lp_test_via via2 [expr {$x_vss - 0.32}] [expr {$y_cap + 1.68}] [expr {$x_vss + 0.32}] [expr {$y_cap + 2.32}]
+    grid_rect m2 [expr {$x_vss - 0.32}] $points(vss_y1) [expr {$x_vss + 0.32}] [expr {$top_vss_y + 0.4}]
+    grid_rect m3 [expr {$cap_right - 0.5}] [expr {$y_cap + 1.0}] [expr {$x_vss + 0.4}] [expr {$y_cap + 3.0}]
+    grid_via via2 [expr {$x_vss - 0.32}] [expr {$y_cap + 1.68}] [expr {$x_vss + 0.32}] [expr {$y_cap + 2.32}]
 
     # ---------------------------------------------------------- copy loops
     # PASS3 on metal2 and PASS1 on metal3 run from their gates to the pass
@@ -827,39 +801,39 @@ proc draw_lp_test {} {
     set x_loops [expr {$mux_right + 1.0}]
     lp_test_loops $x_loops
     set right $points(loop_right)
-    lp_test_rect m2 [expr {[lindex $tg(XT3) 2] - 1.5}] $y3 $points(pass3_end) [expr {$y3 + 0.6}]
-    lp_test_rect m2 [expr {$x1_end - 0.64}] [expr {$y1_run - 0.1}] $x1_end [expr {$y1 + 0.6}]
-    lp_test_via via2 [expr {$x1_end - 0.64}] [expr {$y1_run - 0.1}] $x1_end [expr {$y1_run + 0.54}]
-    lp_test_rect m3 [expr {$x1_end - 0.64}] [expr {$y1_run - 0.1}] $points(pass1_end) [expr {$y1_run + 0.54}]
+    grid_rect m2 [expr {[lindex $tg(XT3) 2] - 1.5}] $y3 $points(pass3_end) [expr {$y3 + 0.6}]
+    grid_rect m2 [expr {$x1_end - 0.64}] [expr {$y1_run - 0.1}] $x1_end [expr {$y1 + 0.6}]
+    grid_via via2 [expr {$x1_end - 0.64}] [expr {$y1_run - 0.1}] $x1_end [expr {$y1_run + 0.54}]
+    grid_rect m3 [expr {$x1_end - 0.64}] [expr {$y1_run - 0.1}] $points(pass1_end) [expr {$y1_run + 0.54}]
 
     # select runs, IBT run and REF3 into the top plate of XCF3
     foreach net {SI1 SI3} {
-        lp_test_rect m3 [expr {$points(${net}_x) - 0.32}] [expr {$points(${net}_y) - 0.16}] $points(${net}_end) [expr {$points(${net}_y) + 0.16}]
+        grid_rect m3 [expr {$points(${net}_x) - 0.32}] [expr {$points(${net}_y) - 0.16}] $points(${net}_end) [expr {$points(${net}_y) + 0.16}]
     }
-    lp_test_rect m3 [expr {$points(ibt_run_x) - 0.32}] [expr {$points(ibt_run_y) - 0.32}] [expr {$x_loops + 0.32}] [expr {$points(ibt_run_y) + 0.32}]
-    lp_test_rect m4 [expr {$ref3_x - 0.32}] [expr {$points(ref3_y) - 0.32}] $points(ref3_entry) [expr {$points(ref3_y) + 0.32}]
+    grid_rect m3 [expr {$points(ibt_run_x) - 0.32}] [expr {$points(ibt_run_y) - 0.32}] [expr {$x_loops + 0.32}] [expr {$points(ibt_run_y) + 0.32}]
+    grid_rect m4 [expr {$ref3_x - 0.32}] [expr {$points(ref3_y) - 0.32}] $points(ref3_entry) [expr {$points(ref3_y) + 0.32}]
 
     # VSS rail under the loops
-    lp_test_rect m2 $mux_right $points(vss_y1) $right $points(vss_y2)
+    grid_rect m2 $mux_right $points(vss_y1) $right $points(vss_y2)
 
     # ---------------------------------------------------------- ports
     global lp_test_track
-    lp_test_pin SENSE   1 m1 $sense_left [expr {$y0 - 0.2}] [expr {$sense_left + 0.6}] [expr {$y0 + 0.28}]
+    grid_pin SENSE   1 m1 $sense_left [expr {$y0 - 0.2}] [expr {$sense_left + 0.6}] [expr {$y0 + 0.28}]
     set index 2
     foreach net {ICOPY1 ICOPY3 DREF1 VCOPY1 VCOPY3} {
         set y [dict get $lp_test_track $net]
-        lp_test_pin $net $index m3 [expr {$right - 1.0}] [expr {$y - 0.4}] $right [expr {$y + 0.4}]
+        grid_pin $net $index m3 [expr {$right - 1.0}] [expr {$y - 0.4}] $right [expr {$y + 0.4}]
         incr index
     }
-    lp_test_pin IBT     7 m1 [expr {$points(ibt_x) - 0.6}] $ibt_y $points(ibt_x) [expr {$ibt_y + 0.6}]
+    grid_pin IBT     7 m1 [expr {$points(ibt_x) - 0.6}] $ibt_y $points(ibt_x) [expr {$ibt_y + 0.6}]
     set index 8
     foreach {name pin} {XTD SDET XTR SREP XT1 SI1 XT3 SI3} {
         set x [dict get $select_pins $name]
-        lp_test_pin $pin $index m1 $x [expr {$points(pin_y) - 0.6}] [expr {$x + 0.23}] $points(pin_y)
+        grid_pin $pin $index m1 $x [expr {$points(pin_y) - 0.6}] [expr {$x + 0.23}] $points(pin_y)
         incr index
     }
-    lp_test_pin EN     12 m1 {*}$en_pin
-    lp_test_pin ATEST  13 m3 [expr {$x_mux - 1.0}] [expr {$points(atest_y) - 0.32}] [expr {$x_mux}] [expr {$points(atest_y) + 0.32}]
-    lp_test_pin VDD    14 m3 [expr {$mux_right - 2.0}] [expr {$points(top_vdd_y) - 0.5}] $mux_right [expr {$points(top_vdd_y) + 0.5}]
-    lp_test_pin VSS    15 m2 $left $points(vss_y1) [expr {$left + 2.0}] $points(vss_y2)
+    grid_pin EN     12 m1 {*}$en_pin
+    grid_pin ATEST  13 m3 [expr {$x_mux - 1.0}] [expr {$points(atest_y) - 0.32}] [expr {$x_mux}] [expr {$points(atest_y) + 0.32}]
+    grid_pin VDD    14 m3 [expr {$mux_right - 2.0}] [expr {$points(top_vdd_y) - 0.5}] $mux_right [expr {$points(top_vdd_y) + 0.5}]
+    grid_pin VSS    15 m2 $left $points(vss_y1) [expr {$left + 2.0}] $points(vss_y2)
 }
