@@ -82,7 +82,7 @@ layout-plots: layout
 	$(PYTHON_EXE) layout/plot.py $(DRAWN:%=build/layout/%.gds) doc/plots
 
 # ---------------------------------------------------------------- main job
-# Whole IP at tt from a supply ramp with a Gaussian pulse, on the drawn stages.
+# Whole IP at tt from a supply ramp with a Gaussian pulse, on the drawn cells.
 main: all
 	$(SIGNOFF) sim signoff/ladder_pulse.toml main --corner tt --out build/main
 	$(PYTHON) -m ladder_pulse.plots build/main/spec build/main pulse
