@@ -28,6 +28,11 @@ export FAST_LIB_FILES     = $(SC_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN  = 0.1
 export SETUP_SLACK_MARGIN = 0.1
 
+# ---------------------------------------------------------------- cells
+# The kit's Magic rules flag licon.8a inside clkdlybuf4s15, which the
+# flow's port buffering would otherwise pick.
+export DONT_USE_CELLS     = sky130_fd_sc_hd__clkdlybuf4s15_1 sky130_fd_sc_hd__clkdlybuf4s15_2
+
 # ---------------------------------------------------------------- floorplan
 # The core must be wider than the 27.14 um pitch of the metal4 straps, or
 # the power grid finds no strap to connect (PDN-0185).
