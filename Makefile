@@ -11,7 +11,6 @@ MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 STAGES     := lp_stage1 lp_stage2 lp_stage3
 DRAWN      := $(STAGES) lp_bias lp_test
 SC_HD      := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
-LIBERTY    := $(SC_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 KIT_SPICE  := $(SC_HD)/spice/sky130_fd_sc_hd.spice
 
 .PHONY: all venv decoder layout main test clean
@@ -28,15 +27,23 @@ $(VENV)/.done: requirements.txt
 	touch $@
 
 # ---------------------------------------------------------------- decoder
-# abc hangs when TMPDIR is long, so Yosys runs with /tmp.
+# The stock flow routes lp_decode once, in build/flow, and its final netlist
+# is the one decoder netlist of every bench: the routed block differs from a
+# plain synthesis (cells mapped again, port buffers, taps), and a layout that
+# contains it matches only this netlist. Each run's time goes to time.log.
+FLOW_RESULTS := build/flow/results/sky130hd/lp_decode/base
+FLOW_FINAL   := $(FLOW_RESULTS)/6_final.v $(FLOW_RESULTS)/6_final.gds
+FLOW_INPUTS  := rtl/lp_decode.sv flow/config.mk flow/lp_decode.sdc flow/corner_slack.tcl flow/run.sh
+
 decoder: build/rtl/lp_decode.spice
 
-build/rtl/lp_decode.json: rtl/lp_decode.sv rtl/synth.tcl
-	@mkdir -p $(@D)
-	TMPDIR=/tmp LIBERTY=$(LIBERTY) OUTPUT=$@ yosys -q -l build/rtl/yosys.log -c rtl/synth.tcl
+$(FLOW_FINAL) &: $(FLOW_INPUTS) | $(VENV)/.done
+	@mkdir -p build/flow
+	PYTHON=$(PYTHON) /usr/bin/time -v -o build/flow/time.log flow/run.sh build/flow
 
-build/rtl/lp_decode.spice: build/rtl/lp_decode.json rtl/write_spice.py
-	python3 rtl/write_spice.py $< $(KIT_SPICE) $@
+build/rtl/lp_decode.spice: $(FLOW_RESULTS)/6_final.v rtl/write_spice.py
+	@mkdir -p $(@D)
+	/usr/bin/time -v -o build/rtl/write_spice.time python3 rtl/write_spice.py $< $(KIT_SPICE) $@
 
 # ---------------------------------------------------------------- layout
 # The GDS goes to build/layout and is never committed.
@@ -93,32 +100,37 @@ test: venv
 	$(PYTHON) -m pytest -q tests
 
 clean:
-	rm -rf build/rtl build/layout build/extract build/extracted build/merged build/main build/records build/flow
+	rm -rf build/rtl build/flow build/layout build/extract build/extracted build/merged build/main build/records
 
 # ---------------------------------------------------------------- flow bench
-# Run by signoff as the command bench "flow", with OUT as its run folder. OUT
-# defaults to the logic bench's folder, so a run without it goes to build/flow.
-FLOW_RUN  = $(if $(filter file,$(origin OUT)),build/flow,$(OUT))
-FLOW_GDS := build/flow/results/sky130hd/lp_decode/base/6_final.gds
+# Run by signoff as the command bench "flow". It reads the build's own run
+# in build/flow, so the flow runs once per build, and it fails when that run
+# is missing, unfinished or older than its inputs.
 .PHONY: flow-bench flow
 flow-bench:
-	@PYTHON=$(PYTHON) flow/run.sh $(FLOW_RUN)
+	@$(PYTHON) -m ladder_pulse.flow_report --run build/flow
 
-# The same run into build/flow, with the PNG of the routed block; the PNG is
-# committed.
-flow:
-	PYTHON=$(PYTHON) flow/run.sh build/flow
-	$(PYTHON_EXE) layout/plot.py $(FLOW_GDS) build/flow/plot
+# The routed block with its PNG; the PNG is committed.
+flow: $(FLOW_FINAL)
+	$(PYTHON_EXE) layout/plot.py $(FLOW_RESULTS)/6_final.gds build/flow/plot
 	cp build/flow/plot/lp_decode.png doc/plots/lp_decode_routed.png
 
 # ---------------------------------------------------------------- logic bench
-# Run by signoff as the command bench "logic"; OUT is its run folder.
-OUT ?= build/logic
+# Run by signoff as the command bench "logic"; OUT is its run folder. The one
+# testbench runs on the RTL and on the flow's final netlist with the kit's
+# functional cell models, and the figures are the sums of both runs.
+OUT       ?= build/logic
+SC_MODELS := $(SC_HD)/verilog
 .PHONY: logic-bench
 logic-bench:
 	@mkdir -p $(OUT)
-	iverilog -g2012 -o $(OUT)/lp_decode_tb tb/lp_decode_tb.sv rtl/lp_decode.sv
-	vvp -n $(OUT)/lp_decode_tb
+	@iverilog -g2012 -o $(OUT)/rtl_tb tb/lp_decode_tb.sv rtl/lp_decode.sv
+	@vvp -n $(OUT)/rtl_tb > $(OUT)/rtl.log
+	@test -s $(FLOW_RESULTS)/6_final.v || { echo "logic-bench: no $(FLOW_RESULTS)/6_final.v" >&2; exit 1; }
+	@iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o $(OUT)/netlist_tb tb/lp_decode_tb.sv \
+	    $(FLOW_RESULTS)/6_final.v $(SC_MODELS)/primitives.v $(SC_MODELS)/sky130_fd_sc_hd.v
+	@vvp -n $(OUT)/netlist_tb > $(OUT)/netlist.log
+	@$(PYTHON) -m ladder_pulse.logic_report $(OUT)/rtl.log $(OUT)/netlist.log
 
 # ---------------------------------------------------------------- detector curve
 # Made at tt on the schematic and committed; rerun after any change to the

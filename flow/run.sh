@@ -16,8 +16,8 @@ PYTHON=${PYTHON:-$ROOT/build/venv/bin/python}
 LOG=$WORK/flow.log
 FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow}
 
-LOGS=$WORK/logs/sky130hd/lp_decode/base
-REPORTS=$WORK/reports/sky130hd/lp_decode/base
+STAMP=$WORK/flow.done
+INPUTS="rtl/lp_decode.sv flow/config.mk flow/lp_decode.sdc flow/corner_slack.tcl flow/run.sh"
 
 # ---------------------------------------------------------------- stock flow
 # The flow runs in WORK_HOME and leaves FLOW_HOME as installed. The calling
@@ -32,7 +32,7 @@ orfs() {
     fi
 }
 
-rm -rf "$WORK/logs" "$WORK/objects" "$WORK/reports" "$WORK/results"
+rm -rf "$STAMP" "$WORK/logs" "$WORK/objects" "$WORK/reports" "$WORK/results"
 : > "$LOG"
 start=$SECONDS
 
@@ -43,6 +43,9 @@ orfs run RUN_SCRIPT="$ROOT/flow/corner_slack.tcl" RUN_LOG_NAME_STEM=6_corner_sla
 echo "flow: $((SECONDS - start)) s" >> "$LOG"
 
 # ---------------------------------------------------------------- figures
+# The stamp holds the digests of the run's inputs and is written last, so
+# that a reader can tell a finished run of today's sources from any other.
 cd "$ROOT"
-"$PYTHON" -m ladder_pulse.flow_report \
-    "$LOGS/5_2_route.json" "$REPORTS/6_drc.lyrdb" "$REPORTS/6_corner_slack.rpt"
+sha256sum $INPUTS > "$STAMP.part"
+mv "$STAMP.part" "$STAMP"
+"$PYTHON" -m ladder_pulse.flow_report --run "$WORK"

@@ -1,7 +1,8 @@
 # ----------------------------------------------------------------------------
 # flow_report.py  Figures of the decoder's stock-flow run
 # ----------------------------------------------------------------------------
-"""Run as `python3 -m ladder_pulse.flow_report ROUTE_JSON DRC_LYRDB SLACK_REPORT`.
+"""Run as `python3 -m ladder_pulse.flow_report --run RUN_FOLDER`, or with the three reports
+`python3 -m ladder_pulse.flow_report ROUTE_JSON DRC_LYRDB SLACK_REPORT`.
 
 The three inputs are the flow's own reports of the final design:
 
@@ -10,8 +11,12 @@ The three inputs are the flow's own reports of the final design:
 - DRC_LYRDB, reports/.../6_drc.lyrdb: KLayout's DRC of 6_final.gds (make drc).
 - SLACK_REPORT, reports/.../6_corner_slack.rpt: report_checks -format end at
   each corner on 6_final.odb with the flow's RCX parasitics (flow/corner_slack.tcl).
+
+A run folder is read only when flow/run.sh finished it: its stamp flow.done
+lists the SHA-256 of each input, and each must match the file as it is now.
 """
 
+import hashlib
 import json
 import math
 import re
@@ -30,6 +35,11 @@ ENDPOINT_LINE = re.compile(r"(?P<endpoint>\S.*?)\s+(?P<required>-?\d+\.\d+)\s+(?
                            r"\s+(?P<slack>-?\d+\.\d+) \((?:MET|VIOLATED)\)$")
 HEADER_LINE = re.compile(r"(Required\s+Actual|Endpoint\s+Delay\s+Delay\s+Slack|-+)$")
 CHECKS = {"max_delay/setup": "setup", "min_delay/hold": "hold"}
+
+STAMP = "flow.done"
+STAMP_LINE = re.compile(r"(?P<digest>[0-9a-f]{64})  (?P<path>\S+)$")
+DESIGN = "sky130hd/lp_decode/base"
+FINAL = ("6_final.v", "6_final.gds")
 
 # Columns are printed to 4 digits, so the slack may differ from the
 # difference of the other two by up to 1.5e-4 ns.
@@ -130,11 +140,43 @@ def figures(route_json, drc_lyrdb, slack_report):
     }
 
 
+# ---------------------------------------------------------------- run folder
+def check_stamp(run, root):
+    """Fail unless the run's stamp is there and each input still has its digest."""
+    lines = read_text(Path(run) / STAMP).splitlines()
+    for number, line in enumerate(lines, 1):
+        match = STAMP_LINE.match(line)
+        if match is None:
+            raise MeasurementError(f"{run}/{STAMP}:{number}: unread line '{line}'")
+        source = Path(root) / match.group("path")
+        if not source.is_file():
+            raise MeasurementError(f"{run}/{STAMP}: input {match.group('path')} is missing")
+        if hashlib.sha256(source.read_bytes()).hexdigest() != match.group("digest"):
+            raise MeasurementError(f"the flow run in {run} predates the change to {match.group('path')}")
+
+
+def run_figures(run, root="."):
+    """Figures of a finished flow run of today's inputs."""
+    run = Path(run)
+    if not run.is_dir():
+        raise MeasurementError(f"no flow run {run}")
+    check_stamp(run, root)
+    for name in FINAL:
+        path = run / "results" / DESIGN / name
+        if not path.is_file() or path.stat().st_size == 0:
+            raise MeasurementError(f"the flow run in {run} has no {name}")
+    return figures(run / "logs" / DESIGN / "5_2_route.json", run / "reports" / DESIGN / "6_drc.lyrdb",
+                   run / "reports" / DESIGN / "6_corner_slack.rpt")
+
+
 def main(arguments):
-    if len(arguments) != 3:
-        sys.exit("usage: python3 -m ladder_pulse.flow_report ROUTE_JSON DRC_LYRDB SLACK_REPORT")
     try:
-        values = figures(*arguments)
+        if len(arguments) == 2 and arguments[0] == "--run":
+            values = run_figures(arguments[1])
+        elif len(arguments) == 3:
+            values = figures(*arguments)
+        else:
+            sys.exit("usage: python3 -m ladder_pulse.flow_report --run RUN_FOLDER | ROUTE_JSON DRC_LYRDB SLACK_REPORT")
     except MeasurementError as error:
         sys.exit(f"flow_report: {error}")
     print(f"violations = {values['violations']}")

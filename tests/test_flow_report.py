@@ -126,3 +126,68 @@ def test_truncated_drc_database_fails(flow_cases, tmp_path):
     path.write_text(text.replace("<items>", "<entries>").replace("</items>", "</entries>"))
     with pytest.raises(MeasurementError, match="items"):
         flow_report.drc_violations(path)
+
+
+# ---------------------------------------------------------------- run folder
+INPUTS = ("rtl/lp_decode.sv", "flow/config.mk")
+
+
+@pytest.fixture
+def flow_run(flow_cases, tmp_path):
+    """A finished run of two inputs under tmp_path, laid out as flow/run.sh leaves it."""
+    import hashlib
+    import shutil
+
+    root = tmp_path / "root"
+    for name in INPUTS:
+        (root / name).parent.mkdir(parents=True, exist_ok=True)
+        (root / name).write_text(f"source {name}\n")
+    run = root / "build" / "flow"
+    design = "sky130hd/lp_decode/base"
+    for folder in ("logs", "reports", "results"):
+        (run / folder / design).mkdir(parents=True)
+    shutil.copy(flow_cases / "route_clean.json", run / "logs" / design / "5_2_route.json")
+    shutil.copy(flow_cases / "drc_clean.lyrdb", run / "reports" / design / "6_drc.lyrdb")
+    shutil.copy(flow_cases / "corner_slack.rpt", run / "reports" / design / "6_corner_slack.rpt")
+    (run / "results" / design / "6_final.v").write_text("module lp_decode; endmodule\n")
+    (run / "results" / design / "6_final.gds").write_bytes(b"\0\6\0\2")
+    (run / "flow.done").write_text("".join(
+        f"{hashlib.sha256((root / name).read_bytes()).hexdigest()}  {name}\n" for name in INPUTS))
+    return root, run
+
+
+def test_finished_run(flow_run):
+    root, run = flow_run
+    values = flow_report.run_figures(run, root)
+    assert values["violations"] == 0
+    assert values["slack_slow_ns"] == pytest.approx(1.4090, abs=1e-6)
+
+
+def test_missing_run_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="no flow run"):
+        flow_report.run_figures(tmp_path / "build" / "flow", tmp_path)
+
+
+@pytest.mark.parametrize("name", ["flow.done", "results/sky130hd/lp_decode/base/6_final.gds",
+                                  "results/sky130hd/lp_decode/base/6_final.v",
+                                  "reports/sky130hd/lp_decode/base/6_corner_slack.rpt"])
+def test_unfinished_run_fails(flow_run, name):
+    root, run = flow_run
+    (run / name).unlink()
+    with pytest.raises(MeasurementError):
+        flow_report.run_figures(run, root)
+
+
+def test_run_older_than_its_input_fails(flow_run):
+    root, run = flow_run
+    (root / "rtl" / "lp_decode.sv").write_text("source changed\n")
+    with pytest.raises(MeasurementError, match="rtl/lp_decode.sv"):
+        flow_report.run_figures(run, root)
+
+
+def test_garbled_stamp_fails(flow_run):
+    root, run = flow_run
+    stamp = run / "flow.done"
+    stamp.write_text(stamp.read_text().replace("  rtl", " rtl"))
+    with pytest.raises(MeasurementError, match="unread line"):
+        flow_report.run_figures(run, root)
