@@ -715,6 +715,103 @@ continuous vector, which ``$isunknown`` reads correctly. The bench checks all
 high, and the reset cases with undriven TEST_EN and SEL (0 failures, 0
 unknown outputs).
 
+10.7 One flow run for the build and the benches
+-----------------------------------------------
+
+The stock flow runs once, in build/flow, as part of ``make all``, before
+anything that needs the decoder netlist. It is rerun only when one of its
+inputs changes (rtl/lp_decode.sv, flow/config.mk, flow/lp_decode.sdc,
+flow/corner_slack.tcl, flow/run.sh). flow/run.sh writes the stamp
+build/flow/flow.done last, with the SHA-256 of each input. The flow bench
+reads this run and fails when the folder, the stamp, 6_final.v, 6_final.gds
+or a report is missing, or when an input no longer has its recorded digest.
+It never starts the flow itself, so the flow runs once per CI.
+
+The table gives the times of ``rm -rf build; make all`` in a clean work
+tree, measured with ``/usr/bin/time -v`` (the flow with clkdlybuf4s15 still
+allowed, section 10.11).
+
+==================== ========= ========= ======== ==========
+Step                 Wall      User      System   Peak RSS
+==================== ========= ========= ======== ==========
+Flow (build/flow)    52.8 s    42.7 s    12.0 s   594 MB
+write_spice.py       0.12 s    0.07 s    0.04 s   15 MB
+make all, in total   95.1 s    83.1 s    15.7 s
+==================== ========= ========= ======== ==========
+
+10.8 Decoder netlist from the routed block
+------------------------------------------
+
+The routed block is not the synthesis netlist. The flow maps the logic
+again, its port buffering puts a delay buffer on every port, and tap and
+fill cells are placed. A layout that contains the routed GDS matches only a
+netlist written from the flow's final netlist, so rtl/write_spice.py reads
+6_final.v, a structural netlist of kit cells with named pins, and writes
+build/rtl/lp_decode.spice with the port order TEST_EN SEL1 SEL0 PD EN SDET
+SREP SI1 SI3 SLEEP AWAKE VDD VSS. Constants are tied to VDD and VSS. Cells
+whose kit subcircuit holds no device (taps, fills) are left out. An unknown
+cell, a port outside the pin list, an open pin or an unreadable line stops
+the build. The synthesis script of section 10.5 (rtl/synth.tcl) is removed,
+since nothing else read its netlist.
+
+The routed block has an 80 by 80 um die and a 63.48 by 62.56 um core
+(23 rows). Its final netlist contains the cells listed below. The DEF also
+places 50 tapvpwrvgnd_1 and 476 fill cells.
+
+===================== ===== ================================
+Cell                  Count Use
+===================== ===== ================================
+clkdlybuf4s25_1       11    port buffers (4 inputs, 7 outputs)
+and4bb_2              2     SI1, SREP
+and4b_2               1     SI3
+nor4b_2               1     SDET
+and2b_2               1     EN
+inv_1                 1     AWAKE
+===================== ===== ================================
+
+With this netlist in lp_top, the power bench at tt (``signoff sim
+signoff/ladder_pulse.toml power --corner tt -j 1``) gives 37.5834 mW, the
+same as with the seven-cell synthesis netlist.
+
+10.9 Logic bench on the routed netlist
+--------------------------------------
+
+The logic bench runs tb/lp_decode_tb.sv twice in Icarus Verilog 13: on the
+RTL, and on 6_final.v with the kit's cell models (verilog/primitives.v and
+verilog/sky130_fd_sc_hd.v). The models are compiled with FUNCTIONAL, which
+drops their specify blocks, and with UNIT_DELAY set to #1. Without
+UNIT_DELAY the flip-flop models warn that the macro is undefined (58
+warnings), and without primitives.v every UDP is an unknown module type.
+The bench's failures and unknown_outputs are the sums of the two runs, and
+ladder_pulse/logic_report.py also prints each run's own counts. ``signoff
+sim signoff/ladder_pulse.toml logic`` gives 0 failures and 0 unknown
+outputs on both.
+
+10.10 Decoder faults with the flow in the build
+-----------------------------------------------
+
+A fault whose build is ``make decoder`` reruns the flow on the patched RTL
+and writes the netlist again. In a copy of the project with
+decoder_copies_swapped.patch, ``make decoder`` took 56.2 s and changed the
+four select cells. The copy bench at tt then read a copy error of 163.7 %
+against its 5 % limit, and the logic bench 4 failures (2 on the RTL, 2 on
+the netlist). A logic fault has no build, so the netlist run still reads
+the unpatched flow run, and its failures come from the RTL run alone
+(2 failures), which catches it.
+
+10.11 Port buffers that fail Magic's rules
+------------------------------------------
+
+Placed in the macro, the routed decoder gave 22 licon.8a errors in Magic's
+rules, two in each of the 11 port buffers sky130_fd_sc_hd__clkdlybuf4s15_1
+that the flow had chosen. The kit's Magic rules flag that cell itself. The
+flow now has clkdlybuf4s15_1 and _2 on its dont-use list (flow/config.mk)
+and takes clkdlybuf4s25_1, and the routed block alone passes both DRC
+engines (a one-cell configuration of kind analog around 6_final.gds, run
+with ``--only drc``). The flow run of ``make all`` then gives no routing or
+DRC violation and a worst slack of 1.755 ns at the slow corner and
+0.934 ns at the fast one.
+
 11. Power-down and wake-up
 ==========================
 
