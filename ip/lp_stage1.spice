@@ -41,11 +41,13 @@ XR2B  D     LD    VSS sky130_fd_pr__res_high_po w=5.73 l=7.88
 XR2C  D     LD    VSS sky130_fd_pr__res_high_po w=5.73 l=7.88
 XR2D  D     LD    VSS sky130_fd_pr__res_high_po w=5.73 l=7.88
 
-* current copy, one finger of M1
+* current copy, four fingers of M1
 * The copy's drain is ICOPY itself. The copy loop in lp_test pins it to DREF,
-* so that the copy works at its stage's own drain voltage.
-XM1C  ICOPY BIAS  VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.18 nf=1
-+ ad=0.348 as=0.348 pd=2.98 ps=2.98
+* so that the copy works at its stage's own drain voltage. Four fingers in
+* M1's row average the one-finger mismatch, and lp_test divides their sum by
+* four.
+XM1C  ICOPY BIAS  VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.18 nf=1 m=4 mult=4
++ ad=0.174 as=0.1775 pd=1.49 ps=1.52
 
 * drain reference, 20 kohm
 * Placed beside D, so that the route to the copy loop carries no RF and D

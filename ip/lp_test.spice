@@ -58,7 +58,8 @@ XTRP  REP    SREPB ATEST VDD sky130_fd_pr__pfet_01v8 w=2  l=0.15 ad=0.58 as=0.58
 
 * Current reads with the tester holding ATEST at 1.55 to 1.7 V. The NMOS is
 * almost off there, so the PMOS carries the copy current. Each gate passes
-* it to its copy loop's pass device.
+* it to its copy's output, the stage-1 divider's NMOS mirror or the stage-3
+* loop's pass device.
 * 45 uA
 XT1N  PASS1  SI1   ATEST VSS sky130_fd_pr__nfet_01v8 w=5  l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XT1P  PASS1  SI1B  ATEST VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 m=4 mult=4
@@ -94,10 +95,38 @@ XA1T  TAIL1  IBT    SW1   VSS sky130_fd_pr__nfet_01v8     w=5 l=1    ad=1.45 as=
 XA1S  SW1    SI1    VSS   VSS sky130_fd_pr__nfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
 XA1U  GATE1  SI1    VDD   VDD sky130_fd_pr__pfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
 
-* stage-1 pass device and compensation
-XP1   ICOPY1 GATE1  PASS1 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 m=16 mult=16
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
+* ---------------------------------------------------------------- stage-1 divider
+* The stage-1 copy is four fingers of M1, so its loop device is the input of
+* a 4:1 PMOS mirror from VDD. The output quarter feeds a 1:1 NMOS mirror,
+* which sinks the 1:100 current from ATEST through XT1N and XT1P. Both
+* mirrors are long-channel and cascoded; the output PMOS works at the input's
+* own VSD, through a cascode whose gate follows DREF1 down by one VGS.
+* input, sixteen 5 by 2 um fingers, 180 uA
+XP1   ICOPY1 GATE1  VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=2 nf=1 m=16 mult=16
++ ad=1.45 as=1.45 pd=10.58 ps=10.58
 XCC1  GATE1  ICOPY1 sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+* output, four fingers, and its cascode
+XP1O  CASP1  GATE1  VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=2 nf=1 m=4 mult=4
++ ad=1.45 as=1.45 pd=10.58 ps=10.58
+XP1C  MIR1   BIASP1 CASP1 VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=1 nf=1 m=4 mult=4
++ ad=1.45 as=1.45 pd=10.58 ps=10.58
+* PMOS cascode gate, DREF1 less one VGS, 2.5 uA from one XMB finger
+XF1   VDD    DREF1  BIASP1 VSS sky130_fd_pr__nfet_01v8    w=1 l=2    ad=0.29 as=0.29 pd=2.58  ps=2.58
+XF1T  BIASP1 IBT    SW1   VSS sky130_fd_pr__nfet_01v8     w=5 l=1    ad=1.45 as=1.45 pd=10.58 ps=10.58
+* NMOS mirror, wide-swing cascode, 45 uA a side
+XN1I  NIN1   MIR1   VSS   VSS sky130_fd_pr__nfet_01v8     w=4 l=2 nf=1 m=2 mult=2
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+XN1A  MIR1   BIASN1 NIN1  VSS sky130_fd_pr__nfet_01v8     w=4 l=1 nf=1 m=2 mult=2
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+XN1O  NOUT1  MIR1   VSS   VSS sky130_fd_pr__nfet_01v8     w=4 l=2 nf=1 m=2 mult=2
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+XN1B  PASS1  BIASN1 NOUT1 VSS sky130_fd_pr__nfet_01v8     w=4 l=1 nf=1 m=2 mult=2
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+* NMOS cascode gate from one more finger of the input PMOS, about 11 uA
+XP1B  BIASN1 GATE1  VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=2    ad=1.45 as=1.45 pd=10.58 ps=10.58
+XN1D  BIASN1 BIASN1 VSS   VSS sky130_fd_pr__nfet_01v8     w=1 l=4    ad=0.29 as=0.29 pd=2.58  ps=2.58
+* mirror gate to VSS while deselected
+XN1S  MIR1   SI1B   VSS   VSS sky130_fd_pr__nfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
 
 * stage-3 drain reference, tapped from SENSE
 XRS3  SENSE  REF3   VSS sky130_fd_pr__res_high_po w=0.35 l=19
