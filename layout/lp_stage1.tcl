@@ -45,6 +45,7 @@ proc lp_stage1_column {x y1 y2} {
 # l + 0.4 um with the bottom plate contact on the right.
 proc draw_lp_stage1 {} {
     set rf_fingers 100
+    set copy_fingers 4
     set finger_w   1.2
     set finger_l   0.18
     set pitch      0.48
@@ -97,14 +98,14 @@ proc draw_lp_stage1 {} {
     rect m1 [expr {$rbl_x1 + 0.3}] [expr {$rbl_bottom - 0.5}] [expr {$rbl_x - 0.5}] [expr {$rbl_bottom + 0.5}]
 
     # ------------------------------------------------------------ RF row
-    # M1's fingers, a dummy on VSS and the copy finger XM1C in one row
+    # M1's fingers, a dummy on VSS and the copy fingers XM1C in one row
     set y_row [expr {0.3 + $strap + 1.23}]
     set rb1_y [expr {$y_row - $rb1_l / 2.0 - 1.0}]
     lassign [device xrb1 sky130_fd_pr__res_high_po_1p41 [expr {$c1_x2 + 0.05}] \
         [expr {$rb1_y - $rb1_l / 2.0 - 2.91}] l $rb1_l viagl 100] rb1_x1 rb1_y1 rb1_x2 rb1_y2
     set rb1_x [expr {($rb1_x1 + $rb1_x2) / 2.0}]
 
-    set row_nf [expr {$rf_fingers + 2}]
+    set row_nf [expr {$rf_fingers + 1 + $copy_fingers}]
     lassign [device xm1 sky130_fd_pr__nfet_01v8 [expr {$rb1_x2 + 0.3}] [expr {$y_row - 1.65}] \
         w $finger_w l $finger_l nf $row_nf guard 1 viagb 100] row_x1 row_y1 row_x2 row_y2
     set ring_l  [expr {$row_x1 + 0.18}]
@@ -123,18 +124,22 @@ proc draw_lp_stage1 {} {
         [expr {$gate0 + ($rf_fingers - 2) * $pitch + 0.145}] [expr {$y_row - 0.76}]
     rect m1 $ring_l [expr {$y_row - 1.08}] $join_r [expr {$y_row + 1.16}]
 
-    # drains up, sources down to the VSS strap and the ring
-    for {set strip 0} {$strip < $row_nf} {incr strip} {
+    # Drains up, sources down to the VSS strap and the ring. The copy drains
+    # rise only to their own bar under the D strap.
+    set copy_bar [expr {$y_row + 0.9}]
+    for {set strip 0} {$strip <= $row_nf} {incr strip} {
         set x [expr {$strip0 + $strip * $pitch}]
         lp_stage1_column $x [expr {$y_row - 0.52}] [expr {$y_row + 0.52}]
         if {$strip % 2 && $strip < $rf_fingers} {
             rect m2 [expr {$x - 0.13}] [expr {$y_row - 0.52}] [expr {$x + 0.13}] [expr {$d_low + 0.1}]
+        } elseif {$strip > $rf_fingers + 1 && ($strip - $rf_fingers) % 2 == 0} {
+            rect m2 [expr {$x - 0.13}] [expr {$y_row - 0.52}] [expr {$x + 0.13}] [expr {$copy_bar + 0.4}]
         } else {
             rect m2 [expr {$x - 0.13}] [expr {$vss_top - 0.1}] [expr {$x + 0.13}] [expr {$y_row + 0.52}]
             lp_stage1_box via1 $x [expr {$y_row - 1.39}] 0.26 0.32
         }
     }
-    rect m2 [expr {$strip0 - 0.5}] 0.3 [expr {$strip0 + ($rf_fingers + 1) * $pitch + 0.25}] $vss_top
+    rect m2 [expr {$strip0 - 0.5}] 0.3 [expr {$strip0 + $row_nf * $pitch + 0.25}] $vss_top
 
     # Dummy gate to the ring. The dummy's two source straps are merged,
     # because 0.22 um between them breaks met2.3a beside the wide VSS strap.
@@ -150,9 +155,10 @@ proc draw_lp_stage1 {} {
     set k_x   [expr {($k_x1 + $k_x2) / 2.0}]
     set k_tie [expr {$row_y2 - 6.725}]
 
-    set copy_x [expr {$strip0 + $row_nf * $pitch}]
-    lp_stage1_column $copy_x [expr {$y_row - 0.52}] [expr {$y_row + 0.52}]
-    rect m2 [expr {$copy_x - 0.13}] [expr {$y_row - 0.3}] $k_x2 [expr {$y_row + 0.3}]
+    set copy_x [expr {$strip0 + ($rf_fingers + 2) * $pitch}]
+    rect m2 [expr {$copy_x - 0.13}] $copy_bar [expr {$k_x1 + 0.6}] [expr {$copy_bar + 0.4}]
+    rect m2 $k_x1 [expr {$y_row - 0.3}] [expr {$k_x1 + 0.6}] [expr {$copy_bar + 0.4}]
+    rect m2 $k_x1 [expr {$y_row - 0.3}] $k_x2 [expr {$y_row + 0.3}]
     rect m2 [expr {$strip0 + ($rf_fingers + 1) * $pitch}] 0.3 $k_x2 [expr {$k_tie + 0.4}]
 
     # ------------------------------------------------------------ BIAS
@@ -167,6 +173,7 @@ proc draw_lp_stage1 {} {
     rect m1 [expr {$rb1_x + 0.2}] [expr {$y_row - 2.2}] [expr {$bias_x + 0.2}] [expr {$y_row - 1.75}]
     rect m1 [expr {$bias_x - 0.2}] [expr {$y_row - 2.2}] [expr {$bias_x + 0.2}] [expr {$y_row + 1.16}]
     rect m1 [expr {$copy_gate - 0.145}] [expr {$y_row + 0.76}] [expr {$bias_x + 0.2}] [expr {$y_row + 1.16}]
+    rect m1 [expr {$copy_gate + $pitch - 0.145}] [expr {$y_row - 1.08}] [expr {$bias_x + 0.2}] [expr {$y_row - 0.76}]
 
     # ------------------------------------------------------------ G
     # gate bars to RB1, then metal4 to C1 and Cfb
