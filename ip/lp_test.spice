@@ -122,11 +122,10 @@ XN1O  NOUT1  MIR1   VSS   VSS sky130_fd_pr__nfet_01v8     w=4 l=2 nf=1 m=2 mult=
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 XN1B  PASS1  BIASN1 NOUT1 VSS sky130_fd_pr__nfet_01v8     w=4 l=1 nf=1 m=2 mult=2
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
-* NMOS cascode gate from one more finger of the input PMOS, about 11 uA
-XP1B  BIASN1 GATE1  VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=2    ad=1.45 as=1.45 pd=10.58 ps=10.58
-XN1D  BIASN1 BIASN1 VSS   VSS sky130_fd_pr__nfet_01v8     w=1 l=4    ad=0.29 as=0.29 pd=2.58  ps=2.58
-* mirror gate to VSS while deselected
-XN1S  MIR1   SI1B   VSS   VSS sky130_fd_pr__nfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
+* NMOS cascode gate from two more fingers of the input PMOS, about 22 uA
+XP1B  BIASN1 GATE1  VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=2 nf=1 m=2 mult=2
++ ad=1.45 as=1.45 pd=10.58 ps=10.58
+XN1D  BIASN1 BIASN1 VSS   VSS sky130_fd_pr__nfet_01v8     w=2 l=4    ad=0.29 as=0.29 pd=2.58  ps=2.58
 
 * stage-3 drain reference, tapped from SENSE
 XRS3  SENSE  REF3   VSS sky130_fd_pr__res_high_po w=0.35 l=19
