@@ -474,6 +474,60 @@ proc lp_test_pass {name nf x y copy gate y_pass pass_via} {
     return $device
 }
 
+# ---------------------------------------------------------------- stage-1 divider PMOS
+# XP1 (16 fingers), XP1O (4) and XP1B (2) as one row of 5 by 2 um fingers on
+# GATE1. Even strips are VDD, up to a metal2 bus joined to the ring. Each odd
+# strip serves two fingers and drops to the metal3 bus of its net below the
+# row: XP1O and XP1B sit at the centre and XP1 about them, so that a linear
+# gradient cancels between input and output.
+proc lp_test_divider_pmos {x y buses} {
+    set drains {ICOPY1 ICOPY1 ICOPY1 CASP1 ICOPY1 BIASN1 ICOPY1 CASP1 ICOPY1 ICOPY1 ICOPY1}
+    set nf [expr {2 * [llength $drains]}]
+    set device [lp_test_mos XPD1 sky130_fd_pr__pfet_01v8_lvt $x $y 5 2 $nf]
+    lassign [list [dict get $device x1] [dict get $device y1] [dict get $device x2] [dict get $device y2]] x1 y1 x2 y2
+
+    # The bus hugs the ring: the channel's lowest drops land 0.8 um above it.
+    set bus_y [expr {$y2 + 0.3}]
+    for {set k 0} {$k <= $nf} {incr k} {
+        if {$k % 2 == 0} {
+            lp_test_mos_strip $device $k [expr {$bus_y + 0.2}]
+        } else {
+            set y_bus [dict get $buses [lindex $drains [expr {$k / 2}]]]
+            lassign [lp_test_mos_strip $device $k $y_bus] strip
+            grid_rect m2 [expr {$strip - 0.32}] [expr {$y_bus - 0.32}] [expr {$strip + 0.32}] [expr {$y_bus + 0.32}]
+            grid_via via2 [expr {$strip - 0.32}] [expr {$y_bus - 0.32}] [expr {$strip + 0.32}] [expr {$y_bus + 0.32}]
+        }
+    }
+    set last [lp_test_strip_x $device $nf]
+
+    # gate rows, joined right of the last strip
+    set gate_x [expr {$last + 0.76}]
+    lassign [lp_test_gate_bar $device -1 [expr {$gate_x + 0.2}]] low_y1
+    lassign [lp_test_gate_bar $device 1 [expr {$gate_x + 0.2}]] high_y1 high_y2
+    grid_rect m1 [expr {$gate_x - 0.2}] $low_y1 [expr {$gate_x + 0.2}] $high_y2
+    set gate_y [dict get $device yc]
+    lp_test_stack m1 m4 $gate_x $gate_y
+    lp_test_rise GATE1 $gate_x $gate_y
+
+    # ring and source bus to VDD
+    set cx [expr {$x1 + 0.265}]
+    set cy [expr {$y2 - 0.265}]
+    grid_via mcon [expr {$cx - 0.085}] [expr {$cy - 0.085}] [expr {$cx + 0.085}] [expr {$cy + 0.085}]
+    grid_via via1 [expr {$cx - 0.16}] [expr {$cy - 0.16}] [expr {$cx + 0.16}] [expr {$cy + 0.16}]
+    grid_rect m2 [expr {$x1 - 0.92}] [expr {$cy - 0.16}] [expr {$cx + 0.16}] [expr {$cy + 0.16}]
+    grid_rect m2 [expr {$x1 - 0.92}] [expr {$cy - 0.16}] [expr {$x1 - 0.28}] [expr {$bus_y + 0.2}]
+    grid_rect m2 [expr {$x1 - 0.92}] [expr {$bus_y - 0.2}] [expr {[lp_test_strip_x $device $nf] + 0.13}] [expr {$bus_y + 0.2}]
+    lp_test_stack m2 m4 [expr {$x1 - 0.6}] $cy
+    lp_test_rise VDD [expr {$x1 - 0.6}] $cy
+    return [list $x1 $y1 $x2 $y2 $gate_x]
+}
+
+# A metal4 riser from a metal3 run at y to the track of net.
+proc lp_test_riser {net x y} {
+    lp_test_stack m3 m4 $x $y
+    lp_test_rise $net $x $y
+}
+
 # ---------------------------------------------------------------- copy loops
 # Loop 3 takes the left half of the area and loop 1 the right: pass devices
 # at the bottom, the track channel, the OTAs, and the four MIMs on top.
@@ -485,16 +539,58 @@ proc lp_test_loops {x0} {
         VSS    22.0  VDD    23.5  ICOPY3 20.8  VCOPY3 19.6  IBT    18.4 \
         GATE3  17.2  GATE1  17.2  OTA3   16.0  OTA1   16.0  TAIL3  14.8 \
         TAIL1  14.8  SW3    13.6  SW1    13.6  REF3   12.4  DREF1  12.4 \
-        SI3    11.2  SI1    11.2  ICOPY1 10.0  VCOPY1 8.8]
-    set right [expr {$x0 + 79.4}]
-    set points(loop_right) $right
+        SI3    11.2  SI1    11.2  ICOPY1 10.0  VCOPY1 8.8 \
+        CASP1  16.0  MIR1   14.8  BIASP1 11.2 \
+        PASS1  7.6   BIASN1 6.4   MIRLOW 5.2   NOUT1  4.0   NIN1   2.8 \
+        VSSLOW -5.25]
 
     # ---------------------------------------------------------- pass devices
     set y_pass 0.5
     set xp3 [lp_test_pass XPS3 32 [expr {$x0 + 2.0}] $y_pass ICOPY3 GATE3 [expr {$points(pass3_y) + 0.3}] 0]
-    set xp1 [lp_test_pass XPS1 16 [expr {$x0 + 42.0}] $y_pass ICOPY1 GATE1 $points(pass1_y) 1]
     set points(pass3_end) [expr {[lp_test_strip_x $xp3 31] + 0.13}]
-    set points(pass1_end) [expr {[lp_test_strip_x $xp1 15] + 0.32}]
+
+    # ---------------------------------------------------------- stage-1 divider
+    # The PMOS row takes the pass device's place. Its three drain buses, and
+    # PASS1 from the mux, rise on metal4 right of the row; the NMOS mirror
+    # sits beyond them under the channel on its own short tracks, and the
+    # PMOS cascode and its gate follower above the channel.
+    set buses [dict create ICOPY1 -0.4 CASP1 -1.4 BIASN1 -3.4]
+    lassign [lp_test_divider_pmos [expr {$x0 + 27.2}] $y_pass $buses] div_x1 div_y1 div_x2 div_y2 div_gate
+    set x_rise [expr {$div_gate + 1.25}]
+    foreach net {ICOPY1 CASP1 BIASN1} {
+        set y_bus [dict get $buses $net]
+        grid_rect m3 [expr {$div_x1 + 1.5}] [expr {$y_bus - 0.32}] [expr {$x_rise + 0.32}] [expr {$y_bus + 0.32}]
+        lp_test_riser $net $x_rise $y_bus
+        set x_rise [expr {$x_rise + 1.2}]
+    }
+    lp_test_riser PASS1 $x_rise [expr {$points(pass1_y) + 0.0}]
+    set points(pass1_end) [expr {$x_rise + 0.32}]
+
+    # NMOS mirror, XN1I and XN1O as one row in the order A B B A
+    set x [expr {$x_rise + 2.2}]
+    set y_low -4.3
+    set device [lp_test_ota_mos XNM1 sky130_fd_pr__nfet_01v8 $x $y_low 4 2 {NIN1 VSSLOW NOUT1 VSSLOW NIN1} MIRLOW VSSLOW]
+    set x [expr {[dict get $device x2] + 1.8}]
+    set device [lp_test_ota_mos XN1A sky130_fd_pr__nfet_01v8 $x $y_low 4 1 {NIN1 MIRLOW NIN1} BIASN1 VSSLOW]
+    set x [expr {[dict get $device x2] + 1.8}]
+    set device [lp_test_ota_mos XN1B sky130_fd_pr__nfet_01v8 $x $y_low 4 1 {NOUT1 PASS1 NOUT1} BIASN1 VSSLOW]
+    set x [expr {[dict get $device x2] + 1.8}]
+    set device [lp_test_ota_mos XN1D sky130_fd_pr__nfet_01v8 $x $y_low 2 4 {BIASN1 VSSLOW} BIASN1 VSSLOW]
+    set x_mir [expr {[dict get $device x2] + 1.0}]
+    lp_test_riser MIR1 $x_mir [dict get $lp_test_track MIRLOW]
+    dict lappend lp_test_reach MIRLOW $x_mir
+    set right [expr {$x_mir + 1.5}]
+
+    # PMOS cascode and its gate follower
+    set x [expr {$div_gate + 2.5}]
+    set y_ota 26.2
+    set device [lp_test_ota_mos XP1C sky130_fd_pr__pfet_01v8_lvt $x $y_ota 5 1 {CASP1 MIR1 CASP1 MIR1 CASP1} BIASP1 VDD]
+    set x [expr {[dict get $device x2] + 1.8}]
+    set device [lp_test_ota_mos XF1 sky130_fd_pr__nfet_01v8 $x $y_ota 1 2 {VDD BIASP1} DREF1 VSS]
+    set x [expr {[dict get $device x2] + 1.8}]
+    set device [lp_test_ota_mos XF1T sky130_fd_pr__nfet_01v8 $x $y_ota 5 1 {BIASP1 SW1} IBT VSS]
+    set right [expr {max($right, [dict get $device x2] + 1.0)}]
+    set points(loop_right) $right
 
     # ---------------------------------------------------------- OTAs
     # Each input pair and each load pair is drawn as two equal devices side
