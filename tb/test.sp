@@ -34,11 +34,11 @@ RSI3    si3_src  si3 1k
 
 * ---------------------------------------------------------------- copy devices
 * Kit mirrors stand in for the stage copies, so ICOPY1 and ICOPY3 see a
-* 45 uA and a 120 uA sink with their gates off.
-I1REF   vdd      g1  dc 45u
+* 180 uA (four fingers of M1) and a 120 uA sink with their gates off.
+I1REF   vdd      g1  dc 180u
 I3REF   vdd      g3  dc 120u
-XC1D    g1     g1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XC1     icopy1 g1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XC1D    g1     g1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XC1     icopy1 g1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XC3D    g3     g3 0 0 sky130_fd_pr__nfet_01v8 w=5 l=2 nf=1 m=2 mult=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XC3     icopy3 g3 0 0 sky130_fd_pr__nfet_01v8 w=5 l=2 nf=1 m=2 mult=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 

@@ -35,10 +35,11 @@ RS3   S3S   SI3  1k
 * ---------------------------------------------------------------- copy sinks
 * Mirrors stand in for the stage copy devices, so the pin falls to VSS when
 * its gate is off.
-I1REF VDD  G1  dc 45u
+* The stage-1 sink is four fingers' worth, which lp_test divides by four.
+I1REF VDD  G1  dc 180u
 I3REF VDD  G3  dc 120u
-XC1D  G1     G1 VSS VSS sky130_fd_pr__nfet_01v8 w=4  l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XC1   ICOPY1 G1 VSS VSS sky130_fd_pr__nfet_01v8 w=4  l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XC1D  G1     G1 VSS VSS sky130_fd_pr__nfet_01v8 w=4  l=2 nf=1 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XC1   ICOPY1 G1 VSS VSS sky130_fd_pr__nfet_01v8 w=4  l=2 nf=1 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XC3D  G3     G3 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 XC3   ICOPY3 G3 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
@@ -137,11 +138,9 @@ foreach force 1550 1700
   alter vs1 dc = 1.8
   op
   let pin_ua  = -i(vat) * 1e6
-  let sink_ua = @m.xc1.msky130_fd_pr__nfet_01v8[id] * 1e6
-  let drop_mv = (v(atest) - v(icopy1)) * 1e3
+  let sink_ua = @m.xc1.msky130_fd_pr__nfet_01v8[id] * 1e6 / 4
   echo "atest_si1_$force{mv_ua} = $&pin_ua"
   echo "sink_si1_$force{mv_ua} = $&sink_ua"
-  echo "tg_drop_si1_$force{mv_mv} = $&drop_mv"
   alter vs1 dc = 0
 
   alter vs3 dc = 1.8
