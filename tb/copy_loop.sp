@@ -2,6 +2,7 @@
 * copy_loop.sp  Copy-loop gain by double injection
 * ----------------------------------------------------------------------------
 .include ip/lp_top.spice
+.include ip/lp_routes.spice
 
 * ---------------------------------------------------------------- supply and pins
 VDD     vdd      0  {vdd}

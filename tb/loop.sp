@@ -2,6 +2,7 @@
 * loop.sp  Stage-1 feedback loop gain by double injection
 * ----------------------------------------------------------------------------
 .include ip/lp_top.spice
+.include ip/lp_routes.spice
 
 * ---------------------------------------------------------------- supply and pins
 VDD     vdd      0  {vdd}
