@@ -194,4 +194,22 @@ proc draw_lp_macro {} {
     stack 3 4 [expr {[left [at xs1 box]] - 0.2}] $in_y 1.6
     track m3 1.6 [list [expr {[left [at xs1 box]] - 0.2}] $in_y 2.0 $in_y]
     pin IN 1 m3 0 [expr {$in_y - 0.8}] 2.0 [expr {$in_y + 0.8}]
+
+    # load ends on the lower edge, where the inductors sit
+    set edge_y 10.0
+    set ld1 [at xs1 LD]
+    set ld1_y [middle_y $ld1]
+    set ld1_x [expr {[right [at xs1 box]] + 2.0}]
+    track m2 3.0 [list [expr {[right $ld1] - 1.5}] $ld1_y $ld1_x $ld1_y $ld1_x $edge_y]
+    pin LD1 2 m2 [expr {$ld1_x - 1.5}] $edge_y [expr {$ld1_x + 1.5}] [expr {$edge_y + 2.0}]
+    set ld2 [at xs2 LD]
+    track m2 3.0 [list [middle_x $ld2] [middle_y $ld2] [middle_x $ld2] $edge_y]
+    pin LD2 3 m2 [expr {[middle_x $ld2] - 1.5}] $edge_y [expr {[middle_x $ld2] + 1.5}] [expr {$edge_y + 2.0}]
+
+    # output on the right edge
+    set out [at xs3 OUT]
+    set out_y [middle_y $out]
+    set edge_x [expr {[right [at xtest box]] + 12.0}]
+    track m3 0.8 [list [expr {[right $out] - 0.5}] $out_y $edge_x $out_y]
+    pin RFOUT 5 m3 [expr {$edge_x - 2.0}] [expr {$out_y - 0.4}] $edge_x [expr {$out_y + 0.4}]
 }
