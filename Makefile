@@ -87,7 +87,7 @@ build/lef/lp_macro.lef: build/layout/lp_macro.gds layout/lef.tcl
 # extracted through the core's configuration, every other cell through its
 # own.
 .PHONY: merged
-merged: $(DRAWN:%=build/merged/%.spice)
+merged: $(DRAWN:%=build/merged/%.spice) build/merged/lp_macro.spice
 
 # A cell whose configuration names its folded netlist is extracted with that
 # entry set empty, since the folded netlist is made from this extraction.
@@ -117,7 +117,7 @@ lvs: layout build/layout/lp_macro.gds
 		echo "lvs $$config: $$verdict"; case "$$verdict" in *PARTIAL*|*PASS*) ;; *) status=1 ;; esac; \
 	done; exit $$status
 
-extract: $(DRAWN:%=build/extracted/%.spice)
+extract: $(DRAWN:%=build/extracted/%.spice) build/extracted/lp_macro.spice
 
 # PNG views of the drawn cells for the datasheet; committed with plot.py.
 layout-plots: layout build/layout/lp_macro.gds

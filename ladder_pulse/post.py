@@ -75,11 +75,16 @@ def sp(folder):
 
 
 # ---------------------------------------------------------------- core
-def core(folder, name="core.s2p"):
-    network = touchstone.read_declared(folder, name)
+def core(folder, network_file="core.s2p"):
+    network = touchstone.read_declared(folder, network_file)
     figures = rf.band_figures(network.f, network.s)
     for name in ("s21_avg_db", "s11_max_db", "s22_max_db", "flatness_db", "gd_var_ps"):
         emit(name, figures[name])
+
+
+# ---------------------------------------------------------------- macro
+def macro(folder):
+    core(folder, "macro.s2p")
 
 
 # ---------------------------------------------------------------- loop
@@ -302,7 +307,7 @@ def bias_bench(folder):
         emit(name, value)
 
 
-BENCHES = {"sp": sp, "core": core, "macro": lambda folder: core(folder, "macro.s2p"), "loop": loop_bench, "p1db": p1db, "ripple": ripple,
+BENCHES = {"sp": sp, "core": core, "macro": macro, "loop": loop_bench, "p1db": p1db, "ripple": ripple,
            "detector": detector_bench, "test": test_bench, "copy": copy_bench, "copy_loop": copy_loop_bench,
            "main": main_bench, "wake": wake_bench, "bias": bias_bench}
 

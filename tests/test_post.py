@@ -70,6 +70,29 @@ def test_sp_missing_state_fails(tmp_path):
         post.sp(folder)
 
 
+def macro_folder(tmp_path, s21):
+    (tmp_path / "run.sp").write_text(".control\nsp lin 701 1e9 8e9\nwrs2p macro.s2p\n.endc\n")
+    write_network(tmp_path / "macro.s2p", np.linspace(1e9, 8e9, 701), 0.2, s21, 0.1)
+    return tmp_path
+
+
+def test_macro_reads_its_own_network(tmp_path, capsys):
+    post.macro(macro_folder(tmp_path, 2.8))
+    values = figures(capsys)
+    assert values["s21_avg_db"] == pytest.approx(20 * np.log10(2.8), abs=1e-3)
+    assert values["s11_max_db"] == pytest.approx(20 * np.log10(0.2), abs=1e-3)
+
+
+def test_macro_refuses_a_missing_or_undeclared_network(tmp_path):
+    folder = macro_folder(tmp_path, 2.8)
+    (folder / "macro.s2p").rename(folder / "core.s2p")
+    with pytest.raises(MeasurementError):
+        post.macro(folder)
+    (folder / "run.sp").write_text(".control\nsp lin 701 1e9 8e9\nwrs2p core.s2p\n.endc\n")
+    with pytest.raises(MeasurementError):
+        post.macro(folder)
+
+
 def test_run_exits_non_zero_on_bad_input(tmp_path):
     (tmp_path / "run.sp").write_text(DECK)
     assert post.run(["sp", str(tmp_path)]) == 1
