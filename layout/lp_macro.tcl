@@ -107,8 +107,12 @@ proc draw_lp_macro {} {
         if {![file exists $path]} {
             error "lp_macro: no layout $path"
         }
+        # The decoder's GDS is copied as it stands: written again by Magic,
+        # its standard cells' NPC shapes come out too close together.
+        gds readonly [expr {$cell eq "lp_decode"}]
         gds read $path
     }
+    gds readonly false
     set lp_macro_views [dict create]
     dict set lp_macro_views lp_stage1 [lp_macro_view lp_stage1 {IN D FB LD BIAS ICOPY DREF VSS}]
     dict set lp_macro_views lp_stage2 [lp_macro_view lp_stage2 {IN D LD BIAS VSS}]
@@ -224,12 +228,12 @@ proc lp_macro_wiring {} {
     set in_x [expr {[left [at xs1 box]] - 0.2}]
     route IN m4 1.6 [list [expr {[left $in] + 0.8}] $in_y $in_x $in_y]
     stack 3 4 $in_x $in_y 1.6
-    route IN m3 1.6 [list $in_x $in_y $edge_left $in_y]
+    route IN m3 1.6 [list $in_x $in_y [expr {$edge_left + 0.8}] $in_y]
     pin IN 1 m3 $edge_left [expr {$in_y - 0.8}] [expr {$edge_left + 2.0}] [expr {$in_y + 0.8}]
 
     set out [at xs3 OUT]
     set out_y [middle_y $out]
-    route RFOUT m3 0.8 [list [expr {[right $out] - 0.5}] $out_y $edge_right $out_y]
+    route RFOUT m3 0.8 [list [expr {[right $out] - 0.5}] $out_y [expr {$edge_right - 0.4}] $out_y]
     grid_pin RFOUT 5 m3 [expr {$edge_right - 2.0}] [expr {$out_y - 0.4}] $edge_right [expr {$out_y + 0.4}]
 
     # ------------------------------------------------------------ load ends
@@ -244,12 +248,12 @@ proc lp_macro_wiring {} {
     stack 2 5 $ld1_x $ld1_y 3.2
     route LD1 m5 3.0 [list $ld1_x $ld1_y $ld1_x $riser_y]
     stack 2 5 $ld1_x $riser_y 3.2
-    route LD1 m2 3.0 [list $ld1_x $riser_y $ld1_x $edge_bottom]
+    route LD1 m2 3.0 [list $ld1_x $riser_y $ld1_x [expr {$edge_bottom + 1.5}]]
     grid_pin LD1 2 m2 [expr {$ld1_x - 1.5}] $edge_bottom [expr {$ld1_x + 1.5}] [expr {$edge_bottom + 2.0}]
 
     set ld2 [at xs2 LD]
     set ld2_x [middle_x $ld2]
-    route LD2 m2 3.0 [list $ld2_x [middle_y $ld2] $ld2_x $edge_bottom]
+    route LD2 m2 3.0 [list $ld2_x [middle_y $ld2] $ld2_x [expr {$edge_bottom + 1.5}]]
     grid_pin LD2 3 m2 [expr {$ld2_x - 1.5}] $edge_bottom [expr {$ld2_x + 1.5}] [expr {$edge_bottom + 2.0}]
 
     set ld3 [at xs3 LD]
@@ -259,7 +263,7 @@ proc lp_macro_wiring {} {
     stack 2 5 $ld3_x $ld3_y 3.2
     route LD3 m5 3.0 [list $ld3_x $ld3_y $ld3_x $riser_y]
     stack 2 5 $ld3_x $riser_y 3.2
-    route LD3 m2 3.0 [list $ld3_x $riser_y $ld3_x $edge_bottom]
+    route LD3 m2 3.0 [list $ld3_x $riser_y $ld3_x [expr {$edge_bottom + 1.5}]]
     grid_pin LD3 4 m2 [expr {$ld3_x - 1.5}] $edge_bottom [expr {$ld3_x + 1.5}] [expr {$edge_bottom + 2.0}]
 
     # ------------------------------------------------------------ copy lines
@@ -338,8 +342,10 @@ proc lp_macro_wiring {} {
     via_23 $si3_x $pin_y
     route SI3 m2 0.4 [list $si3_x $pin_y $si3_x $lane(SI3)]
     via_23 $si3_x $lane(SI3)
+    # The routed block's bottom pins start their metal 0.34 um inside the
+    # die edge, so the drops reach 0.6 um in.
     set sdet_x [middle_x [at xdecode SDET]]
-    route SDET m2 0.14 [list $sdet_x [bottom [at xdecode SDET]] $sdet_x $lane(SDET)]
+    route SDET m2 0.14 [list $sdet_x [expr {[bottom [at xdecode SDET]] + 0.6}] $sdet_x $lane(SDET)]
     via_23 $sdet_x $lane(SDET)
 
     foreach net {SDET SREP SI1 SI3} start [list $sdet_x $col(SREP) $col(SI1) $si3_x] {
@@ -362,7 +368,7 @@ proc lp_macro_wiring {} {
     set bias_sleep [at xbias SLEEP]
     set sleep_row [middle_y $bias_sleep]
     set sleep_x [middle_x [at xdecode SLEEP]]
-    route SLEEP m2 0.14 [list $sleep_x [bottom [at xdecode SLEEP]] $sleep_x $lane(SLEEP)]
+    route SLEEP m2 0.14 [list $sleep_x [expr {[bottom [at xdecode SLEEP]] + 0.6}] $sleep_x $lane(SLEEP)]
     via_23 $sleep_x $lane(SLEEP)
     route SLEEP m3 0.4 [list $sleep_x $lane(SLEEP) $col(SLEEP) $lane(SLEEP)]
     via_23 $col(SLEEP) $lane(SLEEP)
@@ -423,7 +429,7 @@ proc lp_macro_wiring {} {
     foreach {net port} {TEST_EN 9 SEL[1] 10 SEL[0] 11} {
         set name [string map {[ "" ] ""} $net]
         set pin_y [middle_y [at xdecode $net]]
-        route $name m3 0.5 [list [left [at xdecode $net]] $pin_y $edge_right $pin_y]
+        route $name m3 0.5 [list [left [at xdecode $net]] $pin_y [expr {$edge_right - 0.25}] $pin_y]
         grid_pin $name $port m3 [expr {$edge_right - 2.0}] [expr {$pin_y - 0.25}] $edge_right [expr {$pin_y + 0.25}]
     }
     set pin_y [middle_y [at xdecode PD]]
@@ -438,7 +444,7 @@ proc lp_macro_wiring {} {
     via_23 $pd_x $pd_top
     route PD m2 0.4 [list $pd_x $pd_top $pd_x $pd_row]
     via_23 $pd_x $pd_row
-    route PD m3 0.5 [list $pd_x $pd_row $edge_right $pd_row]
+    route PD m3 0.5 [list $pd_x $pd_row [expr {$edge_right - 0.25}] $pd_row]
     grid_pin PD 12 m3 [expr {$edge_right - 2.0}] [expr {$pd_row - 0.25}] $edge_right [expr {$pd_row + 0.25}]
 
     set atest [at xtest ATEST]
@@ -447,19 +453,19 @@ proc lp_macro_wiring {} {
     stack 3 5 [middle_x $atest] [middle_y $atest]
     route ATEST m5 1.6 [list [middle_x $atest] [middle_y $atest] $atest_x [middle_y $atest] $atest_x $atest_row]
     stack 3 5 $atest_x $atest_row
-    route ATEST m3 0.8 [list $atest_x $atest_row $edge_right $atest_row]
+    route ATEST m3 0.8 [list $atest_x $atest_row [expr {$edge_right - 0.4}] $atest_row]
     grid_pin ATEST 13 m3 [expr {$edge_right - 2.0}] [expr {$atest_row - 0.4}] $edge_right [expr {$atest_row + 0.4}]
 
     # IREF on the left edge, on lp_bias's own row
     set iref [at xbias IREF]
-    route IREF m3 0.8 [list [right $iref] [middle_y $iref] $edge_left [middle_y $iref]]
+    route IREF m3 0.8 [list [right $iref] [middle_y $iref] [expr {$edge_left + 0.4}] [middle_y $iref]]
     grid_pin IREF 8 m3 $edge_left [expr {[middle_y $iref] - 0.4}] [expr {$edge_left + 2.0}] [expr {[middle_y $iref] + 0.4}]
 
     # ------------------------------------------------------------ supplies
     # VSS: the bus on the lower edge, one metal5 branch from each stage's
     # source strap, from lp_bias's VSS entry and from the decoder and
     # lp_test; the port sits on the bus under stage 3's branch.
-    route VSS m5 8.0 [list [expr {$edge_left + 2.0}] $vss_y [expr {$edge_right - 2.0}] $vss_y]
+    route VSS m5 8.0 [list [expr {$edge_left + 4.0}] $vss_y [expr {$edge_right - 4.0}] $vss_y]
     set vss_bus_top [expr {$vss_y + 4.0}]
     foreach {cell name width} {xs1 VSS_stage1 4.0 xs2 VSS_stage2 4.0 xs3 VSS_stage3 4.0} {
         set strap [at $cell VSS]
@@ -495,7 +501,7 @@ proc lp_macro_wiring {} {
 
     # VDD: the bus on the upper edge, lp_bias's pin, the decoder's straps and
     # lp_test's pin through a metal5 riser on the right
-    route VDD m5 6.0 [list [expr {$edge_left + 2.0}] $vdd_y [expr {$edge_right - 2.0}] $vdd_y]
+    route VDD m5 6.0 [list [expr {$edge_left + 3.0}] $vdd_y [expr {$edge_right - 3.0}] $vdd_y]
     set bias_vdd [at xbias VDD]
     route VDD_bias m2 2.0 [list [middle_x $bias_vdd] [bottom $bias_vdd] [middle_x $bias_vdd] $vdd_y]
     stack 2 5 [middle_x $bias_vdd] $vdd_y 2.0 2.0
