@@ -464,7 +464,9 @@ proc lp_macro_wiring {} {
     # ------------------------------------------------------------ supplies
     # VSS: the bus on the lower edge, one metal5 branch from each stage's
     # source strap, from lp_bias's VSS entry and from the decoder and
-    # lp_test; the port sits on the bus under stage 3's branch.
+    # lp_test; the port sits on the bus under stage 3's branch. lp_bias's
+    # branch is 10 um wide because its own 1.05 mA would otherwise lift the
+    # replicas' sources by 1.7 mV.
     route VSS m5 8.0 [list [expr {$edge_left + 4.0}] $vss_y [expr {$edge_right - 4.0}] $vss_y]
     set vss_bus_top [expr {$vss_y + 4.0}]
     foreach {cell name width} {xs1 VSS_stage1 4.0 xs2 VSS_stage2 4.0 xs3 VSS_stage3 4.0} {
@@ -478,7 +480,7 @@ proc lp_macro_wiring {} {
     set entry_x [middle_x $bias_vss]
     set entry_y [middle_y $bias_vss]
     stack 3 5 $entry_x $entry_y 1.6 1.6
-    route VSS_bias m5 4.0 [list $entry_x $entry_y [expr {$edge_left + 4.0}] $entry_y [expr {$edge_left + 4.0}] $vss_bus_top]
+    route VSS_bias m5 10.0 [list $entry_x $entry_y [expr {$edge_left + 6.0}] $entry_y [expr {$edge_left + 6.0}] $vss_bus_top]
     set stage3_vss [middle_x [at xs3 VSS]]
     grid_pin VSS 7 m5 [expr {$stage3_vss - 5.0}] $edge_bottom [expr {$stage3_vss + 5.0}] [expr {$edge_bottom + 2.0}]
 
