@@ -143,8 +143,8 @@ def p1db(folder):
 
 # ---------------------------------------------------------------- ripple
 def probe_label(name):
-    """v(xdut.xcore.xs2.g) is gate2, v(xdut.bias3) is bias3."""
-    gate = re.search(r"xs(\d)\.g\)$", name)
+    """v(xdut.xmacro.xs2_g) (or xs2.g in the schematic) is gate2, v(xdut.xmacro.bias3) is bias3."""
+    gate = re.search(r"xs(\d)[._]g\)$", name)
     if gate:
         return f"gate{gate.group(1)}"
     bias = re.search(r"bias(\d)\)$", name)

@@ -26,7 +26,7 @@ set num_threads=1
 * Each figure goes to the settings file before the next op opens a new plot.
 op
 let copy = -i(VHOLD)
-let drain = i(l.xdut.xcore.xl2.l1) / 100
+let drain = i(l.xdut.xl2.l1) / 100
 echo "copy1_low = $&copy" > copy.cfg
 echo "copy1_expected = $&drain" >> copy.cfg
 alter VHOLD dc = 1.7
@@ -38,7 +38,7 @@ let logic_high = v(vdd)
 alter VSEL0 dc = $&logic_high
 op
 let copy = -i(VHOLD)
-let drain = i(l.xdut.xcore.xl4.l1) / 100
+let drain = i(l.xdut.xl4.l1) / 100
 echo "copy3_high = $&copy" >> copy.cfg
 echo "copy3_expected = $&drain" >> copy.cfg
 alter VHOLD dc = 1.55

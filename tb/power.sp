@@ -37,7 +37,7 @@ tran 1n 3.0u
 
 * each window ends the 200 ns that its SEL state holds
 let supply = -v(vdd) * i(VDD)
-let stages = v(vdd) * (i(l.xdut.xcore.xl2.l1) + i(l.xdut.xcore.xl3.l1) + i(l.xdut.xcore.xl4.l1))
+let stages = v(vdd) * (i(l.xdut.xl2.l1) + i(l.xdut.xl3.l1) + i(l.xdut.xl4.l1))
 meas tran power_00 avg supply from=2.10u to=2.20u
 meas tran power_01 avg supply from=2.30u to=2.40u
 meas tran power_10 avg supply from=2.50u to=2.60u

@@ -31,9 +31,9 @@ option numdgt=10
 
 * operating point, checked by the post script before the window is read
 op
-let stage1 = i(l.xdut.xcore.xl2.l1)
-let stage2 = i(l.xdut.xcore.xl3.l1)
-let stage3 = i(l.xdut.xcore.xl4.l1)
+let stage1 = i(l.xdut.xl2.l1)
+let stage2 = i(l.xdut.xl3.l1)
+let stage3 = i(l.xdut.xl4.l1)
 echo "stage1_a = $&stage1" > ripple_op.cfg
 echo "stage2_a = $&stage2" >> ripple_op.cfg
 echo "stage3_a = $&stage3" >> ripple_op.cfg
@@ -45,7 +45,7 @@ echo "ripple = 20e6" >> ripple.cfg
 echo "window_start = 10e-9" >> ripple.cfg
 echo "window_length = 100e-9" >> ripple.cfg
 echo "points = 40000" >> ripple.cfg
-wrdata ripple.txt v(rfout) v(xdut.xcore.xs1.g) v(xdut.xcore.xs2.g) v(xdut.xcore.xs3.g) v(xdut.bias1) v(xdut.bias2) v(xdut.bias3)
+wrdata ripple.txt v(rfout) v(xdut.xmacro.xs1_g) v(xdut.xmacro.xs2_g) v(xdut.xmacro.xs3_g) v(xdut.xmacro.bias1) v(xdut.xmacro.bias2) v(xdut.xmacro.bias3)
 rusage all
 .endc
 .end

@@ -155,6 +155,8 @@ def test_operating_point_check(tmp_path, stage3, good):
 
 def test_probe_labels():
     assert post.probe_label("v(xdut.xcore.xs2.g)") == "gate2"
+    assert post.probe_label("v(xdut.xmacro.xs3_g)") == "gate3"
+    assert post.probe_label("v(xdut.xmacro.bias1)") == "bias1"
     assert post.probe_label("v(xdut.bias3)") == "bias3"
     with pytest.raises(MeasurementError):
         post.probe_label("v(xdut.d3)")
