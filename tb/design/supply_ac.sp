@@ -20,23 +20,23 @@ XDUT rfin rfout vdd 0 iref test_en sel1 sel0 pd atest lp_top
 .control
 set num_threads=1
 ac lin 3 19e6 21e6
-let gate1 = abs(v(xdut.xcore.xs1.g))
+let gate1 = abs(v(xdut.xmacro.xs1_g))
 let gate1 = gate1[1]
-let gate2 = abs(v(xdut.xcore.xs2.g))
+let gate2 = abs(v(xdut.xmacro.xs2_g))
 let gate2 = gate2[1]
-let gate3 = abs(v(xdut.xcore.xs3.g))
+let gate3 = abs(v(xdut.xmacro.xs3_g))
 let gate3 = gate3[1]
-let bias1 = abs(v(xdut.bias1))
+let bias1 = abs(v(xdut.xmacro.bias1))
 let bias1 = bias1[1]
-let bias2 = abs(v(xdut.bias2))
+let bias2 = abs(v(xdut.xmacro.bias2))
 let bias2 = bias2[1]
-let bias3 = abs(v(xdut.bias3))
+let bias3 = abs(v(xdut.xmacro.bias3))
 let bias3 = bias3[1]
-let drain1 = abs(v(xdut.d1))
+let drain1 = abs(v(xdut.xmacro.d1))
 let drain1 = drain1[1]
-let drain2 = abs(v(xdut.xcore.d2))
+let drain2 = abs(v(xdut.xmacro.d2))
 let drain2 = drain2[1]
-let drain3 = abs(v(xdut.d3))
+let drain3 = abs(v(xdut.xmacro.d3))
 let drain3 = drain3[1]
 echo "gate1_per_vdd = $&gate1"
 echo "gate2_per_vdd = $&gate2"

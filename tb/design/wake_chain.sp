@@ -29,29 +29,29 @@ XDUT rfin rfout vdd 0 iref test_en sel1 sel0 pd atest lp_top
 
 .control
 set num_threads=1
-save v(pd) v(iref) v(xdut.xbias.gp) v(xdut.xbias.gc) v(xdut.bias1) v(xdut.bias2) v(xdut.bias3)
-+ l.xdut.xcore.xl2.l1#branch l.xdut.xcore.xl3.l1#branch l.xdut.xcore.xl4.l1#branch
+save v(pd) v(iref) v(xdut.xmacro.xbias_gp) v(xdut.xmacro.xbias_gc) v(xdut.xmacro.bias1) v(xdut.xmacro.bias2) v(xdut.xmacro.bias3)
++ l.xdut.xl2.l1#branch l.xdut.xl3.l1#branch l.xdut.xl4.l1#branch
 
 * ---------------------------------------------------------------- awake values
 let logic_high = @vdd[dc]
 let half = logic_high / 2
 alter VAWAKE dc = -$&logic_high
 op
-let value = v(xdut.xbias.gp)
+let value = v(xdut.xmacro.xbias_gp)
 set gp_awake = "$&value"
-let value = v(xdut.xbias.gc)
+let value = v(xdut.xmacro.xbias_gc)
 set gc_awake = "$&value"
-let value = v(xdut.bias1)
+let value = v(xdut.xmacro.bias1)
 set bias1_awake = "$&value"
-let value = v(xdut.bias2)
+let value = v(xdut.xmacro.bias2)
 set bias2_awake = "$&value"
-let value = v(xdut.bias3)
+let value = v(xdut.xmacro.bias3)
 set bias3_awake = "$&value"
-let value = i(l.xdut.xcore.xl2.l1)
+let value = i(l.xdut.xl2.l1)
 set stage1_awake = "$&value"
-let value = i(l.xdut.xcore.xl3.l1)
+let value = i(l.xdut.xl3.l1)
 set stage2_awake = "$&value"
-let value = i(l.xdut.xcore.xl4.l1)
+let value = i(l.xdut.xl4.l1)
 set stage3_awake = "$&value"
 let value = v(iref)
 set iref_awake = "$&value"
@@ -72,37 +72,37 @@ end
 let t_end = vecmax(time)
 
 * gates of the PMOS sources, 90 % of the fall and within 10 mV
-let gc_sleep_v = v(xdut.xbias.gc)[0]
-let gp_sleep_v = v(xdut.xbias.gp)[0]
-let late = time * (v(xdut.xbias.gc) gt $gc_awake + 0.1 * (gc_sleep_v - $gc_awake))
+let gc_sleep_v = v(xdut.xmacro.xbias_gc)[0]
+let gp_sleep_v = v(xdut.xmacro.xbias_gp)[0]
+let late = time * (v(xdut.xmacro.xbias_gc) gt $gc_awake + 0.1 * (gc_sleep_v - $gc_awake))
 let gc_fall_ns = (vecmax(late) - t_pd) * 1e9
-let late = time * (v(xdut.xbias.gp) gt $gp_awake + 0.1 * (gp_sleep_v - $gp_awake))
+let late = time * (v(xdut.xmacro.xbias_gp) gt $gp_awake + 0.1 * (gp_sleep_v - $gp_awake))
 let gp_fall_ns = (vecmax(late) - t_pd) * 1e9
-let late = time * (abs(v(xdut.xbias.gc) - $gc_awake) gt 0.01)
+let late = time * (abs(v(xdut.xmacro.xbias_gc) - $gc_awake) gt 0.01)
 let gc_ns = (vecmax(late) - t_pd) * 1e9
-let late = time * (abs(v(xdut.xbias.gp) - $gp_awake) gt 0.01)
+let late = time * (abs(v(xdut.xmacro.xbias_gp) - $gp_awake) gt 0.01)
 let gp_ns = (vecmax(late) - t_pd) * 1e9
 
 * filters, 90 % and within 12 mV
-let late = time * (v(xdut.bias1) lt 0.9 * $bias1_awake)
+let late = time * (v(xdut.xmacro.bias1) lt 0.9 * $bias1_awake)
 let bias1_slew_ns = (vecmax(late) - t_pd) * 1e9
-let late = time * (abs(v(xdut.bias1) - $bias1_awake) gt 0.012)
+let late = time * (abs(v(xdut.xmacro.bias1) - $bias1_awake) gt 0.012)
 let bias1_settle_ns = (vecmax(late) - t_pd) * 1e9
-let late = time * (v(xdut.bias2) lt 0.9 * $bias2_awake)
+let late = time * (v(xdut.xmacro.bias2) lt 0.9 * $bias2_awake)
 let bias2_slew_ns = (vecmax(late) - t_pd) * 1e9
-let late = time * (abs(v(xdut.bias2) - $bias2_awake) gt 0.012)
+let late = time * (abs(v(xdut.xmacro.bias2) - $bias2_awake) gt 0.012)
 let bias2_settle_ns = (vecmax(late) - t_pd) * 1e9
-let late = time * (v(xdut.bias3) lt 0.9 * $bias3_awake)
+let late = time * (v(xdut.xmacro.bias3) lt 0.9 * $bias3_awake)
 let bias3_slew_ns = (vecmax(late) - t_pd) * 1e9
-let late = time * (abs(v(xdut.bias3) - $bias3_awake) gt 0.012)
+let late = time * (abs(v(xdut.xmacro.bias3) - $bias3_awake) gt 0.012)
 let bias3_settle_ns = (vecmax(late) - t_pd) * 1e9
 
 * stage drain currents, within 5 %
-let late = time * (abs(i(l.xdut.xcore.xl2.l1) - $stage1_awake) gt 0.05 * abs($stage1_awake))
+let late = time * (abs(i(l.xdut.xl2.l1) - $stage1_awake) gt 0.05 * abs($stage1_awake))
 let stage1_current_ns = (vecmax(late) - t_pd) * 1e9
-let late = time * (abs(i(l.xdut.xcore.xl3.l1) - $stage2_awake) gt 0.05 * abs($stage2_awake))
+let late = time * (abs(i(l.xdut.xl3.l1) - $stage2_awake) gt 0.05 * abs($stage2_awake))
 let stage2_current_ns = (vecmax(late) - t_pd) * 1e9
-let late = time * (abs(i(l.xdut.xcore.xl4.l1) - $stage3_awake) gt 0.05 * abs($stage3_awake))
+let late = time * (abs(i(l.xdut.xl4.l1) - $stage3_awake) gt 0.05 * abs($stage3_awake))
 let stage3_current_ns = (vecmax(late) - t_pd) * 1e9
 
 * A node still outside its band at the last point has not settled, and its
@@ -135,12 +135,12 @@ if stage3_current_ns > limit_ns
 end
 
 * sleeping state at the start, and the IREF pin across the edge
-let bias_sleep_mv = 1e3 * abs(v(xdut.bias1)[0])
-if 1e3 * abs(v(xdut.bias2)[0]) > bias_sleep_mv
-  let bias_sleep_mv = 1e3 * abs(v(xdut.bias2)[0])
+let bias_sleep_mv = 1e3 * abs(v(xdut.xmacro.bias1)[0])
+if 1e3 * abs(v(xdut.xmacro.bias2)[0]) > bias_sleep_mv
+  let bias_sleep_mv = 1e3 * abs(v(xdut.xmacro.bias2)[0])
 end
-if 1e3 * abs(v(xdut.bias3)[0]) > bias_sleep_mv
-  let bias_sleep_mv = 1e3 * abs(v(xdut.bias3)[0])
+if 1e3 * abs(v(xdut.xmacro.bias3)[0]) > bias_sleep_mv
+  let bias_sleep_mv = 1e3 * abs(v(xdut.xmacro.bias3)[0])
 end
 let iref_sleep_v = v(iref)[0]
 let iref_awake_v = $iref_awake
@@ -148,9 +148,9 @@ let iref_move_mv = 1e3 * vecmax(abs(v(iref) - iref_sleep_v))
 
 * transient end against the awake operating point
 let last = length(time) - 1
-let bias1_end_mv = 1e3 * (v(xdut.bias1)[last] - $bias1_awake)
-let bias2_end_mv = 1e3 * (v(xdut.bias2)[last] - $bias2_awake)
-let bias3_end_mv = 1e3 * (v(xdut.bias3)[last] - $bias3_awake)
+let bias1_end_mv = 1e3 * (v(xdut.xmacro.bias1)[last] - $bias1_awake)
+let bias2_end_mv = 1e3 * (v(xdut.xmacro.bias2)[last] - $bias2_awake)
+let bias3_end_mv = 1e3 * (v(xdut.xmacro.bias3)[last] - $bias3_awake)
 
 let chain_ns = bias1_settle_ns
 if bias2_settle_ns > chain_ns

@@ -39,7 +39,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-save v(pd) v(rfout) v(iref) vdd#branch l.xdut.xcore.xl2.l1#branch l.xdut.xcore.xl3.l1#branch l.xdut.xcore.xl4.l1#branch
+save v(pd) v(rfout) v(iref) vdd#branch l.xdut.xl2.l1#branch l.xdut.xl3.l1#branch l.xdut.xl4.l1#branch
 echo "carrier = 4e9" > wake.cfg
 echo "vdd = $&supply" >> wake.cfg
 
@@ -50,9 +50,9 @@ echo "vdd = $&supply" >> wake.cfg
 * ---------------------------------------------------------------- reference
 * awake operating point, checked by the post script
 op
-let stage1 = i(l.xdut.xcore.xl2.l1)
-let stage2 = i(l.xdut.xcore.xl3.l1)
-let stage3 = i(l.xdut.xcore.xl4.l1)
+let stage1 = i(l.xdut.xl2.l1)
+let stage2 = i(l.xdut.xl3.l1)
+let stage3 = i(l.xdut.xl4.l1)
 echo "stage1_a = $&stage1" > wake_reference_op.cfg
 echo "stage2_a = $&stage2" >> wake_reference_op.cfg
 echo "stage3_a = $&stage3" >> wake_reference_op.cfg
@@ -67,9 +67,9 @@ reset
 
 * sleeping operating point, checked by the post script
 op
-let stage1 = i(l.xdut.xcore.xl2.l1)
-let stage2 = i(l.xdut.xcore.xl3.l1)
-let stage3 = i(l.xdut.xcore.xl4.l1)
+let stage1 = i(l.xdut.xl2.l1)
+let stage2 = i(l.xdut.xl3.l1)
+let stage3 = i(l.xdut.xl4.l1)
 echo "stage1_a = $&stage1" > wake_op.cfg
 echo "stage2_a = $&stage2" >> wake_op.cfg
 echo "stage3_a = $&stage3" >> wake_op.cfg

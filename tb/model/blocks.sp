@@ -25,33 +25,33 @@ XDUT rfin rfout vdd 0 iref test_en sel1 sel0 pd atest lp_top
 
 * ---------------------------------------------------------------- ports
 VP1    rfin                0  dc 0 ac 0
-C2   xdut.xcore.in1      n2  1
+C2   xdut.in1      n2  1
 VP2    n2                  0  dc 0 ac 0
-C3   xdut.xcore.xs1.g    n3  1
+C3   xdut.xmacro.xs1.g    n3  1
 VP3    n3                  0  dc 0 ac 0
-C4   xdut.xcore.xs1.fbm  n4  1
+C4   xdut.xmacro.xs1.fbm  n4  1
 VP4    n4                  0  dc 0 ac 0
-C5   xdut.d1             n5  1
+C5   xdut.xmacro.d1             n5  1
 VP5    n5                  0  dc 0 ac 0
-C6   xdut.xcore.ld1      n6  1
+C6   xdut.ld1      n6  1
 VP6    n6                  0  dc 0 ac 0
-C7   xdut.bias1          n7  1
+C7   xdut.xmacro.bias1          n7  1
 VP7    n7                  0  dc 0 ac 0
-C8   xdut.xcore.xs2.g    n8  1
+C8   xdut.xmacro.xs2.g    n8  1
 VP8    n8                  0  dc 0 ac 0
-C9   xdut.xcore.d2       n9  1
+C9   xdut.xmacro.d2       n9  1
 VP9    n9                  0  dc 0 ac 0
-C10  xdut.xcore.ld2      n10 1
+C10  xdut.ld2      n10 1
 VP10  n10                 0  dc 0 ac 0
-C11  xdut.bias2          n11 1
+C11  xdut.xmacro.bias2          n11 1
 VP11  n11                 0  dc 0 ac 0
-C12  xdut.xcore.xs3.g    n12 1
+C12  xdut.xmacro.xs3.g    n12 1
 VP12  n12                 0  dc 0 ac 0
-C13  xdut.d3             n13 1
+C13  xdut.xmacro.d3             n13 1
 VP13  n13                 0  dc 0 ac 0
-C14  xdut.xcore.ld3      n14 1
+C14  xdut.ld3      n14 1
 VP14  n14                 0  dc 0 ac 0
-C15  xdut.bias3          n15 1
+C15  xdut.xmacro.bias3          n15 1
 VP15  n15                 0  dc 0 ac 0
 VP16  rfout               0  dc 0 ac 0
 
@@ -63,7 +63,7 @@ option numdgt=10
 
 * nominal bias
 op
-wrdata op_nominal.txt v(xdut.xcore.xs1.g) v(xdut.d1) v(xdut.xcore.xs2.g) v(xdut.xcore.d2) v(xdut.xcore.xs3.g) v(xdut.d3)
+wrdata op_nominal.txt v(xdut.xmacro.xs1.g) v(xdut.xmacro.d1) v(xdut.xmacro.xs2.g) v(xdut.xmacro.d2) v(xdut.xmacro.xs3.g) v(xdut.xmacro.d3)
 foreach port 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
   alter @vp{$port}[acmag] = 1
   ac lin 40 1e8 4e9
@@ -74,7 +74,7 @@ end
 * VDD 50 mV up
 alter vstep dc = 0.05
 op
-wrdata op_vdd_up.txt v(xdut.xcore.xs1.g) v(xdut.d1) v(xdut.xcore.xs2.g) v(xdut.xcore.d2) v(xdut.xcore.xs3.g) v(xdut.d3)
+wrdata op_vdd_up.txt v(xdut.xmacro.xs1.g) v(xdut.xmacro.d1) v(xdut.xmacro.xs2.g) v(xdut.xmacro.d2) v(xdut.xmacro.xs3.g) v(xdut.xmacro.d3)
 foreach port 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
   alter @vp{$port}[acmag] = 1
   ac lin 40 1e8 4e9
@@ -85,7 +85,7 @@ end
 * VDD 50 mV down
 alter vstep dc = -0.05
 op
-wrdata op_vdd_down.txt v(xdut.xcore.xs1.g) v(xdut.d1) v(xdut.xcore.xs2.g) v(xdut.xcore.d2) v(xdut.xcore.xs3.g) v(xdut.d3)
+wrdata op_vdd_down.txt v(xdut.xmacro.xs1.g) v(xdut.xmacro.d1) v(xdut.xmacro.xs2.g) v(xdut.xmacro.d2) v(xdut.xmacro.xs3.g) v(xdut.xmacro.d3)
 foreach port 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
   alter @vp{$port}[acmag] = 1
   ac lin 40 1e8 4e9
@@ -97,7 +97,7 @@ end
 alter vstep dc = 0
 alter iref dc = 52.5u
 op
-wrdata op_iref_up.txt v(xdut.xcore.xs1.g) v(xdut.d1) v(xdut.xcore.xs2.g) v(xdut.xcore.d2) v(xdut.xcore.xs3.g) v(xdut.d3)
+wrdata op_iref_up.txt v(xdut.xmacro.xs1.g) v(xdut.xmacro.d1) v(xdut.xmacro.xs2.g) v(xdut.xmacro.d2) v(xdut.xmacro.xs3.g) v(xdut.xmacro.d3)
 foreach port 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
   alter @vp{$port}[acmag] = 1
   ac lin 40 1e8 4e9

@@ -26,6 +26,6 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=10
 ac lin 100 1e6 100e6
-wrdata supply.txt v(xdut.xcore.xs1.g) v(xdut.d1) v(xdut.xcore.xs2.g) v(xdut.xcore.d2) v(xdut.xcore.xs3.g) v(xdut.d3)
+wrdata supply.txt v(xdut.xmacro.xs1.g) v(xdut.xmacro.d1) v(xdut.xmacro.xs2.g) v(xdut.xmacro.d2) v(xdut.xmacro.xs3.g) v(xdut.xmacro.d3)
 .endc
 .end

@@ -24,11 +24,11 @@ XDUT rfin rfout vdd 0 iref test_en sel1 sel0 pd atest lp_top
 
 * ---------------------------------------------------------------- gate forcing
 VF1  f1  0  dc 0
-RF1  f1  xdut.xcore.xs1.g  1e12
+RF1  f1  xdut.xmacro.xs1.g  1e12
 VF2  f2  0  dc 0
-RF2  f2  xdut.xcore.xs2.g  1e12
+RF2  f2  xdut.xmacro.xs2.g  1e12
 VF3  f3  0  dc 0
-RF3  f3  xdut.xcore.xs3.g  1e12
+RF3  f3  xdut.xmacro.xs3.g  1e12
 
 .control
 set num_threads=1
@@ -38,28 +38,28 @@ option numdgt=10
 
 * stage 1
 op
-let low = v(xdut.xcore.xs1.g) - 0.6
-let high = v(xdut.xcore.xs1.g) + 0.6
+let low = v(xdut.xmacro.xs1.g) - 0.6
+let high = v(xdut.xmacro.xs1.g) + 0.6
 alter rf1 = 1e-3
 dc vf1 $&low $&high 0.02
-wrdata transfer_1.txt v(xdut.xcore.xs1.g) v(xdut.d1) v(xdut.xcore.ld1)
+wrdata transfer_1.txt v(xdut.xmacro.xs1.g) v(xdut.xmacro.d1) v(xdut.ld1)
 alter rf1 = 1e12
 
 * stage 2
 op
-let low = v(xdut.xcore.xs2.g) - 0.6
-let high = v(xdut.xcore.xs2.g) + 0.6
+let low = v(xdut.xmacro.xs2.g) - 0.6
+let high = v(xdut.xmacro.xs2.g) + 0.6
 alter rf2 = 1e-3
 dc vf2 $&low $&high 0.02
-wrdata transfer_2.txt v(xdut.xcore.xs2.g) v(xdut.xcore.d2) v(xdut.xcore.ld2)
+wrdata transfer_2.txt v(xdut.xmacro.xs2.g) v(xdut.xmacro.d2) v(xdut.ld2)
 alter rf2 = 1e12
 
 * stage 3
 op
-let low = v(xdut.xcore.xs3.g) - 0.6
-let high = v(xdut.xcore.xs3.g) + 0.6
+let low = v(xdut.xmacro.xs3.g) - 0.6
+let high = v(xdut.xmacro.xs3.g) + 0.6
 alter rf3 = 1e-3
 dc vf3 $&low $&high 0.02
-wrdata transfer_3.txt v(xdut.xcore.xs3.g) v(xdut.d3) v(xdut.xcore.ld3)
+wrdata transfer_3.txt v(xdut.xmacro.xs3.g) v(xdut.xmacro.d3) v(xdut.ld3)
 .endc
 .end
