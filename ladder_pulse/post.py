@@ -75,11 +75,16 @@ def sp(folder):
 
 
 # ---------------------------------------------------------------- core
-def core(folder):
-    network = touchstone.read_declared(folder, "core.s2p")
+def core(folder, network_file="core.s2p"):
+    network = touchstone.read_declared(folder, network_file)
     figures = rf.band_figures(network.f, network.s)
     for name in ("s21_avg_db", "s11_max_db", "s22_max_db", "flatness_db", "gd_var_ps"):
         emit(name, figures[name])
+
+
+# ---------------------------------------------------------------- macro
+def macro(folder):
+    core(folder, "macro.s2p")
 
 
 # ---------------------------------------------------------------- loop
@@ -138,8 +143,8 @@ def p1db(folder):
 
 # ---------------------------------------------------------------- ripple
 def probe_label(name):
-    """v(xdut.xcore.xs2.g) is gate2, v(xdut.bias3) is bias3."""
-    gate = re.search(r"xs(\d)\.g\)$", name)
+    """v(xdut.xmacro.xs2_g) (or xs2.g in the schematic) is gate2, v(xdut.xmacro.bias3) is bias3."""
+    gate = re.search(r"xs(\d)[._]g\)$", name)
     if gate:
         return f"gate{gate.group(1)}"
     bias = re.search(r"bias(\d)\)$", name)
@@ -302,7 +307,7 @@ def bias_bench(folder):
         emit(name, value)
 
 
-BENCHES = {"sp": sp, "core": core, "loop": loop_bench, "p1db": p1db, "ripple": ripple,
+BENCHES = {"sp": sp, "core": core, "macro": macro, "loop": loop_bench, "p1db": p1db, "ripple": ripple,
            "detector": detector_bench, "test": test_bench, "copy": copy_bench, "copy_loop": copy_loop_bench,
            "main": main_bench, "wake": wake_bench, "bias": bias_bench}
 
