@@ -2503,3 +2503,150 @@ holds each SEL state for 200 ns, while the copy-1 loop needs about 2 us to
 settle, so its state 10 does not see the divider's current. That current
 now comes from VDD, about 249 uA or 0.45 mW, so the true worst state is
 near 38.0 mW against 45 mW. The bench was not lengthened.
+
+19. Assembled macro
+===================
+
+19.1 Floorplan
+--------------
+
+lp_macro holds the three stages, lp_bias, lp_test and the routed decoder in
+one drawn cell of 525.45 by 274.04 um (143,990 um2), drawn by
+layout/lp_macro.tcl from the five cells' GDS and the flow's final GDS. The
+stages sit in one row in signal order, stage 2 8 um below stage 1 and
+stage 3 4 um below stage 2, so that each drain track runs straight into
+the next stage's input plate. lp_test sits right of stage 3 with its SENSE
+pin level with stage 3's drain tap, lp_bias above the stages, and the
+decoder right of lp_bias, above lp_test. Every place follows from the
+cells' boxes and pins, so the drawing took the wider lp_test of section 18
+without a change of script. The table gives each block's box in the
+macro, read from build/layout/lp_macro.gds.
+
+=========  ======================  ==================
+Block      Lower left (um)         Size (um)
+=========  ======================  ==================
+lp_stage1  30.30, 40.28            104.36 by 36.55
+lp_stage2  140.66, 32.06           32.23 by 27.34
+lp_stage3  178.89, 28.00           75.65 by 55.20
+lp_test    266.54, 60.54           245.11 by 58.42
+lp_bias    30.00, 96.00            232.61 by 168.84
+lp_decode  271.61, 127.96          80.00 by 80.00
+=========  ======================  ==================
+
+The decoder's GDS is read with ``gds readonly``, so that it is copied as
+the flow wrote it. Magic's own rewrite of its standard cells put NPC shapes
+too close together, and KLayout's rules flagged npc.2 in the decoder.
+
+19.2 Routes between blocks
+--------------------------
+
+Every route is a named list of straight tracks whose end points come from
+the placed cells' pin boxes, and the script writes the route table beside
+the GDS (build/layout/lp_macro.routes). The RF routes are each on one
+layer, and every crossing of them is on metal5 at right angles (LD1 over
+D1, LD3 over D2, the VSS branches, BIAS3 and the copy risers). The decoder
+lines run on metal2 and metal3 in the gap between lp_bias and the decoder
+and in the channel above lp_test, and meet no RF route. The copy lines run
+on three metal3 rows under the stages and rise on metal5 over RFOUT to
+lp_test's pins. The table gives each route's layers, widths and total
+length from that file.
+
+==========  ===========  ==============  ===========
+Route       Layers       Widths (um)     Length (um)
+==========  ===========  ==============  ===========
+D1          m3           0.8             23.4
+FB1         m3           1.2             19.8
+D2          m3           0.8             16.7
+D3          m3           0.64, 0.8       21.6
+IN          m3, m4       1.6             39.9
+RFOUT       m3           0.8             275.6
+LD1         m2, m5       3.0             67.3
+LD2         m2           3.0             32.4
+LD3         m2, m5       3.0             134.6
+BIAS1       m5           1.6             206.7
+BIAS2       m5           1.6             245.8
+BIAS3       m5           1.6             44.5
+IBT         m2, m3       0.4 to 0.8      361.1
+ICOPY1      m2, m3, m5   0.6 to 1.6      466.8
+ICOPY3      m2, m3, m5   0.64 to 1.6     369.1
+DREF1       m3, m5       0.8, 1.6        528.8
+ATEST       m3, m5       0.8, 1.6        243.5
+IREF        m3           0.8             47.0
+EN          m2, m3       0.3 to 0.8      291.2
+SLEEP       m2, m3       0.14 to 0.8     149.0
+AWAKE       m2, m3       0.3 to 0.8      96.8
+SDET        m2, m3       0.14, 0.4       71.9
+SREP        m2, m3       0.3, 0.4        175.2
+SI1         m2, m3       0.3, 0.4        182.8
+SI3         m2, m3       0.3, 0.4        100.8
+TEST_EN     m3           0.5             174.4
+SEL1, SEL0  m3           0.5             174.4 each
+PD          m2, m3       0.3 to 0.5      329.4
+VSS shield  m2           0.4             180.8
+==========  ===========  ==============  ===========
+
+IBT has metal2 VSS shields beside it in the gap between lp_bias and the
+decoder. BIAS3 crosses D3 and BIAS1 crosses IN on metal5 with no VSS track
+beside them, and IBT runs about 40 um over lp_test and 188 um along
+lp_bias's own track rows without a shield. These departures from the
+routing rules are recorded, not mended.
+
+19.3 Supplies
+-------------
+
+VSS is a metal5 bus, 8 um wide, along the lower edge, with its port under
+stage 3's branch. Each stage's source strap, lp_bias's VSS entry, the
+decoder and lp_test reach the bus through metal5 branches of their own
+(4 um for the stages, 10 um for lp_bias). VDD is a 6 um metal5 bus along
+the upper edge, joined to lp_bias's pin, the decoder's straps and lp_test's
+pin. The supplies are two edge buses with branches, not closed rings.
+
+19.4 Ports
+----------
+
+The ports are labelled on metal at the macro's edge.
+
+=======================  ========  =====
+Port                     Edge      Layer
+=======================  ========  =====
+IN, IREF                 left      m3
+RFOUT                    right     m3
+LD1, LD2, LD3            lower     m2
+VSS                      lower     m5
+VDD                      upper     m5
+TEST_EN, SEL1, SEL0, PD  right     m3
+ATEST                    right     m3
+=======================  ========  =====
+
+19.5 Sign-off of the macro
+--------------------------
+
+signoff/lp_macro.toml holds DRC in both engines, LVS, the extraction, the
+LEF check against views/lp_macro.lef (Magic's ``lef write``, ``make lef``,
+held equal to the build by a [[rebuilt]] entry), the row macro_s21_avg and
+one planted fault, D2 cut 3 um short of stage 3's input, which lvs
+catches. The drawing takes 3.4 s, extraction and match 8 s, the fold
+0.03 s and the LEF 2.5 s. Its lp_macro schematic takes the decoder netlist
+of section 10.8, which signoff needs to match the routed block.
+
+signoff/ladder_pulse.toml lists lp_macro with its layout and its folded
+extraction beside the five blocks. The cells.spice of a run through lp_top
+(sp, power, sleep, copy) holds lp_macro's flat extraction alone, with the
+decoder's transistors (82 pfet_01v8_hvt among them), and that of the model
+bench holds each stage's own extraction and those of lp_bias and lp_test.
+Every bench that probes a node inside the IP was changed from lp_core's
+hierarchy to lp_top's own inductors and the macro's nets (xmacro.xs1_g in
+the flat extraction, xmacro.xs1.g in the schematic).
+
+19.6 Failures met
+-----------------
+
+The first LVS of the macro could not match the decoder: the layout holds
+the flow's routed block, the schematic held the synthesis netlist
+(section 10.8). Magic's rules flagged licon.8a in the flow's port buffers
+(section 10.11), and KLayout's npc.2 in the decoder's cells once Magic had
+rewritten them (section 19.1). The first route of LD1 on metal2 crossed
+D1 on metal3 in the gap between stages 1 and 2. It now crosses on metal5.
+The first LEF committed with the macro was written before lp_test grew and
+failed signoff's lef check (a wire outside SIZE), so views/lp_macro.lef is
+remade from every final drawing by ``make lef``.
