@@ -33,7 +33,7 @@ $(VENV)/.done: requirements.txt
 # contains it matches only this netlist. Each run's time goes to time.log.
 FLOW_RESULTS := build/flow/results/sky130hd/lp_decode/base
 FLOW_FINAL   := $(FLOW_RESULTS)/6_final.v $(FLOW_RESULTS)/6_final.gds
-FLOW_INPUTS  := rtl/lp_decode.sv flow/config.mk flow/lp_decode.sdc flow/corner_slack.tcl flow/run.sh
+FLOW_INPUTS  := rtl/lp_decode.sv flow/config.mk flow/lp_decode.sdc flow/io_pins.tcl flow/corner_slack.tcl flow/run.sh
 
 decoder: build/rtl/lp_decode.spice
 

@@ -39,5 +39,8 @@ export DONT_USE_CELLS     = sky130_fd_sc_hd__clkdlybuf4s15_1 sky130_fd_sc_hd__cl
 export DIE_AREA           = 0 0 80 80
 export CORE_AREA          = 8 8 72 72
 
+# The pins stay where the macro's routes meet them, whatever the netlist.
+export IO_CONSTRAINTS     = $(FLOW_DIR)/io_pins.tcl
+
 # ---------------------------------------------------------------- run
 export NUM_CORES          = 2

@@ -17,7 +17,7 @@ LOG=$WORK/flow.log
 FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow}
 
 STAMP=$WORK/flow.done
-INPUTS="rtl/lp_decode.sv flow/config.mk flow/lp_decode.sdc flow/corner_slack.tcl flow/run.sh"
+INPUTS="rtl/lp_decode.sv flow/config.mk flow/lp_decode.sdc flow/io_pins.tcl flow/corner_slack.tcl flow/run.sh"
 
 # ---------------------------------------------------------------- stock flow
 # The flow runs in WORK_HOME and leaves FLOW_HOME as installed. The calling

@@ -365,6 +365,8 @@ proc lp_macro_wiring {} {
     }
 
     # SLEEP and AWAKE to lp_bias
+    # Each row runs back over lp_bias's own track to its pin, so that it
+    # still meets the net if the track ends short of the first device.
     set bias_sleep [at xbias SLEEP]
     set sleep_row [middle_y $bias_sleep]
     set sleep_x [middle_x [at xdecode SLEEP]]
@@ -374,7 +376,7 @@ proc lp_macro_wiring {} {
     via_23 $col(SLEEP) $lane(SLEEP)
     route SLEEP m2 0.4 [list $col(SLEEP) $lane(SLEEP) $col(SLEEP) $sleep_row]
     via_23 $col(SLEEP) $sleep_row
-    route SLEEP m3 0.8 [list [expr {[right [at xbias box]] - 16.0}] $sleep_row $col(SLEEP) $sleep_row]
+    route SLEEP m3 0.8 [list [middle_x $bias_sleep] $sleep_row $col(SLEEP) $sleep_row]
 
     set pin_y [middle_y [at xdecode AWAKE]]
     set awake_row [middle_y [at xbias AWAKE]]
@@ -382,7 +384,7 @@ proc lp_macro_wiring {} {
     via_23 $col(AWAKE) $pin_y
     route AWAKE m2 0.4 [list $col(AWAKE) $pin_y $col(AWAKE) $awake_row]
     via_23 $col(AWAKE) $awake_row
-    route AWAKE m3 0.8 [list [expr {[right [at xbias box]] - 50.0}] $awake_row $col(AWAKE) $awake_row]
+    route AWAKE m3 0.8 [list [middle_x [at xbias AWAKE]] $awake_row $col(AWAKE) $awake_row]
 
     # EN: around the decoder's right side, to lp_test's switch and to lp_bias
     set pin_y [middle_y [at xdecode EN]]
@@ -396,7 +398,7 @@ proc lp_macro_wiring {} {
     set en_row [middle_y [at xbias EN]]
     route EN m2 0.4 [list $col(EN) $lane(EN) $col(EN) $en_row]
     via_23 $col(EN) $en_row
-    route EN m3 0.8 [list [expr {[right [at xbias box]] - 12.0}] $en_row $col(EN) $en_row]
+    route EN m3 0.8 [list [middle_x [at xbias EN]] $en_row $col(EN) $en_row]
     set test_en [at xtest EN]
     set en_drop [expr {[right $test_en] + 1.55}]
     set en_via_y [middle_y $test_en]
