@@ -2650,3 +2650,60 @@ D1 on metal3 in the gap between stages 1 and 2. It now crosses on metal5.
 The first LEF committed with the macro was written before lp_test grew and
 failed signoff's lef check (a wire outside SIZE), so views/lp_macro.lef is
 remade from every final drawing by ``make lef``.
+
+20. Ground plan
+===============
+
+20.1 Branches on paper
+----------------------
+
+About 20 mA of stage current returns through VSS. Each stage's source
+strap reaches the 8 um metal5 VSS bus on its own 4 um metal5 branch, and
+lp_bias, whose replicas MQ1 to MQ3 set the stage currents, on a 10 um
+branch of its own that carries only lp_bias's current. The table gives each
+piece from the drawn geometry (build/layout/lp_macro.routes) at 29 mohm a
+square for metal5 (the kit's Magic technology file), with the stage
+currents of the sign-off run and lp_bias's 1.05 mA. The bus pieces are
+named by their x range in the macro.
+
+================  =======  ==========  ============  =========
+Piece             Squares  R (mohm)    Current (mA)  Drop (mV)
+================  =======  ==========  ============  =========
+Stage 1 branch    8.38     243         4.50          1.09
+Stage 2 branch    10.60    307         3.50          1.08
+Stage 3 branch    12.05    350         11.90         4.16
+lp_bias branch    21.65    628         1.05          0.66
+Bus, x 6 to 79    9.18     266         1.05          0.28
+Bus, x 79 to 164  10.57    307         5.55          1.70
+Bus, x 164 to pin 6.41     186         9.05          1.68
+================  =======  ==========  ============  =========
+
+Seen from the VSS pin, the sources of M1, M2 and M3 sit at 4.48, 2.76 and
+4.16 mV and the replicas' VSS entry at 4.32 mV, so each RF source lies
++0.15, -1.56 and -0.16 mV from its replica's, within the 2 mV of the plan.
+This is not the star that the plan asked for. lp_bias's branch joins the
+bus at the end that carries the stage-1 and stage-2 currents, so the
+margins rest partly on cancellation and move with those currents. A star
+point at lp_bias's metal3 bottom-plate sheet above stage 3, with the VSS
+pin there, would remove that dependence. It was not drawn. The copies'
+sources are inside their stage cells, on their RF device's own source
+strap.
+
+20.2 Design run with wire resistance
+------------------------------------
+
+tb/design/ground_rc.toml lists lp_macro with ``parasitics = "rc"`` and no
+extracted netlist, so that signoff extracts the macro itself with wire
+resistance. Its bench ``ground`` (tb/design/ground_op.sp) prints the three
+stage currents from an operating point and the average voltage gain over
+the band into 50 ohm, beside the ``macro`` bench. ``-D parasitics=c``
+gives the capacitance-only extraction of the sign-off for comparison.
+
+``signoff sim tb/design/ground_rc.toml ground --corner tt`` extracted the
+macro with resistance in about a minute (139,444 resistors, a 12 MB
+netlist). ngspice's operating point on that netlist had not finished after
+1,056 s (about 16 minutes of CPU) and the run was stopped, so no simulated
+figure of the supply paths stands. The run with the capacitance-only
+extraction was not made either. The paper table above is the only record
+of the ground plan. A reduced netlist (resistance on VSS and VDD only) is
+the next step.

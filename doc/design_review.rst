@@ -450,3 +450,100 @@ result says otherwise (design notes, sections 13 to 15).
        834 ns (ss_cold worst), against 290 to 390 ns with it flowing,
        still under 1000 ns. The datasheet, section 6.1, gives the 50 uA
        that IREF takes asleep.
+
+6. Findings of the review of the assembled macro
+================================================
+
+The five drawn blocks and the plan of the assembled macro, the averaged
+stage-1 copy and the integration views were reviewed by one reviewer who
+had no part in them, by reading, hand numbers and two single-device DC
+sweeps. The table gives each finding with its result. Results are from the
+sign-off run of design notes section 22 unless the result names another
+run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 22 20 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - DR29
+     - The benches through lp_top simulate the macro's flat extraction,
+       drawn from the unpatched cells and decoder, so faults whose builds
+       remake only lp_bias's netlist or the decoder's would go uncaught.
+     - serious
+     - The macro's GDS depends in the Makefile on the five cells' GDS and
+       the routed decoder's GDS. Each lp_bias fault's build remakes
+       lp_bias's and the macro's folded extractions, and the decoder's copy
+       fault reruns the flow first.
+     - The six fault entries of signoff/ladder_pulse.toml with the macro
+       extracted.
+     - FAULTS_DR29
+   * - DR30
+     - The macro's LVS compares the flow's routed decoder (remapped cells,
+       port buffers, taps) with the synthesis netlist, and fails.
+     - serious
+     - rtl/write_spice.py writes lp_decode from the flow's final netlist,
+       the build runs the flow once before the macro, and that netlist
+       serves every bench, the logic rows and the macro. The flow's port
+       buffer clkdlybuf4s15 is on its dont-use list, because the kit's
+       Magic rules flag it, and the decoder's pins are fixed by IO
+       constraints so that a new netlist keeps them where the macro's
+       routes end.
+     - lvs of lp_macro; the logic bench on the RTL and on the routed
+       netlist; the flow rows on the build's one flow run.
+     - LVS matches. The logic bench reads 0 failures and 0 unknown
+       outputs on both. The routed block has no violation, with 1.755 and
+       0.934 ns of slack at the slow and fast corners (design notes
+       sections 10.7 to 10.11).
+   * - DR31
+     - Splitting the pass device into units, one on ATEST, makes the
+       division hang on a second loop's offset (about 0.9 % a mV) and
+       leaves it no headroom near VDD.
+     - serious
+     - Four M1 fingers summed at the copy drain, the pass device turned
+       into a PMOS mirror input from VDD, a 1/4 cascoded PMOS output and a
+       cascoded long-channel NMOS mirror that sinks the 1:100 current from
+       ATEST.
+     - copy_currents at every corner and crossing, copy_currents_mismatch
+       at tt, copy_loop_phase_margin; the paper numbers in design notes
+       section 18.
+     - COPY_DR31
+   * - DR32
+     - The macro adds a flow run, its drawing, extraction and match, a
+       fifth configuration and fault builds, about 4 to 7 minutes, to a CI
+       of 17 min 45 s against 20 minutes.
+     - serious
+     - A budget from measured parts (design notes section 21); the flow
+       runs once; the block configurations run beside the whole IP.
+     - .ci/run on a clean clone.
+     - CI_DR32
+   * - DR33
+     - About 20 mA of stage current returns through VSS, and a long
+       metal3 path between stage 3's source and lp_bias's replicas would
+       put 11 to 19 mV between them, which no capacitance-only figure
+       shows.
+     - serious
+     - Every source strap and lp_bias reach an 8 um metal5 VSS bus
+       through metal5 branches of their own, and a design run with wire
+       resistance.
+     - The branch table from the drawn geometry and the design run of
+       design notes section 20.
+     - On paper each RF source lies within 1.6 mV of the replicas' VSS
+       entry (stage 2 worst), against 2 mV. The bus is not a star, so the
+       margin rests on the currents that share it. The design run with
+       Magic's resistance extraction was started but its operating point
+       did not finish in 17 minutes of CPU, so no simulated figure stands.
+   * - DR34
+     - A Verilog view listed as a kind-analog cell's verilog key is read
+       by no check.
+     - minor
+     - The project's own test holds the view's ports to the schematic and
+       the LEF, and an Icarus bench drives the control pins through all 16
+       states against the RTL.
+     - That test and bench in CI.
+     - Not built yet: the Verilog view comes with the integration views.
