@@ -15,7 +15,7 @@ KIT_SPICE  := $(SC_HD)/spice/sky130_fd_sc_hd.spice
 
 .PHONY: all venv decoder layout main test clean
 
-all: venv decoder layout merged
+all: venv decoder layout merged lef
 
 # ---------------------------------------------------------------- python
 venv: $(VENV)/.done
