@@ -2707,3 +2707,48 @@ figure of the supply paths stands. The run with the capacitance-only
 extraction was not made either. The paper table above is the only record
 of the ground plan. A reduced netlist (resistance on VSS and VDD only) is
 the next step.
+
+21. CI time
+===========
+
+The plan holds CI under 20 minutes on 8 cores. The table gives the parts
+measured before the final CI run, each with the command that measured it
+(``/usr/bin/time``, user and system CPU beside the wall time). The sign-off
+configurations were run together as .ci/run now runs them, the whole IP
+with 6 jobs and the four block configurations one after another beside it
+with 2, on a machine that also carried one design run (section 20.2) for
+the first 16 minutes.
+
+======================================== =========== ============ ==========================
+Part                                     Wall        CPU          Measured by
+======================================== =========== ============ ==========================
+make all from a clean tree               105.6 s     99 s         make all, before the LEF
+  stock flow in build/flow               52.8 s      54.7 s       build/flow/time.log
+  macro drawing                          3.4 s       .            make build/layout/lp_macro.gds
+  macro extraction and match             8.0 s       .            signoff extract
+  macro fold, LEF                        0.03, 2.5 s .            make merged, make lef
+make test (329 tests)                    28 s        .            make test
+ladder_pulse, rows and faults            1,952 s     8,081 s      signoff run, -j 6
+ladder_pulse_core                        16 s        26 s         signoff run, -j 2
+lp_bias                                  45 s        69 s         signoff run, -j 2
+lp_macro                                 57 s        85 s         signoff run, -j 2
+lp_test                                  479 s       867 s        signoff run, -j 2
+======================================== =========== ============ ==========================
+
+The sign-off alone used about 152 CPU minutes, against 72 for the whole of
+the last CI before the macro. With the rows and faults spread over 8 cores
+that is 19 minutes at the least, and the build and tests add about 2, so
+20 minutes cannot be held with these benches. Three parts grew. The wake
+bench takes 442 s of analysis a corner (2.9 ms a point over about 150,000
+points), against 117 s with schematic blocks (section 12.5), and the sleep
+bench 125 s with 30,364 points, against 17 s with 16,400. A run of the
+sleep bench at tt with lp_macro's schematic over the five blocks' own
+extractions took 122 s, against 125 s on the macro's flat extraction, so
+the flat macro is not the cause. The test block's own bench went from 90 s
+for its four corners to 479 s, with the divider of section 18 the only
+change to lp_test. The faults add about 8 minutes of the whole IP's run,
+with two builds that rerun the flow or remake the macro.
+
+.ci/run now gives the whole IP every core and runs the block
+configurations beside it, so that no core stands idle once those are done.
+The final CI time is given in section 22.
