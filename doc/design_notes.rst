@@ -2752,3 +2752,89 @@ with two builds that rerun the flow or remake the macro.
 .ci/run now gives the whole IP every core and runs the block
 configurations beside it, so that no core stands idle once those are done.
 The final CI time is given in section 22.
+
+22. Sign-off with the macro
+===========================
+
+22.1 Every row at every corner
+------------------------------
+
+The table gives each row of signoff/ladder_pulse.toml from the CI run of
+2026-12-23 on a clean clone (``bash .ci/run``, build/signoff/ladder_pulse),
+with the benches through lp_top on lp_macro's flat extraction (fingers
+folded) and the model bench on each block's own extraction, beside the
+sign-off of section 17.1, where the five blocks were extracted one by one
+and the routes between them were estimates. The run ends SIGNOFF PASS: 25
+of 25 binding rows are met, the pending list is empty and the six planted
+faults are caught.
+
+========================== ===== ========================== ==========================
+Row                        Unit  Macro flat: tt, ss_hot,    Blocks (17.1): tt, ss_hot,
+                                 ss_cold, ff_cold           ss_cold, ff_cold
+========================== ===== ========================== ==========================
+s21_avg_test_on            dB    14.92, 10.78, 16.74, 18.51 14.83, 10.67, 16.68, 18.46
+s21_avg_test_off           dB    14.93, 10.80, 16.76, 18.53 14.85, 10.68, 16.70, 18.47
+s11_max                    dB    -10.98, -12.09, -10.89,    -11.26, -12.43, -11.17,
+                                 -9.78                      -10.02
+group_delay_variation      ps    4.29, 3.56, 5.09, 5.35     4.52, 3.61, 5.42, 5.65
+stability_mu                     1.0346, 1.0397, 1.0313,    1.0346, 1.0397, 1.0313,
+                                 1.0308                     1.0308
+op1db                      dBm   2.15, 1.07, 1.77, 2.80     2.07, 0.98, 1.73, 2.74
+supply_sidebands           dBc   -39.4, -39.7, -39.2, -38.0 -39.4, -39.7, -39.2, -38.0
+detector_gain_error        dB    0.06, 0.79, 0.13, 0.40     0.17, 0.89, 0.23, 0.32
+pulse_gain_corners         dB    14.89, 10.82, 16.66, 18.41 14.81, 10.70, 16.59, 18.36
+model_agreement            dB    0.060, 0.039, 0.062, 0.070 0.060, 0.042, 0.059, 0.069
+model_s21_avg              dB    15.02, 10.83, 16.87, 18.65 14.89, 10.71, 16.74, 18.53
+power_down_current         nA    8.32, 8.51, 7.13, 7.85     6.57, 6.41, 5.43, 6.03
+wake_up_time               ns    330.6, 290.2, 390.0, 350.3 329.8, 289.1, 388.8, 349.8
+copy_currents              %     0.20, 0.35, 1.05, 0.15     0.04, 0.05, 0.06, 0.12
+copy_loop_phase_margin     deg   76.2, 76.1, 77.4, 77.3     76.4, 75.9, 77.8, 77.2
+flatness (stretch)         dB    0.92, 0.75, 1.44, 1.38     0.92, 0.70, 1.46, 1.40
+s22_max (stretch)          dB    -9.85, -9.69, -9.64, -9.98 -10.61, -10.46, -10.36,
+                                                            -10.61
+========================== ===== ========================== ==========================
+
+The stage-1 loop has no crossing at any corner. supply_power is 38.03 mW at
+tt (37.58 mW before the power bench held the stage-1 copy state long
+enough, section 18.5). Over the 8 fixed-seed samples at tt the worst
+detector error is 0.55 dB and the worst copy error 5.37 %: the macro's flat
+extraction orders its devices differently from the blocks' own, so each
+copy takes other draws than in section 18.5. The decoder rows are met on
+the routed netlist (no failure, no unknown output, no violation, slack
+1.755 and 0.934 ns). The stretch row s22_max is now missed at every corner
+(-9.64 dB at ss_cold), since RFOUT runs 276 um to the right edge of the
+macro, past lp_test. The stretch rows gate nothing.
+
+The block configurations end SIGNOFF PASS in the same run, with
+core_s21_avg 14.92, 10.76, 16.76 and 18.53 dB, bias_wake_time 384.7,
+339.4, 445.7 and 430.6 ns, test_reading_error 0.15, 1.14, 0.39 and
+0.87 dB, and macro_s21_avg 14.93, 10.80, 16.76 and 18.53 dB at tt,
+ss_hot, ss_cold and ff_cold.
+
+22.2 Failures met
+-----------------
+
+The first whole run with the macro failed its faults check. Two fault
+builds could not match the macro, so their extraction stopped the build.
+With bias_gc_leg_switch_on_vdd, lp_bias's AWAKE track ended at its last
+AWAKE device, short of where the macro's AWAKE route met it, and the pin
+stub was left alone. The macro's SLEEP, AWAKE and EN rows now run back over
+lp_bias's own tracks to its pins. With decoder_copies_swapped, the flow
+placed the decoder's pins afresh for the new netlist, and the macro's
+routes no longer met SDET, SI1 and SI3. flow/io_pins.tcl now fixes every
+decoder pin where the first routed block had it (IO_CONSTRAINTS), and both
+fault builds match. In the next run every fault was caught.
+
+make all did not write the macro's LEF, which the [[rebuilt]] entry
+compares with views/lp_macro.lef, so a clean clone would have failed
+lp_macro's rebuilt check. make all now writes it.
+
+22.3 CI time
+------------
+
+.ci/run on a clean clone with an empty HOME took 30 min 33 s on 8 cores
+and exited 0 (8,925 s of user CPU). The build and tests took about 7
+minutes, the whole IP's rows 1,200 s and its faults 464 s, with the four
+block configurations beside it. That misses the plan's 20 minutes by
+10 minutes. The parts are those of section 21. The wake, sleep and test
+benches are where the time went, and they are the next to shorten.

@@ -482,7 +482,13 @@ run.
        fault reruns the flow first.
      - The six fault entries of signoff/ladder_pulse.toml with the macro
        extracted.
-     - FAULTS_DR29
+     - Every fault is caught at every corner: bias_gp_clamp_on_sleep
+       takes s21_avg_test_on to -59.4 dB (ss_hot), bias_stage2_filter_on_ns1
+       model_s21_avg to -20.2 dB (ss_hot), bias_gc_leg_switch_on_vdd
+       power_down_current to 45.0 uA (ff_cold), and the decoder's copy swap
+       copy_currents to 169 % (ss_hot). The decoder's two logic faults give
+       2 and 4 failures. Two fault builds first failed to match the macro,
+       and the fixes are in design notes section 22.2.
    * - DR30
      - The macro's LVS compares the flow's routed decoder (remapped cells,
        port buffers, taps) with the synthesis netlist, and fails.
@@ -512,7 +518,12 @@ run.
      - copy_currents at every corner and crossing, copy_currents_mismatch
        at tt, copy_loop_phase_margin; the paper numbers in design notes
        section 18.
-     - COPY_DR31
+     - copy_currents at most 1.05 % at the corners (ss_cold) and 1.55 % at
+       the crossings, copy_loop_phase_margin at least 76.1 deg (75.1 deg at
+       the crossings). copy_currents_mismatch reads 5.37 % worst of 8 on
+       the macro's extraction (15.61 % on the blocks' own), and 40 samples
+       give the stage-1 copy a sigma of 6.1 %. VDD minus D1 is 0.508 V at
+       ss_cold_low_1v71, 2 mV under the plan's 0.51 V.
    * - DR32
      - The macro adds a flow run, its drawing, extraction and match, a
        fifth configuration and fault builds, about 4 to 7 minutes, to a CI
@@ -521,7 +532,10 @@ run.
      - A budget from measured parts (design notes section 21); the flow
        runs once; the block configurations run beside the whole IP.
      - .ci/run on a clean clone.
-     - CI_DR32
+     - Not met. .ci/run on a clean clone took 30 min 33 s on 8 cores
+       (149 CPU minutes) and exited 0 with every configuration SIGNOFF
+       PASS. The wake, sleep and test benches take two to five times
+       their former CPU (design notes section 21).
    * - DR33
      - About 20 mA of stage current returns through VSS, and a long
        metal3 path between stage 3's source and lp_bias's replicas would

@@ -47,62 +47,59 @@ because the reference leg still carries IREF.
 
 The table below is written by `make datasheet` from the last whole sign-off
 run, `signoff run signoff/ladder_pulse.toml`, and agrees with the datasheet
-(doc/datasheet.rst, which names the run and its date). All five analog
-blocks, the three stages, lp_bias and lp_test, are simulated from their
-extracted layouts (Magic, capacitance only, fingers folded by `make
-merged`). lp_top, lp_core (with the inductors of lp_ind), the routes between
-blocks (lp_routes, loads from the floorplan in the design notes) and the
-decoder's netlist of kit cells are simulated as written, and signoff's own
-table marks the rows "on the schematic" for that reason. The model rows come
-from the stage model, whose
-parameters are read at each corner from block simulations of the same
-circuit. Worst is the worst value over the corners tt, ss_hot, ss_cold and
-ff_cold, at the corner named.
+(doc/datasheet.rst, which names the run and its date). Every bench through
+lp_top simulates the flat extraction of the drawn macro lp_macro (Magic,
+capacitance only, fingers folded by `make merged`), which holds the three
+stages, lp_bias, lp_test, the routed decoder and the routes between them.
+Only the four inductors of lp_ind are simulated as written, and signoff
+marks the decoder's kit cells "simulated from the SPICE netlist" for that
+reason. The model rows come from the stage model, whose parameters are read
+at each corner from block simulations of each stage's own extraction.
+Worst is the worst value over the corners tt, ss_hot, ss_cold and ff_cold,
+at the corner named.
 
 <!-- results: written by make datasheet from the last sign-off run -->
 | Row | Limit | tt | Worst (corner) | Status |
 |---|---|---|---|---|
-| Average S21, 3.1 to 4.8 GHz, TEST_EN high | min 8 dB | 14.83 dB | 10.67 dB (ss_hot) | met, extracted |
-| Average S21, 3.1 to 4.8 GHz, TEST_EN low | min 8 dB | 14.85 dB | 10.68 dB (ss_hot) | met, extracted |
-| Worst S11, 3.1 to 4.8 GHz | max -7 dB | -11.26 dB | -10.02 dB (ff_cold) | met, extracted |
-| Group-delay variation, half peak to peak | max 60 ps | 4.52 ps | 5.65 ps (ff_cold) | met, extracted |
+| Average S21, 3.1 to 4.8 GHz, TEST_EN high | min 8 dB | 14.92 dB | 10.78 dB (ss_hot) | met, extracted |
+| Average S21, 3.1 to 4.8 GHz, TEST_EN low | min 8 dB | 14.93 dB | 10.80 dB (ss_hot) | met, extracted |
+| Worst S11, 3.1 to 4.8 GHz | max -7 dB | -10.98 dB | -9.78 dB (ff_cold) | met, extracted |
+| Group-delay variation, half peak to peak | max 60 ps | 4.29 ps | 5.35 ps (ff_cold) | met, extracted |
 | Least mu factor, 10 MHz to 30 GHz | min 1 | 1.0346 | 1.0308 (ff_cold) | met, extracted |
 | Stage-1 feedback loop phase margin | min 45 deg | no crossing | no crossing (tt) | met, extracted |
-| Flatness of S21, peak to peak | max 1 dB | 0.92 dB | 1.46 dB (ss_cold) | missed (stretch), extracted |
-| Worst S22, 3.1 to 4.8 GHz | max -10 dB | -10.61 dB | -10.36 dB (ss_cold) | met (stretch), extracted |
-| Output 1 dB compression point at 4 GHz | min -6 dBm | 2.07 dBm | 0.98 dBm (ss_hot) | met, extracted |
+| Flatness of S21, peak to peak | max 1 dB | 0.92 dB | 1.44 dB (ss_cold) | missed (stretch), extracted |
+| Worst S22, 3.1 to 4.8 GHz | max -10 dB | -9.85 dB | -9.64 dB (ss_cold) | missed (stretch), extracted |
+| Output 1 dB compression point at 4 GHz | min -6 dBm | 2.15 dBm | 1.07 dBm (ss_hot) | met, extracted |
 | Supply sidebands, 50 mV ripple at 20 MHz | max -30 dBc | -39.4 dBc | -38.0 dBc (ff_cold) | met, extracted |
-| VDD power, test block on | max 45 mW | 37.6 mW | 37.6 mW (tt) | met, extracted |
-| Detector gain error at -20 dBm | max 3 dB | 0.17 dB | 0.89 dB (ss_hot) | met, extracted |
-| Detector gain error, mismatch samples | max 3 dB | 0.20 dB (mean) | 0.35 dB (tt sample 7) | met, extracted |
-| Pulse gain, Gaussian pulse, tt row | min 8 dB | 14.81 dB | 14.81 dB (tt) | met, extracted |
-| Pulse gain, Gaussian pulse, every corner | min 8 dB | 14.81 dB | 10.70 dB (ss_hot) | met, extracted |
+| VDD power, test block on | max 45 mW | 38.0 mW | 38.0 mW (tt) | met, extracted |
+| Detector gain error at -20 dBm | max 3 dB | 0.06 dB | 0.79 dB (ss_hot) | met, extracted |
+| Detector gain error, mismatch samples | max 3 dB | 0.16 dB (mean) | 0.55 dB (tt sample 2) | met, extracted |
+| Pulse gain, Gaussian pulse, tt row | min 8 dB | 14.89 dB | 14.89 dB (tt) | met, extracted |
+| Pulse gain, Gaussian pulse, every corner | min 8 dB | 14.89 dB | 10.82 dB (ss_hot) | met, extracted |
 | Model against transistors, average S21 | max 1 dB | 0.06 dB | 0.07 dB (ff_cold) | met, model |
 | Decoder testbench failures | max 0 | 0 | 0 (tt) | met, RTL |
 | Decoder outputs unknown, TEST_EN low | max 0 | 0 | 0 (tt) | met, RTL |
 | Decoder flow routing and DRC violations | max 0 | 0 | 0 (tt) | met, flow |
-| Decoder slack, slow corner | min 0 | 1.4982 | 1.4982 (tt) | met, flow |
-| Decoder slack, fast corner | min 0 | 0.8529 | 0.8529 (tt) | met, flow |
-| VDD current asleep, PD high | max 1 uA | 0.0066 uA | 0.0066 uA (tt) | met, extracted |
-| Wake-up time, PD falling to gain within 1 dB | max 1000 ns | 329.8 ns | 388.8 ns (ss_cold) | met, extracted |
-| Current copy error at ATEST | max 5 % | 0.04 % | 0.12 % (ff_cold) | met, extracted |
-| Current copy error, mismatch samples | max 20 % | 8.47 % (mean) | 25.62 % (tt sample 5) | pending, extracted |
-| Copy loop phase margin | min 45 deg | 76.4 deg | 75.9 deg (ss_hot) | met, extracted |
-| Average S21 over 3.1 to 4.8 GHz of the stage model, parameters from block simulations | min 8 dB | 14.89 dB | 10.71 dB (ss_hot) | met, model |
+| Decoder slack, slow corner | min 0 | 1.7554 | 1.7554 (tt) | met, flow |
+| Decoder slack, fast corner | min 0 | 0.9341 | 0.9341 (tt) | met, flow |
+| VDD current asleep, PD high | max 1 uA | 0.0083 uA | 0.0085 uA (ss_hot) | met, extracted |
+| Wake-up time, PD falling to gain within 1 dB | max 1000 ns | 330.6 ns | 390.0 ns (ss_cold) | met, extracted |
+| Current copy error at ATEST | max 5 % | 0.20 % | 1.05 % (ss_cold) | met, extracted |
+| Current copy error, mismatch samples | max 20 % | 3.42 % (mean) | 5.37 % (tt sample 4) | met, extracted |
+| Copy loop phase margin | min 45 deg | 76.2 deg | 76.1 deg (ss_hot) | met, extracted |
+| Average S21 over 3.1 to 4.8 GHz of the stage model, parameters from block simulations | min 8 dB | 15.02 dB | 10.83 dB (ss_hot) | met, model |
 | Drawn core average S21, 3.1 to 4.8 GHz | min 8 dB | 14.92 dB | 10.76 dB (ss_hot) | met, extracted |
 | Bias block wake-up, stage currents within 5 % | max 1000 ns | 384.7 ns | 445.7 ns (ss_cold) | met, extracted |
+| Average S21 over 3.1 to 4.8 GHz of the extracted macro alone (stages, bias and test blocks, decoder and the routes between them) with the four lumped inductors of Q 8, IREF 50 uA with 20 pF on its pin, PD and TEST_EN low through 1 kohm, 50 ohm source and load | min 8 dB | 14.93 dB | 10.80 dB (ss_hot) | met, extracted |
 | Test block SENSE amplitude reading error | max 3 dB | 0.15 dB | 1.14 dB (ss_hot) | met, extracted |
 <!-- end of results -->
 
-The verdict of that run is SIGNOFF OPEN: every row is met but one, which
-stands on the pending list, signoff/pending. Decoder slacks and the wake-up
-time are in ns. The copy loops hold each 1:100 current copy within 0.43 % of
-its stage at the locked corners and at every crossing of the operating
-ranges, but the stage-1 copy, one 1.2 by 0.18 um finger, spreads by about
-11 % over mismatch, and its worst of 8 fixed-seed samples reads 25.6 %
-against the project's own 20 % (copy_currents_mismatch). Three attempts at a
-better-matched copy each broke the 5 % row at the corners (design notes,
-section 15.8).
+The verdict of that run is SIGNOFF PASS: every binding row is met, the
+pending list is empty and every planted fault is caught. Decoder slacks and
+the wake-up time are in ns. The stage-1 current copy averages four fingers
+of M1 and divides their sum by four in PMOS and NMOS mirrors, so its
+mismatch (6.1 % sigma over 40 samples) holds the 20 % of the project's own
+row by design. The stretch rows for flatness and S22 are missed.
 
 Each drawn block also has a sign-off of its own, with DRC, LVS, extraction
 and one row on that block alone, and a planted layout fault that fails its
@@ -113,6 +110,7 @@ LVS:
 | signoff/ladder_pulse_core.toml | lp_stage1, lp_stage2, lp_stage3 | average S21 of the drawn stages with their inductors and lp_bias, at least 8 dB |
 | signoff/lp_bias.toml | lp_bias | wake-up of the three stage currents to within 5 % after AWAKE rises, at most 1000 ns |
 | signoff/lp_test.toml | lp_test | SENSE amplitude read through the block's own curve, within 3 dB |
+| signoff/lp_macro.toml | lp_macro | average S21 of the extracted macro with its four inductors, at least 8 dB, with its LEF (views/lp_macro.lef) |
 
 Their figures are in the table above, and cell sizes and areas in the
 datasheet, section 9.
