@@ -130,7 +130,8 @@ make main
 bash .ci/run
 ```
 
-Other targets: `make layout` (GDS into build/layout, the macro included),
+Other targets: `make layout` (the five cells' GDS into build/layout; `make macro`
+draws, extracts and folds the macro),
 `make drc`, `make lvs` and `make extract` (the sign-off command on every
 drawn cell), `make lef` (the macro's LEF abstract into build/lef),
 `make layout-plots`, `make detector-curve`, `make test-curve` (the test
